@@ -1,0 +1,41 @@
+# viobiasdac: netlists, benches and sign-off.
+#   make netlists  type out the generated netlists into build/gen (signoff compares them with spice/)
+#   make sim       every bench once at the typical corner, with the figures it prints
+#   make test      what CI runs: `signoff run` on every configuration in signoff/, then the open list
+# `signoff` is the project's sign-off command (see README.md); only SIGNOFF PASS is signed off.
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := dc wakeup dnl gmr compliance supply pd startup loopgain supply_sens
+
+.PHONY: all netlists sim test clean
+
+all: netlists
+
+netlists: build/gen/dac_core.sp build/gen/steer.sp
+
+build/gen/%.sp: spice/gen_%.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) $< > $@
+
+sim: netlists
+	@for b in $(BENCHES); do \
+	  echo "== $$b (tt)"; \
+	  $(SIGNOFF) sim signoff/viobiasdac.toml $$b --corner tt || exit 1; \
+	done
+
+# Every configuration runs whole, even after one fails; the open list is printed either way, and
+# the target fails if any run did.
+test: netlists
+	@status=0; \
+	for c in $(CONFIGS); do \
+	  echo "== signoff run $$c"; \
+	  $(SIGNOFF) run $$c || status=1; \
+	done; \
+	echo "== signoff/pending (the open items)"; \
+	cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build spec

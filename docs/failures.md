@@ -1,0 +1,48 @@
+# Design failures met, and their fixes
+
+Each entry: what was seen, why, what changed. Runs named here are the schematic runs of the
+spice/ blocks with the kit's models at the named corner (ss = ss, -40 C, 1.08 V, wcs passives;
+ff = ff, 105 C, 1.32 V, bcs passives; tt = tt, 27 C, 1.2 V), made while sizing, before the benches
+existed, with a throwaway deck of the same form as benches/wakeup.sp.
+
+## 1. Master cascode in triode at ff, 105 C (single VCAS diode)
+- Symptom: with VCAS from one diode NMOS (W/L = 0.3/2), the low master's V_X sat 70 mV below its
+  cells' V_X at ff (0.309 V against 0.379 V), and the master cascode had 50 mV across it.
+- Cause: the diode ran in strong inversion, so VCAS rose with the reference's 1.7x current at ff
+  faster than the cascodes' VGS did; V_X rose to 0.38 V while GL, the source devices' VGS, stays
+  near 0.36 V at every corner (constant gm), leaving the master cascode no headroom.
+- Fix: VCAS from a stack of two diodes, a weak-inversion one (W/L = 10) over a moderate one
+  (W/L = 2). V_X now falls with temperature: 0.31 V at ss, 0.26 V at tt, 0.22 V at ff, and the
+  master's V_X is within 6-14 mV of its cells'.
+
+## 2. Cascode line reached 99% after the gate line at ss (single VCAS diode)
+- Symptom: at ss, VCL reached 99% of final 33 ns after GL did (DR-2 asks for the reverse).
+- Cause: both lines follow the reference's settling; a strong-inversion diode's VGS needs its
+  current within about 3% of final for 1% of VCAS, while GL (moderate inversion) needs 4%.
+- Fix: the two-diode stack of entry 1, whose weak-inversion device makes VCAS insensitive to IC
+  near its final value: VCL now leads GL by 70-95 ns at ss, tt and ff.
+
+## 3. Range ratio 8.13 at tt with a short high-range cascode
+- Symptom: range ratio 8.13 at tt (limit 7.76-8.24), 1.6% high.
+- Cause: the high-range cascode at L = 0.5 um had enough drain-induced barrier lowering that its
+  source node in the output cells (drain at IOUT, 0.63 V) sat 12.6 mV above the master's (drain at
+  GH, 0.37 V); the source devices' output conductance turned that into 1.6% more current.
+- Fix: the high cascode takes the low one's L = 1 um (W = 4 um, 2 fingers): ratio 8.005 at tt.
+
+## 4. A false late settle from the output current's ringing (bench deck)
+- Symptom: a trial wake-up deck reported 19 us to settle at tt; the output had settled in 1.2 us.
+- Cause: without `method=gear`, trapezoidal integration made the current through the output's
+  0 V ammeter alternate by 1.5% from one time point to the next.
+- Fix: the configuration's [spice] options set method=gear (with reltol=1e-4), as knowhow advises
+  for the kit's models; every bench runs with them.
+
+## 5. The dnl bench's operating points cost more than its transient (CI time)
+- Symptom: `bash .ci/run` on a fresh clone (its make test) took 33.8 min, over the 30 min aim;
+  a dnl run takes about 23 s alone, of which the transient at code 31 is about 3 s.
+- Cause: every `op` in the bench starts from the zero state, where direct Newton iteration does
+  not converge on this circuit, so ngspice runs dynamic gmin stepping for each of the 32 codes
+  (about 0.6 s each). Hand runs of one dnl deck (tt, sample 1) with a 1000-iteration limit, with
+  gmin stepping set off or to one step, with DC sweeps of two bits at a time and with the KLU
+  solver all gave the same dnl_lsb and saved 15% at best (KLU), or cost more.
+- Fix: none yet; the time is recorded in README.md ("CI time") and the design review's DR-8 stays
+  open in docs/review.md.
