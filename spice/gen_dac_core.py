@@ -13,12 +13,12 @@ ARRAYS = {
               why_src="low unit: W/L = 1/8 gives gm/Id near 10 at 0.5 uA; W*L = 10 um2 (DR-1)",
               why_cas="low cascode: W/L = 1/2, weak inversion at 0.5 uA, light VCL line",
               why_master="low master: 16 units take IM = 8 uA at 0.5 uA each",
-              tag_src="low source, 10 um2 for matching", tag_cas="low cascode, W/L 1/2", ng_cas=1),
+              tag_src="low source, 10 um2 for matching", tag_cas="low cascode, W/L 1/2 small for a light, fast VCL", ng_cas=1),
     "H": dict(src=("3.18u", "3.18u"), cas=("4u", "1u"), master=2, gate="GH", casc="VCH",
               why_src="high unit: W/L = 1 (8x low) at the same 10 um2 gate area, 4 uA",
               why_cas="high cascode: W/L = 4 (8x low) at the low cascode's L, weak inversion at 4 uA",
               why_master="high master: 2 units take IM = 8 uA at 4 uA each",
-              tag_src="high source, 10 um2 for matching", tag_cas="high cascode, W/L 4", ng_cas=2),
+              tag_src="high source, 10 um2 for matching", tag_cas="high cascode, W/L 4 (8x low) at the low L", ng_cas=2),
 }
 BITS = 5
 # Estimated wire loads (fF), until the core is drawn and extracted: about 150 um of Metal2 per
@@ -64,10 +64,10 @@ def main():
                 cell(out, array, f"{array.lower()}{k}_{i}", f"{a['gate']}{k}", "IOUT")
     out.append("* ---- estimated wire loads (estimates, not extracted) ----")
     for net, ff in WIRE.items():
-        out.append(f"Cw{net.lower()} {net} VSS {ff}f $ wire-load estimate")
+        out.append(f"Cw{net.lower()} {net} VSS {ff}f $ wire-load estimate, see generator")
     for k in range(BITS):
-        out.append(f"Cwgl{k} GL{k} VSS {WIRE_BIT}f $ wire-load estimate")
-        out.append(f"Cwgh{k} GH{k} VSS {WIRE_BIT}f $ wire-load estimate")
+        out.append(f"Cwgl{k} GL{k} VSS {WIRE_BIT}f $ wire-load estimate, 60 um bit line")
+        out.append(f"Cwgh{k} GH{k} VSS {WIRE_BIT}f $ wire-load estimate, 60 um bit line")
     out.append(".ends dac_core")
     print("\n".join(out))
 

@@ -16,8 +16,10 @@ P_WHY = "logic PMOS, L 0.5 leaks 8x less than min L"
 # line of 16 cells (about 1.6 pF) follows its master line within 10 ns.
 TGN = "w=1u l=0.13u ng=1"
 TGP = "w=1u l=0.13u ng=1"
+TG_WHY = "W/L 7.7: a few kOhm on"
 # Parks: hold a line at VSS; minimum L for the least leakage while the line is in use.
 PARK = "w=0.5u l=0.13u ng=1"
+PARK_WHY = "min L leaks least in use"
 
 
 def inv(out, name, a, y):
@@ -33,12 +35,12 @@ def nor2(out, name, a, b, y):
 
 
 def tg(out, name, x, y, en, enb, why):
-    out.append(f"X{name}n {x} {en} {y} VSS sg13_lv_nmos {TGN} $ {why}, NMOS side")
-    out.append(f"X{name}p {x} {enb} {y} VDD sg13_lv_pmos {TGP} $ {why}, PMOS side")
+    out.append(f"X{name}n {x} {en} {y} VSS sg13_lv_nmos {TGN} $ {why}, NMOS side; {TG_WHY}")
+    out.append(f"X{name}p {x} {enb} {y} VDD sg13_lv_pmos {TGP} $ {why}, PMOS side; {TG_WHY}")
 
 
 def park(out, name, line, gate, why):
-    out.append(f"X{name} {line} {gate} VSS VSS sg13_lv_nmos {PARK} $ {why}")
+    out.append(f"X{name} {line} {gate} VSS VSS sg13_lv_nmos {PARK} $ {why}; {PARK_WHY}")
 
 
 def main():

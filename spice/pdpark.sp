@@ -13,13 +13,13 @@ Xib2p PDD PDB VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 $ logic PMOS, L 0.5 leaks 
 Xib2n PDD PDB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ logic NMOS, min L leaks least
 * VBP park: on in PD. L = 0.5 um so that, off in use with 0.5-0.7 V across, it leaks under 1 nA
 * into VBP (0.05% of I_REF at ff, 105 C).
-Xpkbp VBP PDB VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 $ parks VBP at VDD
+Xpkbp VBP PDB VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 $ parks VBP at VDD; L 0.5 leaks under 1 nA off
 * NMOS parks: minimum L leaks least while the line is in use; W = 0.5 um pulls a line of a few pF
 * to VSS within tens of ns.
-Xpkbn VBN PDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ parks VBN
-Xpkvc VCAS PDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ parks VCAS
-Xpkgl GL PDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ parks GL
-Xpkgh GH PDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ parks GH
-Xpkcl VCL PDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ parks VCL
-Xpkch VCH PDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ parks VCH
+Xpkbn VBN PDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ parks VBN; 0.5/0.13 pulls it in tens of ns, min L leaks least
+Xpkvc VCAS PDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ parks VCAS; 0.5/0.13 pulls it in tens of ns, min L leaks least
+Xpkgl GL PDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ parks GL; 0.5/0.13 pulls it in tens of ns, min L leaks least
+Xpkgh GH PDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ parks GH; 0.5/0.13 pulls it in tens of ns, min L leaks least
+Xpkcl VCL PDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ parks VCL; 0.5/0.13 pulls it in tens of ns, min L leaks least
+Xpkch VCH PDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ parks VCH; 0.5/0.13 pulls it in tens of ns, min L leaks least
 .ends pdpark

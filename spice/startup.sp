@@ -16,13 +16,13 @@
 * Pull-up: enabled only when PD = 0. W/L = 0.15/10, the kit's least W at its greatest L, so that
 * the static sensor current once S is pulled low is small against its 0.2 uA budget (not measured
 * on its own; the supply bench's idd_ua includes it), while it still charges S (a few fF) fast.
-Xmpu S PD VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 $ weak, long pull-up, off in PD
+Xmpu S PD VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 $ weak, long pull-up, off in PD; least W, greatest L for least current
 * Sensor: W/L = 1, far stronger than MPU at VBN's operating point, so S falls close to VSS and
 * the injector's gate with it.
-Xmsn S VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ pulls S low once the loop holds
+Xmsn S VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ pulls S low once the loop holds; W/L 1 far stronger than MPU
 * S park: holds the injector's gate at VSS in power-down; minimum L leaks least when off.
-Xmsp S PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ injector off in PD
+Xmsp S PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ injector off in PD; min size, min L leaks least
 * Injector: a source follower from VDD into VBN while S is high; minimum L for the least off-state
 * leakage in PD (the pd bench prints its channel current as c_minj_na).
-Xminj VDD S VBN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ injects into VBN until the loop holds
+Xminj VDD S VBN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ injects into VBN until the loop holds; min size, min L leaks least in PD
 .ends startup

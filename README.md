@@ -22,8 +22,9 @@ transistors (hand-written SPICE, schematic only); nothing is drawn yet.
 ```
 
 - bmref (spice/bmref.sp): delta-Vov beta multiplier, MN2 = 4 x MN1 with a 10-segment rppd
-  resistor (148 kOhm) in its source; I_REF = 1 uA at typical and, in the square law,
-  gm(MN1) = 1/R, so the currents follow constant gm (gm_tracking 0.94-1.10 over all corners).
+  resistor (148.7 kOhm at tt) in its source; I_REF = 0.99 uA at tt (both from the gmr bench of
+  the CI run, see Results; schematic) and, in the square law, gm(MN1) = 1/R, so the currents
+  follow constant gm (gm_tracking 0.94-1.10 over all corners, same run).
 - startup (spice/startup.sp): an injector that drives VBN while VBN is below a sensor's threshold,
   then sits with its gate at VSS (fully off); nothing conducts in power-down.
 - biasgen (spice/biasgen.sp): PMOS legs from VBP: IM (8 I_REF) for the selected master, IC
@@ -37,11 +38,14 @@ transistors (hand-written SPICE, schematic only); nothing is drawn yet.
   10.1 um² each), with masters of 16 low units and 2 high units. Every cell is its own instance.
 - viobiasdac (spice/viobiasdac.sp): the top level.
 
+The sizes and leg currents (in units of I_REF) in the diagram and the list are the design's own;
+no figure there is measured unless it names its run.
+
 ## Results
 
 Every figure below is from the schematic (with junction areas and estimated wire loads), from the
 `signoff run signoff/viobiasdac.toml` that `make test` makes on this commit (run by `bash .ci/run`
-on a fresh clone). Its verdict
+on a fresh clone; "the CI run" elsewhere in this file and in docs/). Its verdict
 is SIGNOFF OPEN: every gating row below is met except model_agreement, which has no figure yet
 (signoff/pending); the two stretch rows are missed and gate nothing. Corners: tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs
 passives), ff_hot (ff, 1.32 V, 105 C, bcs passives); the wakeup and gm-tracking rows run each
@@ -82,7 +86,7 @@ on the way, in docs/failures.md.
 | pin | kind | meaning |
 |---|---|---|
 | VDD, VSS | supply | 1.08-1.32 V; VSS is the substrate |
-| IOUT | analog out | sinks code x LSB from the load (a diode-connected PMOS); within 2% from 0.7 V down to 0.35 V in the high range at ss_cold |
+| IOUT | analog out | sinks code x LSB from the load (a diode-connected PMOS); 0.96% change from 0.7 V down to 0.35 V in the high range at ss_cold (compliance row of the CI run, schematic; limit 2%) |
 | D4..D0 | static CMOS in | code, D4 the MSB |
 | RANGE | static CMOS in | 0: LSB 0.5 uA (full scale 15.5 uA); 1: LSB 4 uA (124 uA) |
 | PD | static CMOS in | 1: power-down, every gate line parked at a rail, IOUT open; 0: on |

@@ -46,3 +46,31 @@ existed, with a throwaway deck of the same form as benches/wakeup.sp.
   solver all gave the same dnl_lsb and saved 15% at best (KLU), or cost more.
 - Fix: none yet; the time is recorded in README.md ("CI time") and the design review's DR-8 stays
   open in docs/review.md.
+
+## 6. The start-up injector peaks below its budget (all corners)
+- Symptom: the startup bench (the CI run's `signoff run`, schematic) prints the injector's peak at
+  2.4-4.0 x the final I_REF (inject_peak_ramp_iref, inject_peak_pd_iref) at tt, ss_cold and
+  ff_hot, against the architecture's budget of at least 10 x until the loop holds.
+- Cause: the sensor MSN starts to pull S, the injector's gate, down as soon as VBN rises, so the
+  injector weakens while the loop is still taking over; its peak is set by MPU against MSN, not by
+  the injector's size.
+- Fix: none yet. The start-up rows and wake-up hold at every corner and the injector ends fully
+  off; the budget stays open in docs/review.md.
+
+## 7. Code-0 current over budget in the low range at ff_hot
+- Symptom: the dc bench (the CI run, schematic) prints 0.68 uA at code 0 in the low range at
+  ff_hot, 0.77 of its LSB there, against a budget of 0.2 LSB (DR-4); the high range is at 0.14 LSB.
+- Cause: leakage at 105 C of the off cells into IOUT. Which part comes from the selected array's
+  off source devices, the unselected array's two-off stacks or drain junctions has not been
+  separated by a run yet.
+- Fix: none yet; range_ratio holds (7.87 at ff_hot) and the model is to take the offset per range.
+
+## 8. Saturation margins below the kit's V_DSsat (master cascode; source devices at ff_hot)
+- Symptom: the dc bench (the CI run, schematic) prints the master cascode's V_DS - V_DSsat at -5 to
+  -33 mV at all three corners, and the source devices' at -35 to -56 mV at ff_hot (budget
+  V_DSsat + 50 mV, DR-6).
+- Cause: the master cascode's V_DS is GL - V_X, about 0.07-0.17 V, while the low-voltage cascode
+  needs V_X above the source device's V_DSsat; at ff_hot the overdrive under constant gm is largest
+  and V_X (0.20-0.21 V) is below the source devices' V_DSsat.
+- Fix: none yet. fs_typical, range_ratio, dnl and compliance hold; the margins stay open in
+  docs/review.md.
