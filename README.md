@@ -116,7 +116,7 @@ PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff
 
 From `bash .ci/run` on a fresh clone of this commit with an empty HOME (its `make test`), on 8
 cores (runs of one check go in parallel; seconds are each run's own wall time under that load;
-run-seconds are their sum). The whole run took 33.8 min: inside CI's 120 min, over its 30 min
+run-seconds are their sum). The whole run took 33.2 min: inside CI's 120 min, over its 30 min
 aim. Most of it is the dnl bench, twice: once for the row and
 once under the bit3_on_gl2 fault, whose runs went four at a time. A dnl run's transient takes about
 3 s; its 32 operating points take about 20 s, since each needs ngspice's gmin stepping (direct
@@ -125,20 +125,20 @@ the KLU solver and DC sweeps were tried by hand and saved 15% at best).
 
 | row (bench) | runs | seconds a run (mean) | run-seconds |
 |---|---|---|---|
-| wakeup, wakeup_1us, wakeup_overshoot, cascode_lead (wakeup) | 18 | 12 | 211 |
-| dnl (dnl) | 180 | 29 | 5251 |
-| gm_tracking, gmr_typical (gmr) | 20 | 4.7 | 94 |
-| compliance (compliance) | 1 | 5.4 | 5 |
-| supply_current (supply) | 1 | 26 | 26 |
-| pd_current (pd) | 1 | 6.7 | 7 |
-| fs_typical, range_ratio (dc) | 3 | 23 | 69 |
-| startup_fast, startup_slow (startup) | 6 | 33 | 198 |
-| ref_loop (loopgain) | 3 | 17 | 50 |
+| wakeup, wakeup_1us, wakeup_overshoot, cascode_lead (wakeup) | 18 | 13 | 233 |
+| dnl (dnl) | 180 | 31 | 5500 |
+| gm_tracking, gmr_typical (gmr) | 20 | 4.1 | 83 |
+| compliance (compliance) | 1 | 5.5 | 5 |
+| supply_current (supply) | 1 | 22 | 22 |
+| pd_current (pd) | 1 | 4.8 | 5 |
+| fs_typical, range_ratio (dc) | 3 | 19 | 56 |
+| startup_fast, startup_slow (startup) | 6 | 29 | 174 |
+| ref_loop (loopgain) | 3 | 12 | 36 |
 | fs_supply (supply_sens) | 3 | 21 | 64 |
-| spec check in all (wall) | | | 754 |
-| fault ref_segment_missing (fs_typical, dc) | 1 | 20 | 20 (wall 20) |
-| fault bit3_on_gl2 (dnl) | 180 | 28 | 5069 (wall 1272) |
-| `make test` in all (wall) | | | 2028 |
+| spec check in all (wall) | | | 780 |
+| fault ref_segment_missing (fs_typical, dc) | 1 | 17 | 17 (wall 17) |
+| fault bit3_on_gl2 (dnl) | 180 | 27 | 4798 (wall 1207) |
+| `make test` in all (wall) | | | 1990 |
 
 ## Layout of the repository
 

@@ -37,7 +37,7 @@ existed, with a throwaway deck of the same form as benches/wakeup.sp.
   for the kit's models; every bench runs with them.
 
 ## 5. The dnl bench's operating points cost more than its transient (CI time)
-- Symptom: `bash .ci/run` on a fresh clone (its make test) took 33.8 min, over the 30 min aim;
+- Symptom: `bash .ci/run` on a fresh clone (its make test) took 33.2 min, over the 30 min aim;
   a dnl run takes about 23 s alone, of which the transient at code 31 is about 3 s.
 - Cause: every `op` in the bench starts from the zero state, where direct Newton iteration does
   not converge on this circuit, so ngspice runs dynamic gmin stepping for each of the 32 codes

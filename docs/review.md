@@ -17,7 +17,7 @@ and 105 C.
 | DR-5 | pd_current: wide MN2 and the injector across the supply in PD | NMOS switch MSW (gate PDB) in series at MN2's drain; the injector's gate held at VSS by MSP in PD and its pull-up MPU off | pd_current row at ff_hot: 29.4-32.6 nA over codes 0/31 and both ranges (limit 300, budget 150); the pd bench prints each named contributor's channel current (c_mn2_na, c_msw_na, c_minj_na, ...) | held |
 | DR-6 | headroom binds at ff/105 C too; master cascode margin | VCAS from a two-diode stack so that V_X falls with temperature (0.30-0.31 V at ss_cold, 0.25 V at tt, 0.20-0.21 V at ff_hot); the dc bench prints every line and the saturation margins V_DS - V_DSsat of the master's and bit 4's first cell's devices | dc bench: master cascode margin -25 to -33 mV at tt and ss_cold, -5 to -25 mV at ff_hot; source devices +75 to +197 mV at tt and ss_cold but -35 to -56 mV at ff_hot; compliance row 0.96% at ss_cold (limit 2%) | open: the master cascode sits below the kit model's V_DSsat at every corner and the source devices below it at ff_hot (budget: V_DSsat + 50 mV); the crossing run ff/105 C/1.08 V is not recorded (signoff/pending: crossings) |
 | DR-7 | gate line slew and C/gm at ss/-40 C | IM = 8 uA (8 units of MP1) into 16 low units or 2 high units; gate lines are the masters' own gates plus the selected bits' | wakeup row: t_gl_us 1.12-1.37 us and t_settle_us 1.39-1.55 us at ss_cold; 0.89-1.16 us and 1.10-1.31 us at tt (limit 3 us; the stretch row's 1 us is missed) | held for the 3 us row |
-| DR-8 | dnl CI time | the dnl bench takes codes 0-31 as DC operating points in one ngspice run after one transient at code 31, and prints no figure unless the code-31 op carries the transient's current and every op the transient's I_REF within 0.1% | README, "CI time": 180 dnl runs of about 29 s each, once for the row and once under the bit3_on_gl2 fault; make test 33.8 min in all | open: inside CI's 120 min but over the 30 min aim; each operating point needs gmin stepping (about 0.6 s), so the 32 of a run cost more than its transient |
+| DR-8 | dnl CI time | the dnl bench takes codes 0-31 as DC operating points in one ngspice run after one transient at code 31, and prints no figure unless the code-31 op carries the transient's current and every op the transient's I_REF within 0.1% | README, "CI time": 180 dnl runs of about 27-31 s each, once for the row and once under the bit3_on_gl2 fault; make test 33.2 min in all | open: inside CI's 120 min but over the 30 min aim; each operating point needs gmin stepping (about 0.6 s), so the 32 of a run cost more than its transient |
 | DR-9 | the gmr bench's typical constant goes stale | project row gmr_typical: gmr_rel at tt, 27 C within 1.000 +- 0.005 in both ranges; the constants are cited in the bench with the run that made them | gmr_typical row: 1.000 in both ranges | held |
 
 ## Departures from the architecture's port lists
@@ -34,4 +34,4 @@ and 105 C.
 - Code-0 current in the low range at ff_hot, 0.77 LSB against 0.2 LSB (DR-4 above).
 - Saturation margins of the master cascode (every corner) and of the source devices (ff_hot)
   (DR-6 above).
-- CI time, 33.8 min against 30 (DR-8 above).
+- CI time, 33.2 min against 30 (DR-8 above).
