@@ -1,15 +1,19 @@
 # viobiasdac: netlists, benches and sign-off.
 #   make netlists  type out the generated netlists into build/gen (signoff compares them with spice/)
+#   make gds       draw dac_core into build/gds/dac_core.gds (KLayout, the kit's PCells)
+#   make layout-png  picture of that layout in docs/
 #   make sim       every bench once at the typical corner, with the figures it prints
 #   make test      what CI runs: `signoff run` on every configuration in signoff/, then the open list
 # `signoff` is the project's sign-off command (see README.md); only SIGNOFF PASS is signed off.
 
 PYTHON  ?= python3
+# a Python with the klayout module
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc wakeup dnl gmr compliance supply pd startup loopgain supply_sens
 
-.PHONY: all netlists sim test clean
+.PHONY: all netlists gds layout-png sim test clean
 
 all: netlists
 
@@ -19,6 +23,14 @@ build/gen/%.sp: spice/gen_%.py
 	@mkdir -p $(dir $@)
 	$(PYTHON) $< > $@
 
+# Always redrawn (two seconds): a planted layout fault must reach the GDS whatever the file times.
+gds:
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/dac_core.py build/gds/dac_core.gds
+
+layout-png: gds
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/dac_core.gds docs/dac_core_layout.png
+
 sim: netlists
 	@for b in $(BENCHES); do \
 	  echo "== $$b (tt)"; \
@@ -27,7 +39,7 @@ sim: netlists
 
 # Every configuration runs whole, even after one fails; the open list is printed either way, and
 # the target fails if any run did.
-test: netlists
+test: netlists gds
 	@status=0; \
 	for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \

@@ -21,10 +21,6 @@ ARRAYS = {
               tag_src="high source, 10 um2 for matching", tag_cas="high cascode, W/L 4 (8x low) at the low L", ng_cas=2),
 }
 BITS = 5
-# Estimated wire loads (fF), until the core is drawn and extracted: about 150 um of Metal2 per
-# shared line at 0.2 fF/um, 60 um per bit line, 250 um on the output.
-WIRE = {"GL": 30, "GH": 30, "VCL": 30, "VCH": 30, "IOUT": 50}
-WIRE_BIT = 12
 
 
 def cell(lines, array, name, gate, drain):
@@ -32,6 +28,16 @@ def cell(lines, array, name, gate, drain):
     (ws, ls), (wc, lc) = a["src"], a["cas"]
     lines.append(f"X{name}s x{name} {gate} VSS VSS sg13_lv_nmos w={ws} l={ls} ng=1 $ {a['tag_src']}")
     lines.append(f"X{name}c {drain} {a['casc']} x{name} VSS sg13_lv_nmos w={wc} l={lc} ng={a['ng_cas']} $ {a['tag_cas']}")
+
+
+def cells():
+    """Every unit cell as (array, group, name, gate, drain); group is "m" for the master or the bit."""
+    for array, a in ARRAYS.items():
+        for i in range(a["master"]):
+            yield array, "m", f"{array.lower()}m{i}", a["gate"], a["gate"]
+        for k in reversed(range(BITS)):
+            for i in range(2 ** k):
+                yield array, k, f"{array.lower()}{k}_{i}", f"{a['gate']}{k}", "IOUT"
 
 
 def main():
@@ -54,20 +60,14 @@ def main():
         out += ["*", f"* {a['why_src']}: source w={ws} l={ls}", f"* {a['why_cas']}: cascode w={wc} l={lc}",
                 f"* {a['why_master']}"]
     out.append(".subckt dac_core " + " ".join(ports))
-    for array, a in ARRAYS.items():
-        out.append(f"* ---- {array} master: {a['master']} units, drains tied to {a['gate']} ----")
-        for i in range(a["master"]):
-            cell(out, array, f"{array.lower()}m{i}", a["gate"], a["gate"])
-        for k in reversed(range(BITS)):
-            out.append(f"* ---- {array} bit {k}: {2 ** k} units ----")
-            for i in range(2 ** k):
-                cell(out, array, f"{array.lower()}{k}_{i}", f"{a['gate']}{k}", "IOUT")
-    out.append("* ---- estimated wire loads (estimates, not extracted) ----")
-    for net, ff in WIRE.items():
-        out.append(f"Cw{net.lower()} {net} VSS {ff}f $ wire-load estimate, see generator")
-    for k in range(BITS):
-        out.append(f"Cwgl{k} GL{k} VSS {WIRE_BIT}f $ wire-load estimate, 60 um bit line")
-        out.append(f"Cwgh{k} GH{k} VSS {WIRE_BIT}f $ wire-load estimate, 60 um bit line")
+    heading = None
+    for array, group, name, gate, drain in cells():
+        a = ARRAYS[array]
+        if (array, group) != heading:
+            heading = (array, group)
+            out.append(f"* ---- {array} master: {a['master']} units, drains tied to {a['gate']} ----" if group == "m"
+                       else f"* ---- {array} bit {group}: {2 ** group} units ----")
+        cell(out, array, name, gate, drain)
     out.append(".ends dac_core")
     print("\n".join(out))
 
