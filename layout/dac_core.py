@@ -242,7 +242,8 @@ def tie_strip(x1, x2, y):
 
 def bus(net, y, xs, x_label=None):
     """M2 bus at y through the via2s at xs, to x_label where it is a port."""
-    lo, hi = min(xs) - 0.145, max(xs) + 0.145
+    # a port with no cell on it (a slip planted in the generator) still gets its labelled piece
+    lo, hi = (min(xs) - 0.145, max(xs) + 0.145) if xs else (x_label - 0.5, x_label + 0.5)
     if x_label is not None:
         lo, hi = min(lo, x_label), max(hi, x_label)
     box("Metal2", lo, y - TRACK / 2, hi, y + TRACK / 2)
@@ -298,11 +299,10 @@ def main(out):
             yb = top_levels.get(net, bot_levels.get(net))
             track(tx, ys + [yb])
             by_net.setdefault(net, []).append(tx)
-        for net, xs in by_net.items():
-            if net == "IOUT":
-                iout_x += xs
-                continue
-            bus(arr["net_of"][net], top_levels.get(net, bot_levels.get(net)), xs, edge)
+        iout_x += by_net.get("IOUT", [])
+        for net in TOP_INNER + TOP_OUTER + BOT_INNER + BOT_OUTER:
+            if net != "IOUT":
+                bus(arr["net_of"][net], top_levels.get(net, bot_levels.get(net)), by_net.get(net, []), edge)
     bus("IOUT", top_levels["IOUT"], iout_x, left)
     label("VSS", left + 0.6, (vss_top[2] + vss_top[3]) / 2)
     ly.write(out)

@@ -74,3 +74,46 @@ existed, with a throwaway deck of the same form as benches/wakeup.sp.
   and V_X (0.20-0.21 V) is below the source devices' V_DSsat.
 - Fix: none yet. fs_typical, range_ratio, dnl and compliance hold; the margins stay open in
   docs/review.md.
+
+## 9. Activ and Metal2 0.19-0.20 um apart across the low array's slots (DRC)
+- Symptom: the kit's deck (`signoff run signoff/dac_core.toml --only drc`) found 144 Act.b and 31
+  M2.b errors, all on the boundaries between low-array slots.
+- Cause: the slot pitch (11.85 um) was set by the Metal1 space alone; the cascode's Activ then sat
+  0.19 um from the next source device's, and a drain stub's end 0.20 um from the next VSS stub.
+- Fix: low slot pitch 11.9 um.
+
+## 10. Via1 off the 5 nm grid in the substrate tie strips (DRC)
+- Symptom: 384 via1_drw_Offgrid errors, all in the rows of vias that join the VSS buses to the
+  ptap1 strips.
+- Cause: the via positions were the strip's length divided evenly, which falls between grid points.
+- Fix: each position rounded to 10 nm.
+
+## 11. A high-range dummy shorted the stack node of the cell above it (LVS)
+- Symptom: `signoff extract signoff/dac_core.toml`: 147 devices in the layout against 160, IOUT
+  lacking 8 sources/drains, GH4 and GH3 lacking gates; some high cells' source drains on VSS.
+- Cause: the high slots interlock (3.95 um pitch): a cell's stack bar runs under it, beside the
+  gate pad of the cell below. A dummy's tie line ran across the whole cell at that gate pad's
+  height and so reached the stack bar of the cell above.
+- Fix: high-range dummies tie every terminal on a line at the cascode gate pad's height, with a
+  drop to the source gate pad; 160 devices and 16 ports match.
+
+## 12. The core's full-scale gain is 2-4% high at ff_hot (schematic and extracted core)
+- Symptom: core_gain (signoff/dac_core.toml) is 1.036 in the low range and 1.019 in the high range
+  at ff_hot (limit 1.01), on the extracted core and on the schematic alike; 1.002-1.005 at tt and
+  ss_cold.
+- Cause: two parts, from hand runs of the core_gain deck at ff_hot (schematic) with code 0 and with
+  probes on the stack nodes. The code-0 current, 0.68 uA (low) and 0.97 uA (high), is 2.5% and 0.5%
+  of full scale. The rest, 1.0% and 1.5%, is the output cells' stack nodes sitting 14 mV above the
+  master's (0.220 against 0.206 V low, 0.214 against 0.200 V high): their cascodes' drains are at
+  IOUT (0.75 V), the master's at its gate line (0.36-0.37 V), and the source devices are below
+  V_DSsat at ff_hot (entry 8), so their current follows V_DS.
+- Fix: none in the layout (the sizes and topology are the circuit's); the row is on
+  signoff/pending. Entries 7 and 8 are its causes.
+
+## 13. A netlist-only fault stops reaching the simulation once the core is drawn
+- Symptom: with dac_core's layout key in signoff/viobiasdac.toml, the models configuration
+  simulates the core extracted from build/gds/dac_core.gds; the bit3_on_gl2 fault patched only
+  spice/dac_core.sp, which is then no longer simulated.
+- Cause: the layout script takes its nets from the generator, not from the committed netlist.
+- Fix: the fault patches spice/gen_dac_core.py and its committed output alike, and its build is
+  `make gds`, so the slip reaches the drawn core too.
