@@ -12,7 +12,7 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 import gen_dac_core as gen  # noqa: E402
 
-LAYER = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "Metal1": (8, 0), "Via1": (19, 0),
+LAYER = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "Metal1": (8, 0), "Metal1.text": (8, 25), "Via1": (19, 0),
          "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25), "Via2": (29, 0), "Metal3": (30, 0)}
 NETS = ["VSS", "G", "G0", "G1", "G2", "G3", "G4", "VC", "IOUT"]
 
@@ -105,6 +105,12 @@ class Unit:
                 box("Metal1", x + b.left, y - 0.45, x + b.right, y + b.bottom + 0.01)
         gate_contact(x + self.cx, y + self.cy)
 
+    def name_stack(self, x, y, net):
+        """Labels the stack node with the schematic's name, so benches can probe it when extracted."""
+        sd, cs = self.src_strips[1], self.cas_strips[0]
+        yy = y + (sd.bottom + cs.top) / 2 if self.ng == 1 else y - 0.345
+        top.shapes(L["Metal1.text"]).insert(db.DText(net, db.DTrans(x + (sd.left + cs.right) / 2, yy)))
+
     def tie(self, x, y):
         """A dummy: every terminal to one Metal1 line across the cell at yl."""
         yl = self.yl
@@ -169,7 +175,7 @@ def draw_array(array, x0, y_top):
     cells = [c for c in gen.cells() if c[0] == array]
     groups = {}
     for _, group, name, gate, drain in cells:
-        groups.setdefault(group, []).append((gate, drain))
+        groups.setdefault(group, []).append((name, gate, drain))
     plan = centroid_plan(nc, nr, px, py, len(groups["m"]), gen.BITS)
     net_of = {"G": a["gate"], "VC": a["casc"], "IOUT": "IOUT", "VSS": "VSS",
               **{f"G{k}": f"{a['gate']}{k}" for k in range(gen.BITS)}}
@@ -191,7 +197,8 @@ def draw_array(array, x0, y_top):
                     stub(y + Y_A, x + unit.s.center().x, x + track_x["VSS"])
                     tracks.setdefault((x, "VSS"), []).append(y + Y_A)
                 continue
-            gate, drain = groups[g][taken[g]]
+            name, gate, drain = groups[g][taken[g]]
+            unit.name_stack(x, y, f"x{name}")
             taken[g] += 1
             centres.setdefault(g, []).append((x + unit.right / 2, y + (unit.top + unit.bottom) / 2))
             for term_x, yy, net in ((unit.s.center().x, y + Y_A, "VSS"), (unit.d.center().x, y + Y_A, local[drain]),

@@ -63,7 +63,9 @@ spice/gen_dac_core.py, so a wiring slip in the generator reaches the schematic a
   tracks end on Metal2 buses above the array (IOUT, G4, G3, G2, shared by both arrays) and below it
   (VC, G, G0, G1, each array's own). Substrate ties: a ptap1 strip above and below each array
   under a 0.5 um Metal2 VSS bus. Ports are labelled on Metal2: the low range's, IOUT and VSS at
-  the left edge, the high range's at the right.
+  the left edge, the high range's at the right. Each cell's stack node carries its schematic name
+  as a Metal1 label (x<cell>), so a bench can probe it on the extracted core (v(xcore.xlm0));
+  device probes (@n...) are renumbered by extraction and need the schematic.
 
 Figures of `signoff run signoff/dac_core.toml` on this commit (verdict SIGNOFF OPEN, 15 s in all)
 and of the layout script's own print (`make gds`):
@@ -78,6 +80,12 @@ and of the layout script's own print (`make gds`):
 | farthest N+ point from a substrate tie (LU.b, 20 um) | 16.68 um | layout script |
 | least spacing beside wide lines | Metal2: 0.300 um beside the 0.5 um VSS buses (rule 0.24); no Metal3 line over 0.39 um; no Metal1 line over 0.3 um with a neighbour over a run above 1 um; no line over 10 um | layout script |
 | core_gain (I(IOUT, code 31) / I(IM) over 31/16 or 31/2) | low / high range: 1.0038 / 1.0045 at tt, 1.0020 / 1.0028 at ss_cold, 1.0360 / 1.0194 at ff_hot (limits 0.99-1.01) | spec, extracted core |
+
+On the extracted core in the models configuration (hand runs, `signoff sim
+signoff/viobiasdac.toml BENCH --corner tt`, not a CI run): wakeup t_settle_us 1.102-1.308 us over
+both ranges and -40/27/105 C (schematic without wire loads: 1.101-1.305 us); dnl worst 0.164 LSB
+in 30 samples of both ranges (the CI run's schematic with estimated wire loads: 0.160 LSB). The dc
+bench gives no figure on the extracted core: it probes devices inside the core.
 
 core_gain misses at ff_hot, on the schematic by the same figures: signoff/pending and
 docs/failures.md (entry 12) give the cause. The fault msb_drain_open (one MSB cell's drain strap

@@ -101,8 +101,8 @@ existed, with a throwaway deck of the same form as benches/wakeup.sp.
 - Symptom: core_gain (signoff/dac_core.toml) is 1.036 in the low range and 1.019 in the high range
   at ff_hot (limit 1.01), on the extracted core and on the schematic alike; 1.002-1.005 at tt and
   ss_cold.
-- Cause: two parts, from hand runs of the core_gain deck at ff_hot (schematic) with code 0 and with
-  probes on the stack nodes. The code-0 current, 0.68 uA (low) and 0.97 uA (high), is 2.5% and 0.5%
+- Cause: two parts, from hand runs of the core_gain deck at ff_hot with code 0 (schematic) and with
+  probes on the stack nodes (schematic and extracted core, the same figures). The code-0 current, 0.68 uA (low) and 0.97 uA (high), is 2.5% and 0.5%
   of full scale. The rest, 1.0% and 1.5%, is the output cells' stack nodes sitting 14 mV above the
   master's (0.220 against 0.206 V low, 0.214 against 0.200 V high): their cascodes' drains are at
   IOUT (0.75 V), the master's at its gate line (0.36-0.37 V), and the source devices are below
