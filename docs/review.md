@@ -2,8 +2,8 @@
 
 Each finding of the plan's design review (the project's design review, "Design review of the
 plan"), what the circuit does about it, and the run that shows it holds, or "open" with the reason.
-All figures are from the schematic (no block is drawn yet), from the `signoff run
-signoff/viobiasdac.toml` that `make test` makes on this commit's sources (the CI run), unless a
+All figures are from the schematic (before dac_core was drawn), from the `signoff run
+signoff/viobiasdac.toml` that `make test` made on the commit before the layout (the CI run), unless a
 line names another run. Corners: tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives),
 ff_hot (ff, 1.32 V, 105 C, bcs passives); the wakeup and gmr rows also run each corner at -40, 27
 and 105 C.
