@@ -165,8 +165,9 @@ def centroid_plan(nc, nr, px, py, master, bits):
 
 
 def draw_array(array, x0, y_top):
-    """Places one array with its ring, tracks and ties; its top content edge at y_top. Returns what
-    the buses need: tracks per net, the bottom band's levels and the array's extent."""
+    """Places one array with its ring, stubs and bottom tie strip, its top content edge at y_top.
+    Returns what the tracks and buses need: each column's via heights per net, the bottom strip's
+    height, the array's extent and its groups' centroid offsets."""
     cfg, unit = ARRAY[array], UNITS[array]
     a = gen.ARRAYS[array]
     px, py = cfg["px"], cfg["py"]
