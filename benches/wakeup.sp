@@ -1,13 +1,4 @@
 viobiasdac wakeup: power-down release to 1% of the final output current, full-scale code
-* Range {range_hi}. The supply is up from t = 0 with PD high; PD falls at 2 us (1 ns edge through
-* 1 kOhm). The run ends 30 us later, over 10x the expected settling, and the final current is the
-* mean over its last 0.5 us.
-* t_settle_us: the last time the output leaves +-1% of final, after the 50% point of the PD pin's
-*   edge (interpolated between time points).
-* overshoot: peak output over final.
-* t_vc_us, t_gl_us: first time after the PD edge at which the selected range's cascode line
-*   (VCL or VCH) and master gate line (GL or GH) reach 99% of their final values (DR-2: t_vc_us
-*   must come before t_gl_us); vc_lead_us = t_gl_us - t_vc_us.
 .include ../spice/viobiasdac.sp
 .param range_hi=0
 .csparam rh={range_hi}
@@ -17,6 +8,7 @@ vdd vddn 0 {vdd}
 vld vddl 0 {vdd}
 vhi hi 0 {vdd}
 vrg rgs 0 {vdd*range_hi}
+* PD falls at 2 us
 vpd pds 0 dc 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 rpd pd pds 1k
 rrg rg rgs 1k
@@ -27,12 +19,13 @@ rd1 d1 hi 1k
 rd0 d0 hi 1k
 xdut vddn 0 io d4 d3 d2 d1 d0 rg pd viobiasdac
 vim ld io 0
-* load: the range's diode-connected PMOS, 8 um per finger, 1 finger low and 8 high
+* load: 8 um a finger, 1 finger low, 8 high
 xld ld ld vddl vddl sg13_lv_pmos w={8u+56u*range_hi} l=1u ng={1+7*range_hi}
 cld ld 0 2p
 
 .control
-save i(vim) v(pd) v(xdut.vcl) v(xdut.vch) v(xdut.gl) v(xdut.gh)
+save i(vim) v(pd) v(xdut.vbp) v(xdut.vcl) v(xdut.vch) v(xdut.gl) v(xdut.gh)
+* 30 us after the edge: over 10x the expected settling
 tran 5n 32u 0 20n
 let n = length(time)-1
 let tend = time[n]
@@ -41,7 +34,7 @@ if tend < 31.99e-6
 else
   let iout = i(vim)
   let idx = vector(length(time))
-  * the PD pin's 50% point, first fall after 1.9 us
+  * PD pin's 50% point
   let pdn = (v(pd) lt 0.5*vsup) * (time gt 1.9e-6)
   let kp = vecmin(idx + (1 - pdn)*1e9)
   let ta = time[kp-1]
@@ -49,9 +42,8 @@ else
   let va = v(pd)[kp-1]
   let vb = v(pd)[kp]
   let tpd = ta + (tb - ta)*(va - 0.5*vsup)/(va - vb)
-  * final: mean over the last 0.5 us
   meas tran ifin avg i(vim) from=31.5u to=32u
-  * last exit from +-1%: last index out of the band, then the crossing to the next point
+  * last exit from +-1%
   let band = 0.01*ifin
   let dev = abs(iout - ifin)
   let out = dev gt band
@@ -68,7 +60,30 @@ else
     print t_settle_us
     let overshoot = vecmax(iout)/ifin
     print overshoot
-    * the selected range's lines
+    * first rise to 10% of final output
+    let ups = (iout ge 0.1*ifin) * (time gt tpd)
+    let ks = vecmin(idx + (1 - ups)*1e9)
+    if ks > n
+      echo "wakeup: the output never reached 10% of final"
+    else
+      let ts = time[ks-1] + (time[ks] - time[ks-1])*(0.1*ifin - iout[ks-1])/(iout[ks] - iout[ks-1])
+      let t_start_us = (ts - tpd)*1e6
+      print t_start_us
+    end
+    * VBP within 10% of its swing from VDD
+    let vbp = v(xdut.vbp)
+    meas tran vbfin avg v(xdut.vbp) from=31.5u to=32u
+    let vbth = vbfin + 0.1*(vsup - vbfin)
+    let dnr = (vbp le vbth) * (time gt tpd)
+    let kr = vecmin(idx + (1 - dnr)*1e9)
+    if kr > n
+      echo "wakeup: VBP never came within 10% of its swing"
+    else
+      let tr = time[kr-1] + (time[kr] - time[kr-1])*(vbp[kr-1] - vbth)/(vbp[kr-1] - vbp[kr])
+      let t_ref_us = (tr - tpd)*1e6
+      print t_ref_us
+    end
+    * selected range's lines to 99%
     let vc = (1 - rh)*v(xdut.vcl) + rh*v(xdut.vch)
     let vg = (1 - rh)*v(xdut.gl) + rh*v(xdut.gh)
     meas tran vcfin avg vc from=31.5u to=32u
@@ -100,7 +115,8 @@ else
     let ifin_ua = ifin*1e6
     let vc_final = vcfin
     let vg_final = vgfin
-    print ifin_ua vc_final vg_final
+    let vbp_final = vbfin
+    print ifin_ua vc_final vg_final vbp_final
   end
 end
 quit
