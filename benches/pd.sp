@@ -1,11 +1,4 @@
 viobiasdac pd: power-down current into the supply pin, output held at 0.7 V
-* PD = 1 for the whole run. Four copies of the IP, each on its own supply source: low range at
-* codes 0 and 31, high range at codes 0 and 31 (the code and range pins are driven, so their logic
-* sits in a defined state). Each IOUT is held at 0.7 V by a source through a 0 V meter. The figures
-* are means over the last 0.5 us of a 2 us transient. Prints ipd_na four times (and under a name
-* for each case), the IOUT leakage of each copy, and, for copy d, the channel currents of the
-* contributors that design review DR-5 names: MN2 and its series switch, the injector, the PMOS
-* mirror and legs, the start-up pull-up, the VBP park.
 .include ../spice/viobiasdac.sp
 
 vdda vdda 0 {vdd}
@@ -64,8 +57,10 @@ save i(vdda) i(vddb) i(vddc) i(vddd) i(vima) i(vimb) i(vimc) i(vimd)
 + @n.xd.xref.xmn2.nsg13_lv_nmos[ids] @n.xd.xref.xmsw.nsg13_lv_nmos[ids]
 + @n.xd.xref.xmn1.nsg13_lv_nmos[ids] @n.xd.xref.xmp1.nsg13_lv_pmos[ids]
 + @n.xd.xref.xmp2.nsg13_lv_pmos[ids] @n.xd.xsu.xminj.nsg13_lv_nmos[ids]
-+ @n.xd.xsu.xmpu.nsg13_lv_pmos[ids] @n.xd.xbias.xmpim.nsg13_lv_pmos[ids]
++ @n.xd.xsu.xmpu1.nsg13_lv_pmos[ids] @n.xd.xsu.xmjn.nsg13_lv_pmos[ids]
++ @n.xd.xbias.xmpim.nsg13_lv_pmos[ids]
 + @n.xd.xbias.xmpic.nsg13_lv_pmos[ids] @n.xd.xpark.xpkbp.nsg13_lv_pmos[ids]
+* PD = 1 throughout; means over the last 0.5 us
 tran 10n 2u 0 50n
 let tend = time[length(time)-1]
 if tend < 1.99e-6
@@ -99,7 +94,7 @@ else
   let iout_pd_hi0_na = mc*1e9
   let iout_pd_hi31_na = md*1e9
   print iout_pd_lo0_na iout_pd_lo31_na iout_pd_hi0_na iout_pd_hi31_na
-  * contributors in copy d (high range, code 31), |channel current| at the end of the run, nA
+  * contributors in copy d, |channel current| at the end, nA
   let n = length(time)-1
   let c_mn2_na = abs(@n.xd.xref.xmn2.nsg13_lv_nmos[ids][n])*1e9
   let c_msw_na = abs(@n.xd.xref.xmsw.nsg13_lv_nmos[ids][n])*1e9
@@ -107,11 +102,12 @@ else
   let c_mp1_na = abs(@n.xd.xref.xmp1.nsg13_lv_pmos[ids][n])*1e9
   let c_mp2_na = abs(@n.xd.xref.xmp2.nsg13_lv_pmos[ids][n])*1e9
   let c_minj_na = abs(@n.xd.xsu.xminj.nsg13_lv_nmos[ids][n])*1e9
-  let c_mpu_na = abs(@n.xd.xsu.xmpu.nsg13_lv_pmos[ids][n])*1e9
+  let c_mpu_na = abs(@n.xd.xsu.xmpu1.nsg13_lv_pmos[ids][n])*1e9
+  let c_mjn_na = abs(@n.xd.xsu.xmjn.nsg13_lv_pmos[ids][n])*1e9
   let c_mpim_na = abs(@n.xd.xbias.xmpim.nsg13_lv_pmos[ids][n])*1e9
   let c_mpic_na = abs(@n.xd.xbias.xmpic.nsg13_lv_pmos[ids][n])*1e9
   let c_pkbp_na = abs(@n.xd.xpark.xpkbp.nsg13_lv_pmos[ids][n])*1e9
-  print c_mn2_na c_msw_na c_mn1_na c_mp1_na c_mp2_na c_minj_na c_mpu_na c_mpim_na c_mpic_na c_pkbp_na
+  print c_mn2_na c_msw_na c_mn1_na c_mp1_na c_mp2_na c_minj_na c_mpu_na c_mjn_na c_mpim_na c_mpic_na c_pkbp_na
 end
 quit
 .endc

@@ -1,18 +1,9 @@
 viobiasdac startup: full scale after a supply ramp, against full scale after a power-down release
-* Range {range_hi}, code 31, PD = 0 during the ramp. Two copies of the IP in one transient, each
-* with its own supply, which ramps from 0 to {vdd}: copy f in 10 ns, copy s in 100 us (both from
-* 0.1 us). Each load (the range's diode-connected PMOS plus 2 pF) has its own source, ramped like
-* the IP's supply. The pins driven high (D4..D0, and RANGE in the high range) are tied to the
-* copy's ramping supply through 1 kOhm, so none sits above the supply. 10 us after its ramp each
-* copy's output is measured (mean over 0.5 us); then PD is pulsed high for 5 us, and 15 us after
-* the release the output is measured again.
-*   ratio_fast = I(10 us after the 10 ns ramp) / I(after the PD release), copy f
-*   ratio_slow = the same for the 100 us ramp, copy s
-*   inject_ua  = the injector's current at the end of the run (copy f; copy s as inject_slow_ua)
 .include ../spice/viobiasdac.sp
 .param range_hi=0
 
-* copy f: 10 ns ramp at 0.1 us; measured at 9.61-10.11 us; PD high 12-17 us; measured 31.5-32 us
+* copy f: 10 ns ramp at 0.1 us; PD high 12-17 us
+* High pins follow the copy's own ramping supply, so none sits above it.
 vddf vddf 0 pwl(0 0 0.1u 0 0.11u {vdd})
 vldf vldf 0 pwl(0 0 0.1u 0 0.11u {vdd})
 vpdf pdfs 0 pwl(0 0 12u 0 12.001u {vdd} 17u {vdd} 17.001u 0)
@@ -29,8 +20,7 @@ vimf ldf iof 0
 xldf ldf ldf vldf vldf sg13_lv_pmos w={8u+56u*range_hi} l=1u ng={1+7*range_hi}
 cldf ldf 0 2p
 
-* copy s: 100 us ramp from 0.1 us; measured at 109.6-110.1 us; PD high 112-117 us; measured
-* 131.5-132 us
+* copy s: 100 us ramp from 0.1 us; PD high 112-117 us
 vdds vdds 0 pwl(0 0 0.1u 0 100.1u {vdd})
 vlds vlds 0 pwl(0 0 0.1u 0 100.1u {vdd})
 vpds pdss 0 pwl(0 0 112u 0 112.001u {vdd} 117u {vdd} 117.001u 0)
@@ -56,6 +46,7 @@ let tend = time[n]
 if tend < 131.99e-6
   echo "startup: the transient stopped at $&tend s; no figure"
 else
+  * 10 us after each ramp, and 15 us after each release
   meas tran ifr avg i(vimf) from=9.61u to=10.11u
   meas tran ifp avg i(vimf) from=31.5u to=32u
   meas tran isr avg i(vims) from=109.6u to=110.1u
@@ -71,7 +62,7 @@ else
   let inject_ua = @n.xf.xsu.xminj.nsg13_lv_nmos[ids][n]*1e6
   let inject_slow_ua = @n.xs.xsu.xminj.nsg13_lv_nmos[ids][n]*1e6
   print inject_ua inject_slow_ua
-  * the injector's peak during the fast ramp and after the PD release, over the final I_REF
+  * injector peak, ramp and release, over the final I_REF
   let iref_f = @n.xf.xref.xmn1.nsg13_lv_nmos[ids][n]
   meas tran injpk_ramp max @n.xf.xsu.xminj.nsg13_lv_nmos[ids] from=0.1u to=11u
   meas tran injpk_pd max @n.xf.xsu.xminj.nsg13_lv_nmos[ids] from=17u to=20u

@@ -60,15 +60,19 @@ else
     print t_settle_us
     let overshoot = vecmax(iout)/ifin
     print overshoot
-    * first rise to 10% of final output
-    let ups = (iout ge 0.1*ifin) * (time gt tpd)
-    let ks = vecmin(idx + (1 - ups)*1e9)
-    if ks > n
-      echo "wakeup: the output never reached 10% of final"
+    * last rise through 10% of final output, so that an edge glitch does not count
+    let lows = (iout lt 0.1*ifin) * (time gt tpd)
+    let ks = vecmax(lows*idx) + 1
+    if vecmax(lows) < 1
+      echo "wakeup: the output was never below 10% of final after the edge; no figure"
     else
-      let ts = time[ks-1] + (time[ks] - time[ks-1])*(0.1*ifin - iout[ks-1])/(iout[ks] - iout[ks-1])
-      let t_start_us = (ts - tpd)*1e6
-      print t_start_us
+      if ks > n
+        echo "wakeup: the output is below 10% of final at the end of the run; no figure"
+      else
+        let ts = time[ks-1] + (time[ks] - time[ks-1])*(0.1*ifin - iout[ks-1])/(iout[ks] - iout[ks-1])
+        let t_start_us = (ts - tpd)*1e6
+        print t_start_us
+      end
     end
     * VBP within 10% of its swing from VDD
     let vbp = v(xdut.vbp)

@@ -16,7 +16,7 @@ transistors (hand-written SPICE, schematic only); nothing is drawn yet.
  ┌─────────┐ VBN ┌──▼───────────┐ VBP ┌─────────────┐  IM   ┌──────────────┐ GL GH, GL4..0 GH4..0 ┌────────────────┐
  │ startup │◀────┤ bmref        ├────▶│ biasgen     ├──────▶│ steer        ├─────────────────────▶│ dac_core       │
  │ sensor, ├────▶│ MN1, MN2=4x, │     │ IM 8 uA,    │ VCAS  │ D4..D0 RANGE │      VCL VCH         │ low array 31u  ├──▶ IOUT
- │ injector│ inj │ R, MP1, MP2  │     │ IC 3 uA,    ├──────▶│ PD           ├─────────────────────▶│ high array 31u │
+ │ injector│ inj │ R, MP1, MP2  │     │ IC 6 uA,    ├──────▶│ PD           ├─────────────────────▶│ high array 31u │
  └─────────┘     └──────────────┘     │ VCAS stack  │       └──────────────┘                      │ two masters    │
                                       └─────────────┘                                             └────────────────┘
 ```
@@ -25,10 +25,14 @@ transistors (hand-written SPICE, schematic only); nothing is drawn yet.
   resistor (148.7 kOhm at tt) in its source; I_REF = 0.99 uA at tt (both from the gmr bench of
   the CI run, see Results; schematic) and, in the square law, gm(MN1) = 1/R, so the currents
   follow constant gm (gm_tracking 0.94-1.10 over all corners, same run).
-- startup (spice/startup.sp): an injector that drives VBN while VBN is below a sensor's threshold,
-  then sits with its gate at VSS (fully off); nothing conducts in power-down.
+- startup (spice/startup.sp): a sensor (weak pull-up against a replica NMOS on VBN, then logic
+  gain, so its output swings to the rails) holds an injector on while VBN is below its trip: the
+  injector pulls VBP down through MP1's diode (12-53 x I_REF over the corners at -40 and 105 C,
+  from `signoff sim` startup runs; schematic), so the biasgen legs turn on at once, and a kick of
+  about the same current lifts VBN. Once VBN passes the trip both sit with their gates at a rail
+  (fully off); nothing conducts in power-down.
 - biasgen (spice/biasgen.sp): PMOS legs from VBP: IM (8 I_REF) for the selected master, IC
-  (3 I_REF) into a two-diode stack that makes the low-voltage cascode bias VCAS.
+  (6 I_REF) into a two-diode stack that makes the low-voltage cascode bias VCAS.
 - steer (spice/steer.sp, typed out by spice/gen_steer.py): input logic; IM onto GL or GH, VCAS onto
   VCL or VCH (the unselected pair parked); each bit's source-gate line joined to its master's gate
   line through a transmission gate, or parked.

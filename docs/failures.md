@@ -54,8 +54,9 @@ existed, with a throwaway deck of the same form as benches/wakeup.sp.
 - Cause: the sensor MSN starts to pull S, the injector's gate, down as soon as VBN rises, so the
   injector weakens while the loop is still taking over; its peak is set by MPU against MSN, not by
   the injector's size.
-- Fix: none yet. The start-up rows and wake-up hold at every corner and the injector ends fully
-  off; the budget stays open in docs/review.md.
+- Fix: a new start-up (entries 9-14): the sensor output swings to the rails and the injector
+  pulls VBP down through MP1's diode. The startup bench now prints a peak of 18-33 x I_REF at tt,
+  ss_cold and ff_hot (11.6 at ss, 105 C; 52.6 at ff, -40 C).
 
 ## 7. Code-0 current over budget in the low range at ff_hot
 - Symptom: the dc bench (the CI run, schematic) prints 0.68 uA at code 0 in the low range at
@@ -74,3 +75,69 @@ existed, with a throwaway deck of the same form as benches/wakeup.sp.
   and V_X (0.20-0.21 V) is below the source devices' V_DSsat.
 - Fix: none yet. fs_typical, range_ratio, dnl and compliance hold; the margins stay open in
   docs/review.md.
+
+Entries 9-14 were met while redesigning the start-up, in `signoff sim` runs of the benches
+(schematic) at the named corners, with --at temp and range_hi; ss_cold at 105 C is written
+ss/105 C, and so on.
+
+## 9. The sensor's pull-up carries ten times its drawn current
+- Symptom: one PMOS of W/L = 0.15/10 with its gate at VSS, meant for about 0.05 uA, carried
+  0.28-0.97 uA over the corners (operating point of the device alone, drain at VDD/2).
+- Cause: narrow-width effect at the kit's least W; the device behaves as if several times wider.
+- Fix: four such devices in series: 0.07-0.24 uA, which is also the sensor's static current.
+
+## 10. An injector into VBP overshoots the whole reference (4.2 x at ss_cold)
+- Symptom: with the injector pulling VBP down (about 29 x I_REF) and a sensor of the old kind
+  (a long replica of MN1 against the pull-up), wakeup at ss_cold printed overshoot 4.2 (-40 C)
+  and 2.5 (105 C): VBP fell to 0.25 V (final 0.565 V) and VBN rose to 0.87 V (final 0.49 V).
+- Cause: MP2 mirrors the injected current into MN1, and VBN is a light node below threshold
+  (it rose 0.4 V in 6 ns), so VBN runs far past the sensor's trip during the sensor's few ns of
+  delay; the reference then decays from above at its own pace (about 300 ns), with IM and the
+  output high all the while.
+- Fix: a small, short-channel replica (little Miller kick into S) that trips early, and a kick, a
+  PMOS from VDD into VBN, gated with the injector and sized so that VBN reaches the trip as VBP
+  reaches its final value: overshoot 1.00 at ss_cold, 1.03-1.10 at -40 C elsewhere.
+
+## 11. The landing moves with temperature (overshoot cold, slow VBP hot)
+- Symptom: with that replica (2/0.5 um), the reference landed at its final value at -40 C but at
+  about half of it at 105 C: overshoot 1.03-1.10 at -40 C, t_ref_us 0.18-0.21 at 105 C (limit
+  0.25); every stronger injector moved the overshoot up and every weaker one t_ref_us.
+- Cause: the sensor's trip voltage falls with temperature (the replica's threshold falls, the
+  pull-up's current falls) while VBN's final value rises (0.49 V at ss/-40 C, 0.60 V at
+  ss/105 C), so at 105 C the sensor stops the injector early.
+- Fix: a longer replica (0.3/4 um), whose trip falls less with temperature, with a stronger,
+  short kick (0.3/0.4 um) that keeps the trip early enough at -40 C; t_ref_us 0.002-0.14 and
+  overshoot 1.00-1.06 over every corner, temperature and range.
+
+## 12. The cascode line trails the gate line at -40 C once the reference starts fast
+- Symptom: with the reference up in about 20 ns, cascode_lead (t_gl_us - t_vc_us) fell to -0.03
+  to -0.16 us at -40 C in the high range at every corner; VCH reached 99% at 0.2-0.32 us, GH at
+  0.10-0.16 us (ss_cold). Landing the reference lower did not help: GH then waits for the
+  reference, but VCH still needs its slew.
+- Cause: VCH is slewed by IC = 3 I_REF and carries 31 high-range cascodes of 4 um2, while GH is
+  slewed by IM = 8 I_REF; the slow start had hidden this, since both lines then followed the
+  reference.
+- Fix: IC = 6 I_REF, with both VCAS diodes doubled (same current density: VCAS and V_X unchanged
+  to 0.1 mV at ss_cold, tt and ff_hot); cascode_lead 0.024-0.19 us. The supply current at tt rose
+  from 13.5 to 16.0 uA (limit 20, over the architecture's 14 uA budget), and the heavier VBP made
+  the injector take W = 0.3 um.
+
+## 13. The sensor node lags a fast supply ramp
+- Symptom: the startup bench at ff_hot (high range) stopped with 'timestep too small' at VBN,
+  0.1 us after its 10 ns ramp; before that, S sat at 0.5 V with VDD at 1.32 V and the injector was
+  idle for about 100 ns.
+- Cause: the weak pull-up chain cannot follow a 10 ns ramp, so S starts near the inverter's
+  threshold, and the injector turns on late, from a half-started state.
+- Fix: a small PMOS capacitor (0.3/0.3 um) from VDD to S, which lifts S with the ramp; both ranges
+  then run, with an injector peak of 18 x I_REF during the ramp. A larger one (0.5/0.5 um) slowed
+  the trip and raised the overshoot at ff/-40 C to 1.12.
+
+## 14. An edge glitch read as the output's start (bench)
+- Symptom: t_start_us printed 0.0006 at tt/-40 C and ff/-40 C.
+- Cause: a 0.2 ns, 1.3 uA glitch at the output during the PD edge crossed 10% of a 13 uA final
+  current; the figure took the first crossing.
+- Fix: t_start_us takes the last rise through 10% of final after the edge.
+
+A tried and dropped variant: an injector limited by a diode-connected NMOS, which stops pulling
+once VBP nears the NMOS threshold, was too weak at ss/-40 C (t_ref_us 0.74), where that threshold
+is near VBP's final value.
