@@ -54,7 +54,7 @@ existed, with a throwaway deck of the same form as benches/wakeup.sp.
 - Cause: the sensor MSN starts to pull S, the injector's gate, down as soon as VBN rises, so the
   injector weakens while the loop is still taking over; its peak is set by MPU against MSN, not by
   the injector's size.
-- Fix: a new start-up (entries 9-14): the sensor output swings to the rails and the injector
+- Fix: a new start-up (entries 14-19): the sensor output swings to the rails and the injector
   pulls VBP down through MP1's diode. The startup bench now prints a peak of 18-33 x I_REF at tt,
   ss_cold and ff_hot (11.6 at ss, 105 C; 52.6 at ff, -40 C).
 
