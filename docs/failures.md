@@ -117,3 +117,48 @@ existed, with a throwaway deck of the same form as benches/wakeup.sp.
 - Cause: the layout script takes its nets from the generator, not from the committed netlist.
 - Fix: the fault patches spice/gen_dac_core.py and its committed output alike, and its build is
   `make gds`, so the slip reaches the drawn core too.
+
+## 14. No cascode bias lifts V_X at ff_hot without a cost elsewhere (three attempts on VCAS)
+- Symptom: core_gain at ff_hot 1.036 (low range) and 1.019 (high) (entry 12); the part from the
+  stack nodes is 1.0% and 1.5%. The dc bench (schematic) prints VCAS 0.731 / 0.599 / 0.484 V at
+  ss_cold / tt / ff_hot, V_X 0.30 / 0.25 / 0.21 V.
+- Hand runs of the core_gain deck (schematic) with VCAS forced per corner: at ff_hot the gain is
+  least near VCAS = 0.56-0.58 V, 1.0276 (low) and 1.0094 (high), against 1.036 and 1.019 at
+  0.484 V; lower VCAS puts the source devices deeper in triode, higher VCAS the master cascode.
+  At tt (VCAS 0.52-0.64 V) and ss_cold (0.62-0.70 V) it stays within 1.0015-1.0059. So VCAS
+  alone can take 0.8% (low) and 1.0% (high) off the ff_hot gain, no more; the low range keeps its
+  code-0 part (2.5%, entry 7).
+- Cause: VCAS must rise by about 80 mV at ff_hot and not at ss_cold (compliance), while the
+  cascodes' own VGS fall about 155 mV from ss_cold to ff_hot. A diode stack falls with temperature
+  (VCAS at ss_cold goes up with it); a resistor in the stack rises with the overdrive but makes
+  VCAS linear in IC, so the cascode line settles late (entry 2's mechanism); a wide diode adds
+  capacitance to VCAS.
+- Attempts (VCAS stack under IC = 3 I_REF; all other blocks unchanged; core_gain on the schematic,
+  the schematic and extracted cores agree within 0.0001; wakeup rows on the extracted core):
+
+  | attempt | VCAS stack | VCAS ss / tt / ff (V) | core_gain low, high: ss / tt / ff | compliance ss_cold | cascode_lead (18 runs) | other costs |
+  |---|---|---|---|---|---|---|
+  | as built | 10u/1u ng=2 over 2u/1u | 0.731 / 0.599 / 0.484 | 1.0020, 1.0028 / 1.0038, 1.0045 / 1.0360, 1.0194 | 0.96% | +21 to +87 ns, and -304 ns at ss_cold high -40 C (entry 15) | |
+  | 1 | 10u/1u ng=2, 4 rppd segments (0.5u/29u), 40u/1u ng=8 | 0.738 / 0.637 / 0.579 | 1.0022, 1.0031 / 1.0049, 1.0057 / 1.0277, 1.0095 | 1.06% | all 18 missed: -52 to -136 ns, -462 ns at ss_cold high -40 C | range_ratio 7.857 at ff_hot; gmr_rel 1.0007 at tt |
+  | 2 | 80u/1u ng=16 over 1u/2u | 0.740 / 0.629 / 0.553 | 1.0023, 1.0033 / 1.0046, 1.0053 / 1.0277, 1.0096 | 1.09% | high range -5 to -22 ns, -349 and -379 ns at tt and ss_cold -40 C; low +19 to +40 ns | overshoot 1.187 at ss_cold high -40 C (limit 1.2) |
+  | 3 | 10u/1u ng=2 over 1u/1u | 0.776 / 0.657 / 0.563 | 1.0047, 1.0066 / 1.0061, 1.0070 / 1.0276, 1.0094 | 1.79% | +10 to +73 ns, -323 ns at ss_cold high -40 C | range_ratio 7.856; gmr_rel 1.0013 at tt |
+
+  wakeup 0.94-1.55 us, fs_typical 0.999-1.001, gm_tracking 0.94-1.10 and dnl at tt (no samples,
+  0.0013 LSB) held in every attempt that ran them (1 and 3).
+- Fix: none kept. Attempt 3 meets the high range at ff_hot but spends most of compliance's margin
+  and some of the cascode lead, attempts 1 and 2 lose cascode_lead; the two-diode stack stays.
+  Hand runs with the master cascodes alone widened (schematic, this stack) do what VCAS cannot: at
+  0.6u (low) and 4.8u (high) for 0.5u and 4u, core_gain is 0.9997, 0.9992 / 1.0018, 1.0008 /
+  1.0253, 1.0024 at ss / tt / ff, since the master cascode works in triode and needs more width
+  than the saturated cell cascode for the same VGS. That needs a master unit of its own in the
+  layout and was not tried.
+
+## 15. GH passes 99% before VCH at ss_cold, -40 C, high range (extracted core)
+- Symptom: wakeup at ss_cold, range_hi = 1, -40 C on the extracted core: t_gl_us 0.777 us before
+  t_vc_us 1.080 us, vc_lead_us -0.304 us (cascode_lead, limit >= 0); +0.048 us on the schematic core.
+- Cause: from the waveform, GH passes 99% of its final 0.3854 V 0.78 us after the PD edge while VCH
+  is still near 0.49 V of 0.73 V; the master cascode then takes over, GH dips to 0.373 V and the
+  output from 65 to 60 uA before both settle. Only the extracted wiring differs from the schematic
+  run; which line's capacitance tips it has not been separated.
+- Fix: none here (found while costing entry 14; the wakeup bench and start-up are being changed
+  elsewhere).
