@@ -205,7 +205,7 @@ is near VBP's final value.
 
   | attempt | VCAS stack | VCAS ss / tt / ff (V) | core_gain low, high: ss / tt / ff | compliance ss_cold | cascode_lead (18 runs) | other costs |
   |---|---|---|---|---|---|---|
-  | as built | 10u/1u ng=2 over 2u/1u | 0.731 / 0.599 / 0.484 | 1.0020, 1.0028 / 1.0038, 1.0045 / 1.0360, 1.0194 | 0.96% | +21 to +87 ns, and -304 ns at ss_cold high -40 C (entry 15) | |
+  | as built | 10u/1u ng=2 over 2u/1u | 0.731 / 0.599 / 0.484 | 1.0020, 1.0028 / 1.0038, 1.0045 / 1.0360, 1.0194 | 0.96% | +21 to +87 ns, and -304 ns at ss_cold high -40 C (entry 21) | |
   | 1 | 10u/1u ng=2, 4 rppd segments (0.5u/29u), 40u/1u ng=8 | 0.738 / 0.637 / 0.579 | 1.0022, 1.0031 / 1.0049, 1.0057 / 1.0277, 1.0095 | 1.06% | all 18 missed: -52 to -136 ns, -462 ns at ss_cold high -40 C | range_ratio 7.857 at ff_hot; gmr_rel 1.0007 at tt |
   | 2 | 80u/1u ng=16 over 1u/2u | 0.740 / 0.629 / 0.553 | 1.0023, 1.0033 / 1.0046, 1.0053 / 1.0277, 1.0096 | 1.09% | high range -5 to -22 ns, -349 and -379 ns at tt and ss_cold -40 C; low +19 to +40 ns | overshoot 1.187 at ss_cold high -40 C (limit 1.2) |
   | 3 | 10u/1u ng=2 over 1u/1u | 0.776 / 0.657 / 0.563 | 1.0047, 1.0066 / 1.0061, 1.0070 / 1.0276, 1.0094 | 1.79% | +10 to +73 ns, -323 ns at ss_cold high -40 C | range_ratio 7.856; gmr_rel 1.0013 at tt |
