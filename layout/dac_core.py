@@ -63,9 +63,9 @@ def shapes_of(cell, layer):
 class Unit:
     """One array's unit cell: its two PCells and where their terminals are, origin at the source's Activ."""
 
-    def __init__(self, array):
+    def __init__(self, array, cas="cas"):
         a = gen.ARRAYS[array]
-        (ws, ls), (wc, lc) = a["src"], a["cas"]
+        (ws, ls), (wc, lc) = a["src"], a[cas]
         self.src = ly.create_cell("nmos", "SG13_dev", {"w": ws, "l": ls, "ng": "1"})
         self.cas = ly.create_cell("nmos", "SG13_dev", {"w": wc, "l": lc, "ng": str(a["ng_cas"])})
         act = [b for b in shapes_of(self.src, "Activ") if b.height() > 0.3 or b.width() > 0.3][0]
@@ -169,6 +169,7 @@ def draw_array(array, x0, y_top):
     Returns what the tracks and buses need: each column's via heights per net, the bottom strip's
     height, the array's extent and its groups' centroid offsets."""
     cfg, unit = ARRAY[array], UNITS[array]
+    master = MASTERS[array]
     a = gen.ARRAYS[array]
     px, py = cfg["px"], cfg["py"]
     nc, nr = cfg["grid"]
@@ -188,9 +189,10 @@ def draw_array(array, x0, y_top):
     for c in range(nc + 2):
         for r in range(nr + 2):
             x, y = x0 + c * px, y0 + r * py
-            unit.place(x, y)
             ring = c in (0, nc + 1) or r in (0, nr + 1)
             g = None if ring else plan[(c - 1, r - 1)]
+            u = master if g == "m" else unit
+            u.place(x, y)
             if g in (None, "dummy"):
                 unit.tie(x, y)
                 if g == "dummy":
@@ -199,11 +201,11 @@ def draw_array(array, x0, y_top):
                     tracks.setdefault((x, "VSS"), []).append(y + Y_A)
                 continue
             name, gate, drain = groups[g][taken[g]]
-            unit.name_stack(x, y, f"x{name}")
+            u.name_stack(x, y, f"x{name}")
             taken[g] += 1
             centres.setdefault(g, []).append((x + unit.right / 2, y + (unit.top + unit.bottom) / 2))
-            for term_x, yy, net in ((unit.s.center().x, y + Y_A, "VSS"), (unit.d.center().x, y + Y_A, local[drain]),
-                                    (unit.cx, y + unit.cy, "VC"), (unit.gx, y + unit.gy, local[gate])):
+            for term_x, yy, net in ((u.s.center().x, y + Y_A, "VSS"), (u.d.center().x, y + Y_A, local[drain]),
+                                    (u.cx, y + u.cy, "VC"), (u.gx, y + u.gy, local[gate])):
                 if yy == y + Y_A:
                     pad_m1(x + term_x, yy)
                 stub(yy, x + term_x, x + track_x[net])
@@ -272,6 +274,7 @@ def track(x, ys):
 
 VSS_STRIPS = []
 UNITS = {k: Unit(k) for k in ARRAY}
+MASTERS = {k: Unit(k, "mcas") for k in ARRAY}   # the master's wider cascode in the same slot
 
 
 def main(out):

@@ -9,25 +9,30 @@ The sizes and their reasons live here, and are copied beside each device of the 
 # (W*L = 10 um2, so sigma(I)/I stays under 2% at ss, -40 C: design review DR-1) and the high unit has
 # 8 times the low unit's W/L (W*sqrt(8), L/sqrt(8)), so both run at one current density.
 ARRAYS = {
-    "L": dict(src=("1.12u", "9u"), cas=("0.5u", "1u"), master=16, gate="GL", casc="VCL",
+    "L": dict(src=("1.12u", "9u"), cas=("0.5u", "1u"), mcas=("0.6u", "1u"), master=16, gate="GL", casc="VCL",
               why_src="low unit: W/L = 1/8 gives gm/Id near 10 at 0.5 uA; W*L = 10 um2 (DR-1)",
               why_cas="low cascode: W/L = 1/2, weak inversion at 0.5 uA, light VCL line",
               why_master="low master: 16 units take IM = 8 uA at 0.5 uA each",
-              tag_src="low source, 10 um2 for matching", tag_cas="low cascode, W/L 1/2 small for a light, fast VCL", ng_cas=1),
-    "H": dict(src=("3.18u", "3.18u"), cas=("4u", "1u"), master=2, gate="GH", casc="VCH",
+              why_mcas="master cascode: works in triode at GL - V_X; wider for the cells' V_X",
+              tag_src="low source, 10 um2 for matching", tag_cas="low cascode, W/L 1/2 small for a light, fast VCL",
+              tag_mcas="low master cascode, triode at GL - V_X; wider for the cells' V_X", ng_cas=1),
+    "H": dict(src=("3.18u", "3.18u"), cas=("4u", "1u"), mcas=("4.8u", "1u"), master=2, gate="GH", casc="VCH",
               why_src="high unit: W/L = 1 (8x low) at the same 10 um2 gate area, 4 uA",
               why_cas="high cascode: W/L = 4 (8x low) at the low cascode's L, weak inversion at 4 uA",
               why_master="high master: 2 units take IM = 8 uA at 4 uA each",
-              tag_src="high source, 10 um2 for matching", tag_cas="high cascode, W/L 4 (8x low) at the low L", ng_cas=2),
+              why_mcas="master cascode: works in triode at GH - V_X; wider for the cells' V_X",
+              tag_src="high source, 10 um2 for matching", tag_cas="high cascode, W/L 4 (8x low) at the low L",
+              tag_mcas="high master cascode, triode at GH - V_X; wider for the cells' V_X", ng_cas=2),
 }
 BITS = 5
 
 
-def cell(lines, array, name, gate, drain):
+def cell(lines, array, group, name, gate, drain):
     a = ARRAYS[array]
-    (ws, ls), (wc, lc) = a["src"], a["cas"]
+    cas = "mcas" if group == "m" else "cas"
+    (ws, ls), (wc, lc) = a["src"], a[cas]
     lines.append(f"X{name}s x{name} {gate} VSS VSS sg13_lv_nmos w={ws} l={ls} ng=1 $ {a['tag_src']}")
-    lines.append(f"X{name}c {drain} {a['casc']} x{name} VSS sg13_lv_nmos w={wc} l={lc} ng={a['ng_cas']} $ {a['tag_cas']}")
+    lines.append(f"X{name}c {drain} {a['casc']} x{name} VSS sg13_lv_nmos w={wc} l={lc} ng={a['ng_cas']} $ {a['tag_' + cas]}")
 
 
 def cells():
@@ -56,9 +61,9 @@ def main():
         "* Every cell is its own pair of instances (no m=), so each draws its own mismatch.",
     ]
     for array, a in ARRAYS.items():
-        (ws, ls), (wc, lc) = a["src"], a["cas"]
+        (ws, ls), (wc, lc), (wm, lm) = a["src"], a["cas"], a["mcas"]
         out += ["*", f"* {a['why_src']}: source w={ws} l={ls}", f"* {a['why_cas']}: cascode w={wc} l={lc}",
-                f"* {a['why_master']}"]
+                f"* {a['why_master']}", f"* {a['why_mcas']}: cascode w={wm} l={lm}"]
     out.append(".subckt dac_core " + " ".join(ports))
     heading = None
     for array, group, name, gate, drain in cells():
@@ -67,7 +72,7 @@ def main():
             heading = (array, group)
             out.append(f"* ---- {array} master: {a['master']} units, drains tied to {a['gate']} ----" if group == "m"
                        else f"* ---- {array} bit {group}: {2 ** group} units ----")
-        cell(out, array, name, gate, drain)
+        cell(out, array, group, name, gate, drain)
     out.append(".ends dac_core")
     print("\n".join(out))
 
