@@ -40,7 +40,8 @@ from its layout, the other blocks as schematics.
 - pdpark (spice/pdpark.sp): the power-down buffer and the parks.
 - dac_core (spice/dac_core.sp, typed out by spice/gen_dac_core.py): two binary-weighted arrays of
   31 wide-swing cascode cells each, of equal gate area (low unit 1.12/9 um, high unit 3.18/3.18 um,
-  10.1 um² each), with masters of 16 low units and 2 high units. Every cell is its own instance.
+  10.1 um² each), with masters of 16 low units and 2 high units; the masters' cascodes are wider
+  (0.6 um for 0.5 um low, 4.8 um for 4 um high), since they work in triode. Every cell is its own instance.
   Drawn by layout/dac_core.py (see "Layout of dac_core").
 - viobiasdac (spice/viobiasdac.sp): the top level.
 
@@ -71,19 +72,19 @@ spice/gen_dac_core.py, so a wiring slip in the generator reaches the schematic a
   as a Metal1 label (x<cell>), so a bench can probe it on the extracted core (v(xcore.xlm0));
   device probes (@n...) are renumbered by extraction and need the schematic.
 
-Figures of `signoff run signoff/dac_core.toml` on this commit (verdict SIGNOFF OPEN, 15 s in all)
+Figures of `signoff run signoff/dac_core.toml` on this commit (verdict SIGNOFF OPEN, 28 s in all with -j 2)
 and of the layout script's own print (`make gds`):
 
 | figure | value | source |
 |---|---|---|
 | area (bounding box) | 4355 um² (120.5 x 36.1 um; budget 5,000) | lvs figure dac_core.area_um2 |
-| DRC, kit deck, one thread | no violation (8 s) | drc |
-| LVS | 160 devices and 16 ports match (1 s) | lvs |
-| wiring capacitance | 594.6 fF (1 s) | pex figure dac_core.wiring_fF |
+| DRC, kit deck, one thread | no violation (9 s) | drc |
+| LVS | 160 devices and 16 ports match (4 s) | lvs |
+| wiring capacitance | 590.2 fF (4 s) | pex figure dac_core.wiring_fF |
 | centroid offset from the array's centre | 0.000 um for the masters and bits 1-4; bit 0: 0.93 um (low), 4.22 um (high) | layout script |
 | farthest N+ point from a substrate tie (LU.b, 20 um) | 16.68 um | layout script |
 | least spacing beside wide lines | Metal2: 0.300 um beside the 0.5 um VSS buses (rule 0.24); no Metal3 line over 0.39 um; no Metal1 line over 0.3 um with a neighbour over a run above 1 um; no line over 10 um | layout script |
-| core_gain (I(IOUT, code 31) / I(IM) over 31/16 or 31/2) | low / high range: 1.0038 / 1.0045 at tt, 1.0020 / 1.0028 at ss_cold, 1.0360 / 1.0194 at ff_hot (limits 0.99-1.01) | spec, extracted core |
+| core_gain (I(IOUT, code 31) / I(IM) over 31/16 or 31/2) | low / high range: 1.0018 / 1.0008 at tt, 0.9997 / 0.9992 at ss_cold, 1.0253 / 1.0024 at ff_hot (limits 0.99-1.01) | spec, extracted core |
 
 On the extracted core in the models configuration (hand runs, `signoff sim
 signoff/viobiasdac.toml BENCH --corner tt`, not a CI run): wakeup t_settle_us 1.102-1.308 us over
@@ -91,8 +92,8 @@ both ranges and -40/27/105 C (schematic without wire loads: 1.101-1.305 us); dnl
 in 30 samples of both ranges (the CI run's schematic with estimated wire loads: 0.160 LSB). The dc
 bench gives no figure on the extracted core: it probes devices inside the core.
 
-core_gain misses at ff_hot, on the schematic by the same figures: signoff/pending and
-docs/failures.md (entry 12) give the cause. The fault msb_drain_open (one MSB cell's drain strap
+core_gain misses at ff_hot in the low range alone (the schematic gives the same figures): its
+code-0 leakage is 2.5% of full scale there (signoff/pending; docs/failures.md, entries 7, 12 and 20). The fault msb_drain_open (one MSB cell's drain strap
 left off IOUT) is caught by lvs.
 
 ## Results

@@ -108,8 +108,8 @@ existed, with a throwaway deck of the same form as benches/wakeup.sp.
   master's (0.220 against 0.206 V low, 0.214 against 0.200 V high): their cascodes' drains are at
   IOUT (0.75 V), the master's at its gate line (0.36-0.37 V), and the source devices are below
   V_DSsat at ff_hot (entry 8), so their current follows V_DS.
-- Fix: none in the layout (the sizes and topology are the circuit's); the row is on
-  signoff/pending. Entries 7 and 8 are its causes.
+- Fix: the stack part by wider master cascodes (entry 20); the low range's code-0 part stays, and
+  the row is on signoff/pending. Entries 7 and 8 are its causes.
 
 ## 13. A netlist-only fault stops reaching the simulation once the core is drawn
 - Symptom: with dac_core's layout key in signoff/viobiasdac.toml, the models configuration
@@ -212,13 +212,22 @@ is near VBP's final value.
 
   wakeup 0.94-1.55 us, fs_typical 0.999-1.001, gm_tracking 0.94-1.10 and dnl at tt (no samples,
   0.0013 LSB) held in every attempt that ran them (1 and 3).
-- Fix: none kept. Attempt 3 meets the high range at ff_hot but spends most of compliance's margin
-  and some of the cascode lead, attempts 1 and 2 lose cascode_lead; the two-diode stack stays.
-  Hand runs with the master cascodes alone widened (schematic, this stack) do what VCAS cannot: at
-  0.6u (low) and 4.8u (high) for 0.5u and 4u, core_gain is 0.9997, 0.9992 / 1.0018, 1.0008 /
-  1.0253, 1.0024 at ss / tt / ff, since the master cascode works in triode and needs more width
-  than the saturated cell cascode for the same VGS. That needs a master unit of its own in the
-  layout and was not tried.
+- Fix: no VCAS attempt is kept (attempt 3 meets the high range at ff_hot but spends most of
+  compliance's margin and some of the cascode lead; attempts 1 and 2 lose cascode_lead); the
+  two-diode stack stays. The master cascodes are widened instead, 0.6u (low) and 4.8u ng=2 (high)
+  for the cells' 0.5u and 4u: the master cascode works in triode at GL - V_X and needs more width
+  than the saturated cell cascode at the same VGS to bring V_X up to the cells'. Drawn as a master
+  unit of its own in the same slot (DRC clean, 160 devices and 16 ports match, 590.2 fF).
+  - core_gain, extracted core (`signoff run signoff/dac_core.toml -j 2`), low, high: 0.9997,
+    0.9992 / 1.0018, 1.0008 / 1.0253, 1.0024 at ss / tt / ff; the schematic hand runs gave the
+    same. The high range is met at every corner; the low range misses at ff_hot by its code-0
+    current alone (0.68 uA, 2.5% of full scale, entry 7).
+  - Costs, extracted core (the dc deck's figures from its log, since its device probes stop it on
+    an extracted core): range_ratio 7.989 / 7.988 / 7.819 at tt / ss_cold / ff_hot (was 7.869
+    at ff_hot, limit 7.76-8.24); fs_rel at tt 0.996 (low) and 0.995 (high); gmr_rel at tt 0.9989
+    and 0.9979 (limit 1.000 +- 0.005). Held: compliance 0.964% at ss_cold; wakeup at ss_cold
+    -40 C and ff_hot 105 C, both ranges: t_settle_us 0.562-0.787, overshoot 1.000, vc_lead_us
+    +0.038 to +0.102.
 
 ## 21. GH passes 99% before VCH at ss_cold, -40 C, high range (extracted core)
 - Symptom: wakeup at ss_cold, range_hi = 1, -40 C on the extracted core: t_gl_us 0.777 us before
