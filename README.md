@@ -114,14 +114,17 @@ PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff
 
 ## CI time
 
-From `bash .ci/run` on a fresh clone of this commit with an empty HOME (its `make test`), on 8
-cores (runs of one check go in parallel; seconds are each run's own wall time under that load;
-run-seconds are their sum). The whole run took 33.2 min: inside CI's 120 min, over its 30 min
-aim. Most of it is the dnl bench, twice: once for the row and
-once under the bit3_on_gl2 fault, whose runs went four at a time. A dnl run's transient takes about
-3 s; its 32 operating points take about 20 s, since each needs ngspice's gmin stepping (direct
-Newton iteration from the zero state does not converge on this circuit; a longer iteration limit,
-the KLU solver and DC sweeps were tried by hand and saved 15% at best).
+The table is from `bash .ci/run` on a fresh clone of the commit before the dnl bench changed
+(its `make test`, empty HOME, 8 cores; runs of one check go in parallel; seconds are each run's own
+wall time under that load; run-seconds are their sum). That run took 33.2 min: inside CI's
+120 min, over its 30 min aim, most of it the dnl bench twice, once for the row and once under
+the bit3_on_gl2 fault.
+
+Since then the dnl bench takes its 32 codes from one dc sweep in Gray order in place of 32
+operating points, and the fault reruns the two-run project row dnl_typical in place of the
+180-run dnl row. Hand runs (`signoff sim ... dnl --samples 0`, -j 1, the machine shared): 8.6-10.6 s
+a run at tt (was 17.3-21.3 s), 6.7 s at ff_hot (was 11.8 s), 22 s at ss_cold (unchanged: there
+every sweep point still needs gmin stepping). The CI run has not been repeated.
 
 | row (bench) | runs | seconds a run (mean) | run-seconds |
 |---|---|---|---|

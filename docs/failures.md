@@ -38,14 +38,17 @@ existed, with a throwaway deck of the same form as benches/wakeup.sp.
 
 ## 5. The dnl bench's operating points cost more than its transient (CI time)
 - Symptom: `bash .ci/run` on a fresh clone (its make test) took 33.2 min, over the 30 min aim;
-  a dnl run takes about 23 s alone, of which the transient at code 31 is about 3 s.
-- Cause: every `op` in the bench starts from the zero state, where direct Newton iteration does
-  not converge on this circuit, so ngspice runs dynamic gmin stepping for each of the 32 codes
-  (about 0.6 s each). Hand runs of one dnl deck (tt, sample 1) with a 1000-iteration limit, with
-  gmin stepping set off or to one step, with DC sweeps of two bits at a time and with the KLU
-  solver all gave the same dnl_lsb and saved 15% at best (KLU), or cost more.
-- Fix: none yet; the time is recorded in README.md ("CI time") and the design review's DR-8 stays
-  open in docs/review.md.
+  a dnl run took 17-21 s alone at tt (`signoff sim ... dnl --samples 0`, -j 1), of which the
+  transient at code 31 was about 2 s.
+- Cause: every `op` starts from the zero state, where direct Newton iteration does not converge
+  on this circuit, so ngspice ran dynamic gmin stepping for each of the 32 codes (about 240
+  iterations of 1.3-1.5 ms each). A 1000-iteration limit, gmin stepping off or in one step, DC
+  sweeps of two bits at a time and the KLU solver saved 15% at best.
+- Fix: one dc sweep of a bench source through the 32 codes in Gray order (entry 9), with
+  `noopiter` so that a failed point skips the direct try, and KLU. A run now takes 8.6-10.6 s at
+  tt and 6.7 s at ff_hot (was 11.8 s), with every figure within 1.3e-4 LSB of the op bench at tt,
+  ss_cold and ff_hot, two samples each, both ranges. At ss_cold it is no cheaper (22 s; entry 10).
+  The bit-swap fault now reruns the two-run project row dnl_typical in place of the 180-run dnl row.
 
 ## 6. The start-up injector peaks below its budget (all corners)
 - Symptom: the startup bench (the CI run's `signoff run`, schematic) prints the injector's peak at
@@ -60,13 +63,19 @@ existed, with a throwaway deck of the same form as benches/wakeup.sp.
 ## 7. Code-0 current over budget in the low range at ff_hot
 - Symptom: the dc bench (the CI run, schematic) prints 0.68 uA at code 0 in the low range at
   ff_hot, 0.77 of its LSB there, against a budget of 0.2 LSB (DR-4); the high range is at 0.14 LSB.
-- Cause: leakage at 105 C of the off cells into IOUT. Which part comes from the selected array's
-  off source devices, the unselected array's two-off stacks or drain junctions has not been
-  separated by a run yet.
-- Fix: none yet; range_ratio holds (7.87 at ff_hot) and the model is to take the offset per range.
+- Cause (margins bench, ff_hot, schematic): 542 nA (80%) through the unselected high array, 31
+  cells of 17.5 nA, whose two off devices in series gain little because their stack node sits at
+  only 54 mV: the cascode, 4/1 um at V_GS = -54 mV, still leaks like a single off device; 136 nA
+  (20%) through the low array's 31 off source devices (4.4 nA each, X at 454 mV); 0.7 nA elsewhere.
+- Fix: none in steer or pdpark. Every gate on both paths is already parked at VSS (the unselected
+  cascode line and bit lines read within 5 uV of VSS), and the other parks those blocks can make
+  leak more: a trial steer that kept VCH at VCAS in the low range (a throwaway edit, margins bench
+  at ff_hot) gave 28.6 nA a cell and 1022 nA in all; source gates on would leave the cascode at
+  V_GS = 0 (not run). A cut needs dac_core (the high cascode's size, or a third series device) or
+  a rail below VSS; the model carries the offset per range.
 
 ## 8. Saturation margins below the kit's V_DSsat (master cascode; source devices at ff_hot)
-- Symptom: the dc bench (the CI run, schematic) prints the master cascode's V_DS - V_DSsat at -5 to
+- Symptom: the margins bench (schematic) prints the master cascode's V_DS - V_DSsat at -5 to
   -33 mV at all three corners, and the source devices' at -35 to -56 mV at ff_hot (budget
   V_DSsat + 50 mV, DR-6).
 - Cause: the master cascode's V_DS is GL - V_X, about 0.07-0.17 V, while the low-voltage cascode
@@ -74,3 +83,22 @@ existed, with a throwaway deck of the same form as benches/wakeup.sp.
   and V_X (0.20-0.21 V) is below the source devices' V_DSsat.
 - Fix: none yet. fs_typical, range_ratio, dnl and compliance hold; the margins stay open in
   docs/review.md.
+
+## 9. A code sweep in binary order needs gmin stepping at nearly every point (dnl bench)
+- Symptom: a dc sweep of the code 0..31 in binary order (tt, sample 1) fell back to gmin stepping
+  at 27 of 32 points and took as long as 32 ops; smaller steps (a quarter or an eighth of a code,
+  the drivers ramping) fell back more often.
+- Cause: in a dc sweep, a point whose Newton iteration from the point before fails restarts gmin
+  stepping from zero. Newton fails when cells switch: with dac_core replaced by resistors (a
+  throwaway deck) all 32 points converged directly in 515 iterations in all; a sweep of the supply
+  by 1 mV steps converges directly with dac_core in place.
+- Fix: Gray order, one bit a step, 15-18 fallbacks at tt and ff_hot. The zero-state check of
+  I_REF at every code stays, since each fallback starts from zero.
+
+## 10. At ss_cold the Gray-order sweep still falls back at every point
+- Symptom: 30-32 of 32 points need gmin stepping at ss_cold (-40 C), so a dnl run there takes
+  22 s, as with 32 ops.
+- Cause: at -40 C an off cell's X node carries femtoamperes; Newton from the point before does
+  not converge when a cell turns on or off (steps of 10 mV of the code converge).
+- Fix: none yet; 60 of the dnl row's 180 runs are at ss_cold.
+

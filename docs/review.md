@@ -15,10 +15,12 @@ and 105 C.
 | DR-3 | range_ratio at ff/105 C: the unselected array leaked through one off device | code switches at the source-device gates (GLk, GHk, with parks); each array's cascode line parked at VSS when the array is unselected, so its cells hold two off devices in series | range_ratio row: 8.003 at tt, 7.998 at ss_cold, 7.869 at ff_hot (limits 7.76-8.24); dc bench prints the code-0 current per range | held for range_ratio; the code-0 current at ff_hot is over its budget (DR-4) |
 | DR-4 | one model offset for both ranges | dc bench prints the code-0 current in each range's own LSB (i0_lo_lsb, i0_hi_lsb) | code 0 at ff_hot: 0.68 uA = 0.77 LSB in the low range, 0.97 uA = 0.14 LSB in the high range (budget 0.2 LSB); 0.027 and 0.005 LSB at tt | open: the low range misses its leakage budget at ff_hot, and the model (per-range LSB and offset) is not built (signoff/pending: model, viobiasdac:spec:model_agreement) |
 | DR-5 | pd_current: wide MN2 and the injector across the supply in PD | NMOS switch MSW (gate PDB) in series at MN2's drain; the injector's gate held at VSS by MSP in PD and its pull-up MPU off | pd_current row at ff_hot: 29.4-32.6 nA over codes 0/31 and both ranges (limit 300, budget 150); the pd bench prints each named contributor's channel current (c_mn2_na, c_msw_na, c_minj_na, ...) | held |
-| DR-6 | headroom binds at ff/105 C too; master cascode margin | VCAS from a two-diode stack so that V_X falls with temperature (0.30-0.31 V at ss_cold, 0.25 V at tt, 0.20-0.21 V at ff_hot); the dc bench prints every line and the saturation margins V_DS - V_DSsat of the master's and bit 4's first cell's devices | dc bench: master cascode margin -25 to -33 mV at tt and ss_cold, -5 to -25 mV at ff_hot; source devices +75 to +197 mV at tt and ss_cold but -35 to -56 mV at ff_hot; compliance row 0.96% at ss_cold (limit 2%) | open: the master cascode sits below the kit model's V_DSsat at every corner and the source devices below it at ff_hot (budget: V_DSsat + 50 mV); the crossing run ff/105 C/1.08 V is not recorded (signoff/pending: crossings) |
+| DR-6 | headroom binds at ff/105 C too; master cascode margin | VCAS from a two-diode stack so that V_X falls with temperature (0.30-0.31 V at ss_cold, 0.25 V at tt, 0.20-0.21 V at ff_hot); the dc bench prints every line; the margins bench (schematic only, outside CI) prints V_X, GL - V_X and the saturation margins V_DS - V_DSsat of the master's and bit 4's first cell's devices | margins bench: master cascode margin -25 to -33 mV at tt and ss_cold, -5 to -25 mV at ff_hot; source devices +75 to +197 mV at tt and ss_cold but -35 to -56 mV at ff_hot; compliance row 0.96% at ss_cold (limit 2%) | open: the master cascode sits below the kit model's V_DSsat at every corner and the source devices below it at ff_hot (budget: V_DSsat + 50 mV); the crossing run ff/105 C/1.08 V is not recorded (signoff/pending: crossings) |
 | DR-7 | gate line slew and C/gm at ss/-40 C | IM = 8 uA (8 units of MP1) into 16 low units or 2 high units; gate lines are the masters' own gates plus the selected bits' | wakeup row: t_gl_us 1.12-1.37 us and t_settle_us 1.39-1.55 us at ss_cold; 0.89-1.16 us and 1.10-1.31 us at tt (limit 3 us; the stretch row's 1 us is missed) | held for the 3 us row |
-| DR-8 | dnl CI time | the dnl bench takes codes 0-31 as DC operating points in one ngspice run after one transient at code 31, and prints no figure unless the code-31 op carries the transient's current and every op the transient's I_REF within 0.1% | README, "CI time": 180 dnl runs of about 27-31 s each, once for the row and once under the bit3_on_gl2 fault; make test 33.2 min in all | open: inside CI's 120 min but over the 30 min aim; each operating point needs gmin stepping (about 0.6 s), so the 32 of a run cost more than its transient |
+| DR-8 | dnl CI time | the dnl bench sweeps one bench source through codes 0-31 in a single dc analysis, in Gray order (one bit a step, so about half of the points converge from the one before), after one transient at code 31; no figure unless the sweep's code 31 carries the transient's output current and every code the transient's I_REF within 0.1%; the bit-swap fault aims at the two-run project row dnl_typical | hand runs, tt, -j 1: 8.6-10.6 s a run against 17.3-21.3 s with 32 ops; ff_hot 6.7 s against 11.8 s; every figure within 1.3e-4 LSB of the op bench at tt, ss_cold and ff_hot, samples 1 and 2, both ranges | held at tt and ff_hot; at ss_cold a run still takes 22 s (docs/failures.md, entry 10) |
 | DR-9 | the gmr bench's typical constant goes stale | project row gmr_typical: gmr_rel at tt, 27 C within 1.000 +- 0.005 in both ranges; the constants are cited in the bench with the run that made them | gmr_typical row: 1.000 in both ranges | held |
+| RV-2 | CI time: the bit-swap fault reran the 180-run dnl row | project row dnl_typical (tt, both ranges, no samples); the fault's fails names it; the dnl bench made cheaper (DR-8) | the fault alone (a throwaway configuration with that row and fault, -j 2): caught, dnl_lsb 16.0 at code 8 in the low range against 0.0013 clean; 17 s for the clean and faulty pairs | held |
+| RV-3 | code 0 at ff/105 C, low range, 653-680 nA | the margins bench prints, per range at code 0, one unselected cell's and one selected-array off cell's cascode channel current, each times 31, the rest and the stack nodes | ff_hot low range: 542 nA through the unselected high array (17.5 nA a cell, stack node 54 mV), 136 nA through the low array's off cells (4.4 nA each), 0.7 nA elsewhere; high range 88 + 887 nA; tt 10.2 + 3.3 nA low, 1.5 + 19.9 nA high | open: no cut in steer or pdpark (docs/failures.md, entry 7); the model carries it as the per-range offset |
 
 ## Departures from the architecture's port lists
 - bmref has a seventh port, VBPM (MP2's gate), tied to VBP in the top cell, so that the loopgain
