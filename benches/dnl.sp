@@ -1,8 +1,8 @@
 viobiasdac dnl: static linearity from one DC sweep of the code, checked against one transient
-* The dc sweep steps vcode through 0..31 and the drivers turn step i into the Gray code of i, so
-* one bit changes a step: each point starts from the one before, and about half of them converge
-* without gmin stepping (one in six in binary order). A point that fails restarts from zero, as a
-* plain op does, hence the check of I_REF at every code.
+* The dc sweep steps vcode through 0..31 and the drivers make step i the Gray code of i: one bit
+* changes a step, and at tt and ff_hot about half of the points converge from the one before (one
+* in six in binary order; at ss_cold hardly any). A point that fails restarts gmin stepping from
+* zero, hence the check of I_REF at every code.
 .include ../spice/viobiasdac.sp
 .param range_hi=0
 .csparam vsup={vdd}

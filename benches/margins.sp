@@ -9,7 +9,7 @@ vlo lo 0 0
 vcd cd 0 {vdd}
 vpd pds 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 
-* copy a: low range
+* low range
 rpda pda pds 1k
 rrga rga lo 1k
 rd4a d4a cd 1k
@@ -22,7 +22,7 @@ vima lda ioa 0
 xlda lda lda vddl vddl sg13_lv_pmos w=8u l=1u ng=1
 clda lda 0 2p
 
-* copy c: high range
+* high range
 vhi hi 0 {vdd}
 rpdc pdc pds 1k
 rrgc rgc hi 1k
