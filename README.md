@@ -124,7 +124,13 @@ Since then the dnl bench takes its 32 codes from one dc sweep in Gray order in p
 operating points, and the fault reruns the two-run project row dnl_typical in place of the
 180-run dnl row. Hand runs (`signoff sim ... dnl --samples 0`, -j 1, the machine shared): 8.6-10.6 s
 a run at tt (was 17.3-21.3 s), 6.7 s at ff_hot (was 11.8 s), 22 s at ss_cold (unchanged: there
-every sweep point still needs gmin stepping). The CI run has not been repeated.
+every sweep point still needs gmin stepping). `signoff run signoff/viobiasdac.toml --only faults`
+on a clone of this commit (-j 1, the machine shared) caught both faults: bit3_on_gl2 by
+dnl_typical (16.0 LSB at code 8, low range) in 2 runs of 16 s, ref_segment_missing by fs_typical;
+the check took 47.6 min, nearly all of it the clean run of every row that the faults are judged
+against. In that clean run the dnl row's 180 runs averaged 16 s at tt and ff_hot and 45 s at
+ss_cold, and its worst figure is unchanged, 0.2263 LSB (ss_cold, low range, sample 4). The whole
+CI run has not been repeated.
 
 | row (bench) | runs | seconds a run (mean) | run-seconds |
 |---|---|---|---|

@@ -19,7 +19,7 @@ and 105 C.
 | DR-7 | gate line slew and C/gm at ss/-40 C | IM = 8 uA (8 units of MP1) into 16 low units or 2 high units; gate lines are the masters' own gates plus the selected bits' | wakeup row: t_gl_us 1.12-1.37 us and t_settle_us 1.39-1.55 us at ss_cold; 0.89-1.16 us and 1.10-1.31 us at tt (limit 3 us; the stretch row's 1 us is missed) | held for the 3 us row |
 | DR-8 | dnl CI time | the dnl bench sweeps one bench source through codes 0-31 in a single dc analysis, in Gray order (one bit a step, so about half of the points converge from the one before), after one transient at code 31; no figure unless the sweep's code 31 carries the transient's output current and every code the transient's I_REF within 0.1%; the bit-swap fault aims at the two-run project row dnl_typical | hand runs, tt, -j 1: 8.6-10.6 s a run against 17.3-21.3 s with 32 ops; ff_hot 6.7 s against 11.8 s; every figure within 1.3e-4 LSB of the op bench at tt, ss_cold and ff_hot, samples 1 and 2, both ranges | held at tt and ff_hot; at ss_cold a run still takes 22 s (docs/failures.md, entry 10) |
 | DR-9 | the gmr bench's typical constant goes stale | project row gmr_typical: gmr_rel at tt, 27 C within 1.000 +- 0.005 in both ranges; the constants are cited in the bench with the run that made them | gmr_typical row: 1.000 in both ranges | held |
-| RV-2 | CI time: the bit-swap fault reran the 180-run dnl row | project row dnl_typical (tt, both ranges, no samples); the fault's fails names it; the dnl bench made cheaper (DR-8) | the fault alone (a throwaway configuration with that row and fault, -j 2): caught, dnl_lsb 16.0 at code 8 in the low range against 0.0013 clean; 17 s for the clean and faulty pairs | held |
+| RV-2 | CI time: the bit-swap fault reran the 180-run dnl row | project row dnl_typical (tt, both ranges, no samples); the fault's fails names it; the dnl bench made cheaper (DR-8) | `signoff run --only faults` on a clone (-j 1): caught by spec:dnl_typical, 16.0 LSB at code 8 in the low range against 0.0013 clean, 2 runs in 16 s | held; make test not rerun |
 | RV-3 | code 0 at ff/105 C, low range, 653-680 nA | the margins bench prints, per range at code 0, one unselected cell's and one selected-array off cell's cascode channel current, each times 31, the rest and the stack nodes | ff_hot low range: 542 nA through the unselected high array (17.5 nA a cell, stack node 54 mV), 136 nA through the low array's off cells (4.4 nA each), 0.7 nA elsewhere; high range 88 + 887 nA; tt 10.2 + 3.3 nA low, 1.5 + 19.9 nA high | open: no cut in steer or pdpark (docs/failures.md, entry 7); the model carries it as the per-range offset |
 
 ## Departures from the architecture's port lists
