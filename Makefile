@@ -4,6 +4,7 @@
 #   make layout-png  picture of that layout in docs/
 #   make sim       every bench once at the typical corner, with the figures it prints
 #   make test      what CI runs: `signoff run` on every configuration in signoff/, then the open list
+#   make crossings the short benches at the crossings of the ranges, outside CI (docs/crossings.md)
 # `signoff` is the project's sign-off command (see README.md); only SIGNOFF PASS is signed off.
 
 PYTHON  ?= python3
@@ -13,7 +14,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc wakeup dnl gmr compliance supply pd startup loopgain supply_sens
 
-.PHONY: all netlists gds layout-png sim test clean
+.PHONY: all netlists gds layout-png sim test crossings clean
 
 all: netlists
 
@@ -48,6 +49,14 @@ test: netlists gds
 	echo "== signoff/pending (the open items)"; \
 	cat signoff/pending; \
 	exit $$status
+
+# The margins bench probes devices inside dac_core, so it runs on the schematic core.
+CROSSINGS := ss_cold_hiv ff_hot_lowv ss_bcs_cold ff_wcs_hot sf fs
+crossings: netlists gds
+	$(SIGNOFF) run crossings/crossings.toml
+	@for c in $(CROSSINGS); do \
+	  $(SIGNOFF) sim crossings/crossings.toml margins --schematic --corner $$c --out build/crossings/margins_$$c || exit 1; \
+	done
 
 clean:
 	rm -rf build spec

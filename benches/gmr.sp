@@ -1,18 +1,11 @@
 viobiasdac gmr: constant-gm tracking, load gm at full scale times the reference resistor
-* Range {range_hi}, code 31. A transient (PD released at 0.5 us, 12 us run) settles the IP; an
-* operating point is then solved, and must carry the transient's output current and I_REF within
-* 0.1%, or no figure is printed. From the operating point:
-*   gm    the small-signal gm of the load (the diode-connected PMOS, kit model's gm at its bias)
-*   R     the reference resistor's value at this corner, V_R / I_R (MN2's source node over MN2's
-*         drain current)
-*   gmr_rel = gm * R over the same product at tt, 27 C, 1.2 V for this range.
-* The typical products below are this bench's own tt run, `signoff sim signoff/viobiasdac.toml gmr
-* --corner tt` (printed as gmr_abs at temp 27); a project row holds gmr_rel at tt/27 C within
-* 1.000 +- 0.005, so a stale constant fails there.
-* Taken from that run on 2026-12-25 (gmr_abs at tt, 27 C: 19.556710635 low range, 156.48634727 high
-* range; gm 131.547 uS and 1052.60 uS, R 148.667 kOhm).
-.param gmr_tt_lo=19.556710635
-.param gmr_tt_hi=156.48634727
+* gmr_rel = gm(load) * R(reference) over the same product at tt, 27 C, 1.2 V, from an operating
+* point that must carry the settled transient's currents within 0.1%.
+* Typical products: gmr_abs of this bench's own tt, 27 C run with the extracted core
+* (`signoff sim signoff/viobiasdac.toml gmr --corner tt`, 2026-12-25: gm 131.400 uS and
+* 1050.43 uS, R 148.667 kOhm). They go stale with any resize; the row gmr_typical catches that.
+.param gmr_tt_lo=19.534813454
+.param gmr_tt_hi=156.16348707
 .include ../spice/viobiasdac.sp
 .param range_hi=0
 .csparam rh={range_hi}
