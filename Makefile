@@ -53,10 +53,12 @@ test: netlists gds
 # The margins bench probes devices inside dac_core, so it runs on the schematic core.
 CROSSINGS := ss_cold_hiv ff_hot_lowv ss_bcs_cold ff_wcs_hot sf fs
 crossings: netlists gds
-	$(SIGNOFF) run crossings/crossings.toml
-	@for c in $(CROSSINGS); do \
-	  $(SIGNOFF) sim crossings/crossings.toml margins --schematic --corner $$c --out build/crossings/margins_$$c || exit 1; \
-	done
+	@status=0; \
+	$(SIGNOFF) run crossings/crossings.toml || status=1; \
+	for c in $(CROSSINGS); do \
+	  $(SIGNOFF) sim crossings/crossings.toml margins --schematic --corner $$c --out build/crossings/margins_$$c || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build spec

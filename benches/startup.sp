@@ -40,7 +40,9 @@ clds lds 0 2p
 .control
 save i(vimf) i(vims) @n.xf.xsu.xminj.nsg13_lv_nmos[ids] @n.xs.xsu.xminj.nsg13_lv_nmos[ids]
 + @n.xf.xref.xmn1.nsg13_lv_nmos[ids] @n.xs.xref.xmn1.nsg13_lv_nmos[ids]
-tran 20n 132u 0 100n
+* A 20 ns step limit: at ff, 105 C, 1.08 V the 10 ns ramp's copy fires its injector 120 ns after
+* the ramp, and with steps of 50-100 ns there ngspice stops on 'timestep too small'.
+tran 20n 132u 0 20n
 let n = length(time)-1
 let tend = time[n]
 if tend < 131.99e-6
