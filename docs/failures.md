@@ -266,3 +266,14 @@ is near VBP's final value.
 - Cause: at -40 C an off cell's X node carries femtoamperes; Newton from the point before does
   not converge when a cell turns on or off (steps of 10 mV of the code converge).
 - Fix: none yet; 60 of the dnl row's 180 runs are at ss_cold.
+
+## 24. The startup bench stopped on 'timestep too small' at ff, 105 C, 1.08 V (crossings)
+- Symptom: `make crossings` (commit 129f822, extracted core): startup_fast and startup_slow had
+  no figure at ff_hot_lowv in the high range; ngspice stopped 0.23 us into the run, "trouble with
+  node pdf".
+- Cause: after the 10 ns ramp the sensor node sits just under its inverter's threshold for about
+  120 ns before the injector fires (a hand run of the same deck with 0.2 ns steps lands normally:
+  VBN kicked to 0.69 V, then settled). The firing is a fast regenerative step, and from steps of
+  50-100 ns ngspice does not find it.
+- Fix: the bench limits its step to 20 ns (ratio_fast 1.000 there; 2 min a run, 44 s before at
+  tt). The slow trip itself is left: the reference is up 0.13 us after the ramp.
