@@ -1,8 +1,5 @@
 viobiasdac compliance: full-scale output at 0.35 V against 0.7 V, high range
-* High range (RANGE = 1 whatever range_hi is), code 31. IOUT is held by a voltage source, through
-* the 0 V source that measures the output current: 0.7 V until 14 us, then 0.35 V (1 ns edge).
-* PD falls at 1 us. I(0.7 V) is the mean over 13-14 us, I(0.35 V) over 19-20 us.
-* err_pct = 100 |I(0.35 V) - I(0.7 V)| / I(0.7 V).
+* RANGE is 1 whatever range_hi is.
 .include ../spice/viobiasdac.sp
 
 vdd vddn 0 {vdd}
@@ -16,7 +13,7 @@ rd2 d2 hi 1k
 rd1 d1 hi 1k
 rd0 d0 hi 1k
 xdut vddn 0 io d4 d3 d2 d1 d0 rg pd viobiasdac
-* the forcing source and the current meter
+* IOUT forced, 0.7 V then 0.35 V
 vfo fo 0 pwl(0 0.7 14u 0.7 14.001u 0.35)
 vim fo io 0
 

@@ -1,8 +1,4 @@
 viobiasdac core_gain: full-scale current of dac_core over its master's current
-* The IP's six blocks wired as its top level, with a 0 V meter in the master line IM between
-* biasgen and steer. Range {range_hi}, code 31, woken by PD falling at 0.5 us; both currents are
-* the means over 7.5-8 us.
-* gain_rel: I(IOUT) / I(IM) over its nominal, 31/16 (low range) or 31/2 (high range).
 .include ../spice/viobiasdac.sp
 .param range_hi=0
 .csparam rh={range_hi}
@@ -14,6 +10,7 @@ vrg rg 0 {vdd*range_hi}
 vpd pds 0 dc 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
 rpd pd pds 1k
 
+* the IP's blocks, a meter in IM
 xref vddn 0 vbp vbn pd pdb vbp bmref
 xsu vddn 0 vbp vbn pd pdb startup
 xbias vddn 0 vbp vcas imb pd pdb biasgen
@@ -22,7 +19,7 @@ xsteer vddn 0 im vcas gl gh vcl vch gl4 gl3 gl2 gl1 gl0 gh4 gh3 gh2 gh1 gh0 hi h
 xpark vddn 0 pd pdb vbp vbn vcas gl gh vcl vch pdpark
 xcore io 0 gl gh gl4 gl3 gl2 gl1 gl0 gh4 gh3 gh2 gh1 gh0 vcl vch dac_core
 vim ld io 0
-* load: the range's diode-connected PMOS, 8 um per finger, 1 finger low and 8 high
+* load: 8 um a finger, 1 finger low and 8 high
 xld ld ld vddl vddl sg13_lv_pmos w={8u+56u*range_hi} l=1u ng={1+7*range_hi}
 cld ld 0 2p
 

@@ -1,16 +1,5 @@
 viobiasdac loopgain: the beta multiplier's loop gain, broken at MP2's gate
-* A copy of the IP's top level (the same six block instances as the IP's top cell, as its
-* netlist wires them) with one change: bmref's port VBPM, MP2's gate, is its own node. VBPM is
-* closed to VBP for DC through 1 GH and driven for AC through 1 F, so the operating point is the
-* IP's and the loop is open above a fraction of a hertz. VBP, the driving side, carries a replica
-* of MP2's gate (a kit PMOS of MP2's size, 2 um / 2 um, source at VDD, gate on VBP, drain at VSS,
-* in saturation as MP2 is) in place of the gate that the break took off it.
-* T(jw) = v(vbp)/v(vbpm): the loop is positive feedback, and holds only with |T| < 1.
-* An intact copy of the IP (xdut) in the same circuit is woken by a transient first; the broken
-* copy's operating point must carry the transient's I_REF within 0.1%, or no figure is printed.
-* In the transient the break is closed (1 uH, 1 fF), so the broken copy sits at its operating point.
-* Range {range_hi}, code 31. Prints lg_peak (max |T| over 1 Hz - 10 GHz), lg_dc (|T| at 1 Hz),
-* and the frequency of the peak.
+* T = v(vbp)/v(vbpm) is positive feedback: the loop holds only with |T| < 1.
 .include ../spice/viobiasdac.sp
 .param range_hi=0
 
@@ -34,7 +23,7 @@ vim ld io 0
 xld ld ld vddl vddl sg13_lv_pmos w={8u+56u*range_hi} l=1u ng={1+7*range_hi}
 cld ld 0 2p
 
-* the broken copy: pins as the intact copy's, PD held low
+* the broken copy: the IP's blocks, VBPM its own node, PD held low
 rpdb pdb lo 1k
 rrgb rgb rgs 1k
 rd4b d4b hi 1k
@@ -52,13 +41,13 @@ xcore iob 0 gl gh gl4 gl3 gl2 gl1 gl0 gh4 gh3 gh2 gh1 gh0 vcl vch dac_core
 vimb ldb iob 0
 xldb ldb ldb vddl vddl sg13_lv_pmos w={8u+56u*range_hi} l=1u ng={1+7*range_hi}
 cldb ldb 0 2p
-* the break: DC through the inductor, AC through the capacitor. Both are set to their AC values
-* (1 GH, 1 F) after the transient: in the transient such elements stall the time step, and neither
-* changes the operating point.
+* the break: DC through L, AC through C
+* Set to 1 GH and 1 F only after the transient: such values stall its time step, and neither moves
+* the operating point.
 lbrk vbp vbpm 1u
 cbrk vbpm acin 1f
 vac acin 0 dc 0 ac 1
-* replica of MP2's gate on the driving node
+* replica of MP2's gate on VBP
 xrep 0 vbp vddn vddn sg13_lv_pmos w=2u l=2u ng=1
 
 .control

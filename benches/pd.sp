@@ -66,7 +66,7 @@ let tend = time[length(time)-1]
 if tend < 1.99e-6
   echo "pd: the transient stopped at $&tend s; no figure"
 else
-  * a source's current flows into its + node, so the current drawn by the pin is -i(v)
+  * pin currents: -i(v)
   meas tran sa avg i(vdda) from=1.5u to=2u
   meas tran sb avg i(vddb) from=1.5u to=2u
   meas tran sc avg i(vddc) from=1.5u to=2u
@@ -94,7 +94,7 @@ else
   let iout_pd_hi0_na = mc*1e9
   let iout_pd_hi31_na = md*1e9
   print iout_pd_lo0_na iout_pd_lo31_na iout_pd_hi0_na iout_pd_hi31_na
-  * contributors in copy d, |channel current| at the end, nA
+  * contributors in copy d
   let n = length(time)-1
   let c_mn2_na = abs(@n.xd.xref.xmn2.nsg13_lv_nmos[ids][n])*1e9
   let c_msw_na = abs(@n.xd.xref.xmsw.nsg13_lv_nmos[ids][n])*1e9

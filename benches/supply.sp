@@ -1,9 +1,4 @@
 viobiasdac supply: supply-pin current apart from the delivered output, codes 0 and 31, both ranges
-* Four copies of the IP in one transient, each on its own supply source so that each pin current
-* is measured alone: low range at codes 0 and 31, high range at codes 0 and 31. The loads (the
-* range's diode-connected PMOS plus 2 pF) are fed from their own source, so the output current is
-* not in these figures. PD falls at 1 us; each figure is the mean over the last microsecond of a
-* 16 us run. Prints idd_ua four times (and under a name for each case).
 .include ../spice/viobiasdac.sp
 
 vdda vdda 0 {vdd}
@@ -74,7 +69,7 @@ let tend = time[length(time)-1]
 if tend < 15.99e-6
   echo "supply: the transient stopped at $&tend s; no figure"
 else
-  * a source's current flows into its + node, so the current drawn by the pin is -i(v)
+  * pin currents: -i(v)
   meas tran sa avg i(vdda) from=15u to=16u
   meas tran sb avg i(vddb) from=15u to=16u
   meas tran sc avg i(vddc) from=15u to=16u

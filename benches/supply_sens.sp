@@ -1,18 +1,14 @@
 viobiasdac supply_sens: full-scale change from a 1.08 V to a 1.32 V supply, each range
-* The bench sets the supply itself, at the corner's process and temperature: four copies of the IP
-* at code 31, low range at 1.08 V and 1.32 V, high range at 1.08 V and 1.32 V. Each copy's supply,
-* load supply and input high level are its own 1.08 V or 1.32 V sources. PD falls at 1 us; each
-* current is the mean over the last microsecond of a 16 us run.
-* fs_delta_pct = 100 |I(1.32 V) - I(1.08 V)| / I(1.08 V), printed once per range (low first).
+* The bench sets its own supplies; process and temperature are the corner's.
 .include ../spice/viobiasdac.sp
 
-* the two supplies, each also the loads' supply and the inputs' high level
+* supplies, also loads and input highs
 vsl vsl 0 1.08
 vsh vsh 0 1.32
 vpdl pdls 0 dc 0 pwl(0 1.08 1u 1.08 1.001u 0)
 vpdh pdhs 0 dc 0 pwl(0 1.32 1u 1.32 1.001u 0)
 vlo lo 0 0
-* a meter on each IP's supply pin, so that the IP's current is reported too
+* supply-pin meters
 vsa vsl vdda 0
 vsb vsh vddb 0
 vsc vsl vddc 0
@@ -100,7 +96,7 @@ else
   let idd_hi_108_ua = sc*1e6
   let idd_hi_132_ua = sd*1e6
   print idd_lo_108_ua idd_lo_132_ua idd_hi_108_ua idd_hi_132_ua
-  * the reference's share of the change: I_REF at each supply (low-range copies)
+  * I_REF at each supply, low range
   meas tran ra avg @n.xa.xref.xmn1.nsg13_lv_nmos[ids] from=15u to=16u
   meas tran rb avg @n.xb.xref.xmn1.nsg13_lv_nmos[ids] from=15u to=16u
   let iref_108_ua = ra*1e6

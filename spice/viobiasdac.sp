@@ -1,5 +1,4 @@
 * viobiasdac: 5-bit, two-range bias-current sink on IHP SG13G2. Hand-written top level.
-* Wires the six leaf blocks; a bench .includes this file. Pins: see README.md.
 .include bmref.sp
 .include startup.sp
 .include biasgen.sp
