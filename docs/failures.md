@@ -277,3 +277,11 @@ is near VBP's final value.
   50-100 ns ngspice does not find it.
 - Fix: the bench limits its step to 20 ns (ratio_fast 1.000 there; 2 min a run, 44 s before at
   tt). The slow trip itself is left: the reference is up 0.13 us after the ramp.
+
+## 25. A size reason that claimed a 10 mV drop across bmref's power-down switch
+- Symptom: the comment beside MSW said W/L 7.7 drops under 10 mV at 1 uA; throwaway decks of the
+  schematic (low range, tt and ff_hot) show 55 mV and 39 mV across it.
+- Cause: a hand estimate from W/L alone; MSW's gate (PDB at VDD) is only about 0.5 V above its
+  source, which sits near 0.66 V at tt, so it is barely on.
+- Fix: the comment states the measured drop. No circuit change: MN2 stays in saturation (V_DS
+  0.52 / 0.60 V against V_DSsat 0.17 / 0.25 V at tt / ff_hot).
