@@ -5,9 +5,10 @@ viobiasdac is a 5-bit, two-range bias-current DAC for IHP SG13G2 (sg13_lv MOS, 1
 (15.5 uA full scale) in the low range and 4 uA per LSB (124 uA) in the high range. It sleeps with
 the blocks it biases: in power-down every gate line is parked at a rail and the IP draws leakage
 only; when power-down is released its self-biased constant-gm reference starts by itself and the
-output settles to 1% of its final current within 3 us. This version is the first whole circuit on
-transistors (hand-written SPICE); dac_core is drawn (layout/dac_core.py) and simulated as extracted
-from its layout, the other blocks as schematics.
+output settles to 1% of its final current within 3 us (0.88 us at worst in the CI run). The
+circuit is hand-written SPICE; dac_core, the two arrays and their masters, is drawn
+(layout/dac_core.py) and every row is simulated with it extracted from its layout, the other five
+blocks as schematics. The real-number model and the datasheet are not built yet (signoff/pending).
 
 ## Block diagram
 
@@ -24,25 +25,26 @@ from its layout, the other blocks as schematics.
 
 - bmref (spice/bmref.sp): delta-Vov beta multiplier, MN2 = 4 x MN1 with a 10-segment rppd
   resistor (148.7 kOhm at tt) in its source; I_REF = 0.99 uA at tt (both from the gmr bench of
-  the CI run, see Results; schematic) and, in the square law, gm(MN1) = 1/R, so the currents
-  follow constant gm (gm_tracking 0.94-1.10 over all corners, same run).
-- startup (spice/startup.sp): a sensor (weak pull-up against a replica NMOS on VBN, then logic
-  gain, so its output swings to the rails) holds an injector on while VBN is below its trip: the
-  injector pulls VBP down through MP1's diode (12-53 x I_REF over the corners at -40 and 105 C,
-  from `signoff sim` startup runs; schematic), so the biasgen legs turn on at once, and a kick of
-  about the same current lifts VBN. Once VBN passes the trip both sit with their gates at a rail
-  (fully off); nothing conducts in power-down.
+  the CI run, see Results) and, in the square law, gm(MN1) = 1/R, so the currents follow constant
+  gm (gm_tracking 0.94-1.10 over all corners and temperatures, same run).
+- startup (spice/startup.sp): a sensor (a weak pull-up against a replica NMOS on VBN, then logic
+  gain, so its output swings to the rails) holds an injector on while VBN is below its trip. The
+  injector pulls VBP down through MP1's diode, so the biasgen legs turn on at once, and a kick of
+  about the same current lifts VBN; its peak is 18-33 x I_REF at tt, ss_cold and ff_hot (startup
+  bench, CI run) and 12-54 x at the crossings (docs/crossings.md). Once VBN passes the trip both
+  sit with their gates at a rail (under 4.4e-4 x I_REF at the end, CI run); nothing conducts in
+  power-down.
 - biasgen (spice/biasgen.sp): PMOS legs from VBP: IM (8 I_REF) for the selected master, IC
   (6 I_REF) into a two-diode stack that makes the low-voltage cascode bias VCAS.
 - steer (spice/steer.sp, typed out by spice/gen_steer.py): input logic; IM onto GL or GH, VCAS onto
   VCL or VCH (the unselected pair parked); each bit's source-gate line joined to its master's gate
   line through a transmission gate, or parked.
 - pdpark (spice/pdpark.sp): the power-down buffer and the parks.
-- dac_core (spice/dac_core.sp, typed out by spice/gen_dac_core.py): two binary-weighted arrays of
-  31 wide-swing cascode cells each, of equal gate area (low unit 1.12/9 um, high unit 3.18/3.18 um,
-  10.1 um² each), with masters of 16 low units and 2 high units; the masters' cascodes are wider
-  (0.6 um for 0.5 um low, 4.8 um for 4 um high), since they work in triode. Every cell is its own instance.
-  Drawn by layout/dac_core.py (see "Layout of dac_core").
+- dac_core (spice/dac_core.sp, typed out by spice/gen_dac_core.py; drawn by layout/dac_core.py):
+  two binary-weighted arrays of 31 wide-swing cascode cells each, of equal gate area (low unit
+  1.12/9 um, high unit 3.18/3.18 um, 10.1 um² each), with masters of 16 low units and 2 high
+  units; the masters' cascodes are wider (0.6 um for 0.5 um low, 4.8 um for 4 um high), since they
+  work in triode. Every cell is its own instance.
 - viobiasdac (spice/viobiasdac.sp): the top level.
 
 The sizes and leg currents (in units of I_REF) in the diagram and the list are the design's own;
@@ -59,81 +61,82 @@ spice/gen_dac_core.py, so a wiring slip in the generator reaches the schematic a
 
 - Arrays: low on the left, 3 x 16 slots (47 cells and 1 dummy) in a ring of 36 dummy cells, slots
   11.9 x 1.86 um; high on the right, 6 x 6 slots (33 cells and 3 dummies) in a ring of 28, slots
-  7.45 x 3.95 um. A slot is the source device beside its cascode, the stack node on Metal1. Every
-  terminal of a dummy is on VSS, and the ring's dummies are joined on Metal1.
+  7.45 x 3.95 um. A slot is the source device beside its cascode, the stack node on Metal1; the
+  master slots carry the wider master cascode. Every terminal of a dummy is on VSS.
 - Common centroid: slots are taken in pairs point-symmetric about the array's centre; the pair
   nearest the centre holds bit 0 and a dummy, the next the master, and the rest are dealt in turn
   to the group furthest behind its share, so every group spans the array's radii alike.
 - Wiring: each terminal by a Metal2 stub to a Metal3 track over its column (one track per net);
   tracks end on Metal2 buses above the array (IOUT, G4, G3, G2, shared by both arrays) and below it
   (VC, G, G0, G1, each array's own). Substrate ties: a ptap1 strip above and below each array
-  under a 0.5 um Metal2 VSS bus. Ports are labelled on Metal2: the low range's, IOUT and VSS at
-  the left edge, the high range's at the right. Each cell's stack node carries its schematic name
-  as a Metal1 label (x<cell>), so a bench can probe it on the extracted core (v(xcore.xlm0));
-  device probes (@n...) are renumbered by extraction and need the schematic.
+  under a 0.5 um Metal2 VSS bus. Ports are labelled on Metal2. Each cell's stack node carries its
+  schematic name as a Metal1 label (x<cell>), so a bench can probe it on the extracted core
+  (v(xcore.xlm0)); device probes (@n...) are renumbered by extraction and need the schematic.
 
-Figures of `signoff run signoff/dac_core.toml` on this commit (verdict SIGNOFF OPEN, 28 s in all with -j 2)
-and of the layout script's own print (`make gds`):
+Figures of the CI run's `signoff run signoff/dac_core.toml` (verdict SIGNOFF OPEN, its one open
+row listed in signoff/pending) and of the layout script's own print (`make gds`, same run):
 
 | figure | value | source |
 |---|---|---|
 | area (bounding box) | 4355 um² (120.5 x 36.1 um; budget 5,000) | lvs figure dac_core.area_um2 |
-| DRC, kit deck, one thread | no violation (9 s) | drc |
-| LVS | 160 devices and 16 ports match (4 s) | lvs |
-| wiring capacitance | 590.2 fF (4 s) | pex figure dac_core.wiring_fF |
+| DRC, kit deck, one thread | no violation (8 s) | drc |
+| LVS | 160 devices and 16 ports match (1 s) | lvs |
+| wiring capacitance | 590.2 fF | pex figure dac_core.wiring_fF |
 | centroid offset from the array's centre | 0.000 um for the masters and bits 1-4; bit 0: 0.93 um (low), 4.22 um (high) | layout script |
 | farthest N+ point from a substrate tie (LU.b, 20 um) | 16.68 um | layout script |
 | least spacing beside wide lines | Metal2: 0.300 um beside the 0.5 um VSS buses (rule 0.24); no Metal3 line over 0.39 um; no Metal1 line over 0.3 um with a neighbour over a run above 1 um; no line over 10 um | layout script |
-| core_gain (I(IOUT, code 31) / I(IM) over 31/16 or 31/2) | low / high range: 1.0018 / 1.0008 at tt, 0.9997 / 0.9992 at ss_cold, 1.0253 / 1.0024 at ff_hot (limits 0.99-1.01) | spec, extracted core |
+| core_gain, I(IOUT, code 31) / I(IM) over 31/16 or 31/2 (project row, 0.99-1.01) | low / high range: 1.0018 / 1.0008 at tt, 0.9997 / 0.9992 at ss_cold, 1.0253 / 1.0024 at ff_hot | spec, extracted core |
+| fault msb_drain_open (one MSB cell's drain strap off IOUT) | caught by lvs | faults |
 
-On the extracted core in the models configuration (hand runs, `signoff sim
-signoff/viobiasdac.toml BENCH --corner tt`, not a CI run): wakeup t_settle_us 1.102-1.308 us over
-both ranges and -40/27/105 C (schematic without wire loads: 1.101-1.305 us); dnl worst 0.164 LSB
-in 30 samples of both ranges (the CI run's schematic with estimated wire loads: 0.160 LSB). The dc
-bench gives no figure on the extracted core: it probes devices inside the core.
-
-core_gain misses at ff_hot in the low range alone (the schematic gives the same figures): its
-code-0 leakage is 2.5% of full scale there (signoff/pending; docs/failures.md, entries 7, 12 and 20). The fault msb_drain_open (one MSB cell's drain strap
-left off IOUT) is caught by lvs.
+core_gain misses at ff_hot in the low range alone: 2.5 points of its 2.53% are the code-0 leakage
+at 105 C, which a full-scale gain over the master counts (signoff/pending; docs/review.md, RV-3;
+docs/failures.md, entries 7, 12 and 20).
 
 ## Results
 
-Every figure below is from the schematic (with junction areas and estimated wire loads, before
-dac_core was drawn), from the `signoff run signoff/viobiasdac.toml` that `make test` made on the
-commit before the layout (run by `bash .ci/run`
-on a fresh clone; "the CI run" elsewhere in this file and in docs/). Its verdict
-is SIGNOFF OPEN: every gating row below is met except model_agreement, which has no figure yet
-(signoff/pending); the two stretch rows are missed and gate nothing. Corners: tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs
-passives), ff_hot (ff, 1.32 V, 105 C, bcs passives); the wakeup and gm-tracking rows run each
-corner at -40, 27 and 105 C.
+Every figure below is from the `signoff run signoff/viobiasdac.toml` that `make test` made in
+`bash .ci/run` on a fresh clone of commit a13a948, with an empty HOME ("the CI run" in this file
+and in docs/). Every row ran with dac_core extracted from its layout (wiring capacitance) and the
+other five blocks as schematics with junction areas; signoff's own table says "met on the
+schematic" for such runs, since not every block is drawn. Its verdict is SIGNOFF OPEN: every
+gating row is met except model_agreement, which has no figure yet (signoff/pending); the stretch
+row wakeup_1us is met and fs_supply missed, gating nothing. Corners: tt (tt, 1.2 V, 27 C), ss_cold
+(ss, 1.08 V, -40 C, wcs passives), ff_hot (ff, 1.32 V, 105 C, bcs passives); the wakeup and
+gm-tracking rows run each corner at -40, 27 and 105 C. The same rows at six crossings of the
+ranges are in docs/crossings.md (all met).
 
-| row | limit | worst | where | source | state |
-|---|---|---|---|---|---|
-| wakeup (to 1%, full scale) | <= 3 us | 1.548 us | ss_cold, low range, 105 C | schematic | met |
-| wakeup_1us (stretch) | <= 1 us | 1.548 us | ss_cold, low range, 105 C | schematic | missed (stretch, gates nothing) |
-| dnl (30 samples, both ranges) | <= 0.5 LSB | 0.226 LSB | ss_cold, low range, sample 4 | schematic | met |
-| gm_tracking | 0.85-1.15 | 1.102 | ff_hot, low range, 105 C | schematic | met |
-| compliance (high range) | <= 2 % | 0.962 % | ss_cold | schematic | met |
-| supply_current | <= 20 uA | 13.46 uA | tt | schematic | met |
-| pd_current | <= 300 nA | 32.6 nA | ff_hot | schematic | met |
-| model_agreement | <= 2 % | none | | | open: no model yet |
-| fs_supply (stretch) | <= 3 % | 8.04 % | ss_cold | schematic | missed (stretch, gates nothing) |
-| fs_typical | 0.97-1.03 | 0.998 | tt (15.47 uA, 123.8 uA) | schematic | met |
-| range_ratio | 7.76-8.24 | 7.869 | ff_hot | schematic | met |
-| startup_fast (10 ns ramp) | 0.99-1.01 | 1.000 | all | schematic | met |
-| startup_slow (100 us ramp) | 0.99-1.01 | 1.000 | all | schematic | met |
-| ref_loop (peak loop gain) | <= 0.9 | 0.616 | ff_hot | schematic | met |
-| gmr_typical (project, DR-9) | 0.995-1.005 | 1.000 | tt | schematic | met |
-| wakeup_overshoot (project, DR-2) | <= 1.2 x final | 1.00 | all | schematic | met |
-| cascode_lead (project, DR-2) | >= 0 us | 0.024 us | ff_hot, high range, 105 C | schematic | met |
+| row | limit | worst | where | state |
+|---|---|---|---|---|
+| wakeup (to 1%, full scale) | <= 3 us | 0.877 us | ss_cold, low range, 105 C | met |
+| wakeup_1us (stretch) | <= 1 us | 0.877 us | ss_cold, low range, 105 C | met (stretch, gates nothing) |
+| dnl (30 samples, both ranges) | <= 0.5 LSB | 0.268 LSB | ss_cold, low range, sample 25 | met |
+| gm_tracking | 0.85-1.15 | 1.098 (least 0.943) | ff_hot, low range, 105 C | met |
+| compliance (high range) | <= 2 % | 0.964 % | ss_cold | met |
+| supply_current | <= 20 uA | 15.98 uA | tt | met |
+| pd_current | <= 300 nA | 43.3 nA | ff_hot | met |
+| model_agreement | <= 2 % | none | | open: no model yet |
+| fs_supply (stretch) | <= 3 % | 8.04 % | ss_cold | missed (stretch, gates nothing) |
+| fs_typical | 0.97-1.03 | 0.9946 | tt, high range (15.44 uA, 123.3 uA) | met |
+| range_ratio | 7.76-8.24 | 7.819 | ff_hot | met |
+| startup_fast (10 ns ramp) | 0.99-1.01 | 1.000 | all | met |
+| startup_slow (100 us ramp) | 0.99-1.01 | 1.000 | all | met |
+| ref_loop (peak loop gain) | <= 0.9 | 0.615 | ff_hot | met |
+| gmr_typical (project) | 0.995-1.005 | 1.000 | tt | met |
+| dnl_typical (project, tt, no mismatch) | <= 0.5 LSB | 0.0026 LSB | tt, high range | met |
+| wakeup_overshoot (project) | <= 1.2 x final | 1.062 | ff_hot, high range, -40 C | met |
+| cascode_lead (project) | >= 0 us | 0.016 us | ff_hot, high range, -40 C | met |
+| ref_start (project) | <= 0.25 us | 0.136 us | ss_cold, high range, 105 C | met |
 
-Other figures of the same run: full scale 9.42 / 75.4 uA at ss_cold and 27.2 / 213.9 uA at ff_hot
-(the current follows constant gm away from typical); code-0 current 0.68 uA (0.77 LSB) in the low
-range at ff_hot, over its budget of 0.2 LSB (docs/review.md, DR-4); I_REF 0.99 uA at tt.
+Other figures of the same run: full scale 9.40 / 75.1 uA at ss_cold and 26.9 / 210.6 uA at ff_hot
+(the current follows constant gm away from typical); code-0 current 0.68 uA (0.78 LSB) in the low
+range and 0.97 uA (0.14 LSB) in the high range at ff_hot, 13 and 21 nA at tt (dc bench); t_ref_us
+0.002-0.136 us and t_start_us 0.030-0.116 us over every corner and temperature (wakeup bench);
+planted faults: bit3_on_gl2 caught by dnl_typical (16.0 LSB), ref_segment_missing by fs_typical
+(1.18).
 
 What is not built yet, and every row not met, is in signoff/pending, which `make test` prints.
 The design review's findings and what shows each fixed are in docs/review.md; design failures met
-on the way, in docs/failures.md.
+on the way, in docs/failures.md; the crossings run in docs/crossings.md.
 
 ## Pins
 
@@ -142,7 +145,7 @@ on the way, in docs/failures.md.
 | pin | kind | meaning |
 |---|---|---|
 | VDD, VSS | supply | 1.08-1.32 V; VSS is the substrate |
-| IOUT | analog out | sinks code x LSB from the load (a diode-connected PMOS); 0.96% change from 0.7 V down to 0.35 V in the high range at ss_cold (compliance row of the CI run, schematic; limit 2%) |
+| IOUT | analog out | sinks code x LSB from the load (a diode-connected PMOS); 0.96% change from 0.7 V down to 0.35 V in the high range at ss_cold (compliance row of the CI run; limit 2%) |
 | D4..D0 | static CMOS in | code, D4 the MSB |
 | RANGE | static CMOS in | 0: LSB 0.5 uA (full scale 15.5 uA); 1: LSB 4 uA (124 uA) |
 | PD | static CMOS in | 1: power-down, every gate line parked at a rail, IOUT open; 0: on |
@@ -151,8 +154,8 @@ Inputs out of range. PD must be driven to a rail: a floating or mid-rail PD leav
 the power-down switch half on, so the lines are undefined. With PD = 1, every line is parked
 whatever D4..D0 and RANGE do, even floating or mid-rail, because each steering gate is a NOR with
 PD (its output is 0 with PD = 1) and the parks take their gate from PD alone; only the input
-inverters of a mid-rail pin draw current. A hand run (a throwaway deck, not a bench of the
-project; schematic) with PD = 1 and D4..D0 and RANGE at half the supply found every gate and
+inverters of a mid-rail pin draw current. A hand run on the first circuit, before the present start-up (a
+throwaway deck, not a bench of the project; schematic) with PD = 1 and D4..D0 and RANGE at half the supply found every gate and
 cascode line within 2 uV of VSS and VBP at VDD, with 16.9 uA at tt and 38 uA at ff_hot drawn by
 those inverters (against under 1 nA and 33 nA with rail inputs). With PD = 0 a mid-rail code or
 range pin is outside the IP's use and was not simulated: drive every pin to a rail.
@@ -163,52 +166,48 @@ range pin is outside the IP's use and was not simulated: drive every pin to a ra
   --corner tt` for each bench), printing its figures and rows. Not a sign-off.
 - `make gds`: draws dac_core into build/gds/dac_core.gds (never committed) and prints its design
   figures; `make layout-png` renders docs/dac_core_layout.png from it.
-- `make test`: what CI runs (`bash .ci/run` calls it): `signoff run` whole on every configuration
-  in signoff/, then prints signoff/pending.
+- `make test`: what CI runs (`bash .ci/run` calls it): the netlists and the GDS, then `signoff run`
+  whole on every configuration in signoff/, then prints signoff/pending.
+- `make crossings`: outside CI, the short benches at six crossings of the ranges
+  (crossings/crossings.toml), then the margins bench on the schematic core at each; recorded in
+  docs/crossings.md.
 
-The project needs the sign-off command `signoff` (on this machine's PATH), with ngspice 45 and
-the IHP SG13G2 kit under $PDK_ROOT. The last line of `signoff run` is the verdict: only SIGNOFF
-PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending.
+The project needs the sign-off command `signoff` (on this machine's PATH), with ngspice 45, Magic,
+Netgen, KLayout and a Python with the klayout module ($PYTHON_EXE), and the IHP SG13G2 kit under
+$PDK_ROOT. The last line of `signoff run` is the verdict: only SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 ## CI time
 
-The table is from `bash .ci/run` on a fresh clone of the commit before the dnl bench changed
-(its `make test`, empty HOME, 8 cores; runs of one check go in parallel; seconds are each run's own
-wall time under that load; run-seconds are their sum). That run took 33.2 min: inside CI's
-120 min, over its 30 min aim, most of it the dnl bench twice, once for the row and once under
-the bit3_on_gl2 fault.
-
-Since then the dnl bench takes its 32 codes from one dc sweep in Gray order in place of 32
-operating points, and the fault reruns the two-run project row dnl_typical in place of the
-180-run dnl row. Hand runs (`signoff sim ... dnl --samples 0`, -j 1, the machine shared): 8.6-10.6 s
-a run at tt (was 17.3-21.3 s), 6.7 s at ff_hot (was 11.8 s), 22 s at ss_cold (unchanged: there
-every sweep point still needs gmin stepping). `signoff run signoff/viobiasdac.toml --only faults`
-on a clone of this commit (-j 1, the machine shared) caught both faults: bit3_on_gl2 by
-dnl_typical (16.0 LSB at code 8, low range) in 2 runs of 16 s, ref_segment_missing by fs_typical;
-the check took 47.6 min, nearly all of it the clean run of every row that the faults are judged
-against. In that clean run the dnl row's 180 runs averaged 16 s at tt and ff_hot and 45 s at
-ss_cold, and its worst figure is unchanged, 0.2263 LSB (ss_cold, low range, sample 4). The whole
-CI run has not been repeated.
+From the CI run (`bash .ci/run` on a fresh clone of a13a948, empty HOME, 8 cores; runs of one
+check go in parallel, so seconds are each run's own wall time under that load, from its deck's
+and log's times; run-seconds are their sum). The whole run took 14.3 min (make test 860 s),
+inside the 30 min aim; it was 33.2 min before the dnl bench's code sweep and the short row for
+the bit-swap fault.
 
 | row (bench) | runs | seconds a run (mean) | run-seconds |
 |---|---|---|---|
-| wakeup, wakeup_1us, wakeup_overshoot, cascode_lead (wakeup) | 18 | 13 | 233 |
-| dnl (dnl) | 180 | 31 | 5500 |
-| gm_tracking, gmr_typical (gmr) | 20 | 4.1 | 83 |
-| compliance (compliance) | 1 | 5.5 | 5 |
-| supply_current (supply) | 1 | 22 | 22 |
-| pd_current (pd) | 1 | 4.8 | 5 |
-| fs_typical, range_ratio (dc) | 3 | 19 | 56 |
-| startup_fast, startup_slow (startup) | 6 | 29 | 174 |
-| ref_loop (loopgain) | 3 | 12 | 36 |
-| fs_supply (supply_sens) | 3 | 21 | 64 |
-| spec check in all (wall) | | | 780 |
-| fault ref_segment_missing (fs_typical, dc) | 1 | 17 | 17 (wall 17) |
-| fault bit3_on_gl2 (dnl) | 180 | 27 | 4798 (wall 1207) |
-| `make test` in all (wall) | | | 1990 |
+| dac_core.toml: DRC, LVS, pex, core_gain (6 runs), fault msb_drain_open | | | about 25 (wall) |
+| wakeup, wakeup_1us, wakeup_overshoot, cascode_lead, ref_start (wakeup) | 18 | 13.8 | 248 |
+| dnl (dnl), and dnl_typical | 182 | 27.4 (tt 20, ss_cold 48, ff_hot 14) | 4980 |
+| gm_tracking, gmr_typical (gmr) | 20 | 5.4 | 107 |
+| compliance (compliance) | 1 | 5.6 | 6 |
+| supply_current (supply) | 1 | 28 | 28 |
+| pd_current (pd) | 1 | 6.6 | 7 |
+| fs_typical, range_ratio (dc) | 3 | 28 | 85 |
+| startup_fast, startup_slow (startup) | 6 | 119 | 711 |
+| ref_loop (loopgain) | 3 | 14 | 42 |
+| fs_supply (supply_sens) | 3 | 31 | 92 |
+| spec check of viobiasdac.toml in all (wall) | | | 815 |
+| faults bit3_on_gl2 (dnl_typical, 2 runs) and ref_segment_missing (fs_typical, 1 run) (wall) | | | 27 |
+| `make test` in all (wall) | | | 860 |
+
+The startup bench is the slowest a run: it limits its step to 20 ns (docs/failures.md, entry 24).
+At ss_cold the dnl code sweep still needs gmin stepping at almost every code (entry 23).
 
 ## Layout of the repository
 
-spice/ the blocks; layout/ the layout script and its plot; benches/ the ngspice decks; signoff/ the configuration, the locked limits'
-copy and the pending list; tests/faults/ the planted faults (patches); docs/ the review table and
-the design failures.
+spice/ the blocks; layout/ the layout script and its plot; benches/ the ngspice decks; signoff/
+the configurations, the locked limits' copy and the pending list; crossings/ the crossings
+configuration (outside CI); tests/faults/ the planted faults (patches); docs/ the review table,
+the design failures, the crossings and the layout's picture.

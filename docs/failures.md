@@ -82,8 +82,9 @@ existed, with a throwaway deck of the same form as benches/wakeup.sp.
 - Cause: the master cascode's V_DS is GL - V_X, about 0.07-0.17 V, while the low-voltage cascode
   needs V_X above the source device's V_DSsat; at ff_hot the overdrive under constant gm is largest
   and V_X (0.20-0.21 V) is below the source devices' V_DSsat.
-- Fix: none yet. fs_typical, range_ratio, dnl and compliance hold; the margins stay open in
-  docs/review.md.
+- Fix: the wider master cascodes (entry 20) bring the master's stack node within 6 mV of its
+  cells' but leave the margins about where they were; fs_typical, range_ratio, dnl and compliance
+  hold, and the margins stay open in docs/review.md (DR-6).
 
 ## 9. Activ and Metal2 0.19-0.20 um apart across the low array's slots (DRC)
 - Symptom: the kit's deck (`signoff run signoff/dac_core.toml --only drc`) found 144 Act.b and 31

@@ -1,44 +1,57 @@
 # viobiasdac: review table
 
-Each finding of the plan's design review (the project's design review, "Design review of the
-plan"), what the circuit does about it, and the run that shows it holds, or "open" with the reason.
-All figures are from the schematic (before dac_core was drawn), from the `signoff run
-signoff/viobiasdac.toml` that `make test` made on the commit before the layout (the CI run), unless a
-line names another run. Corners: tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives),
-ff_hot (ff, 1.32 V, 105 C, bcs passives); the wakeup and gmr rows also run each corner at -40, 27
-and 105 C.
+Each finding of the project's design review, what the circuit does about it, and the run that
+shows it holds, or "open" with the reason. Unless a line names another run, figures are from the
+CI run: `bash .ci/run` on a fresh clone of commit a13a948 (its `make test`, `signoff run` on
+signoff/viobiasdac.toml and signoff/dac_core.toml), with dac_core extracted from its layout and the
+other blocks as schematics. Corners: tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs
+passives), ff_hot (ff, 1.32 V, 105 C, bcs passives); the wakeup and gmr rows also run each corner
+at -40, 27 and 105 C. Crossings: docs/crossings.md (`make crossings` on commit 4bc22c8).
+
+## Design review of the plan
 
 | id | finding | what was changed | run or figure that shows it | state |
 |---|---|---|---|---|
-| DR-1 | dnl at ss/-40 C: a 4 um² unit gives sigma(I)/I near 3% | unit source devices at W*L >= 10 um² in both arrays: low 1.12 um x 9 um (10.1 um²), high 3.18 um x 3.18 um (10.1 um²); every cell its own instance | dnl row, 30 samples, both ranges, every corner: worst 0.160 LSB at tt, 0.226 LSB at ss_cold, 0.113 LSB at ff_hot (limit 0.5) | held for the schematic; the datasheet's sigma(I)/I per corner is open (no datasheet yet, signoff/pending: datasheet) |
-| DR-2 | wake-up spike: VCAS late, one IC for both arrays | IC = 6 I_REF (6 units of MP1; 3 units let VCH trail GH at -40 C in the high range once the start-up became fast); one cascode line per array (VCL, VCH) through steer; small cascodes (low 0.5/1 um, high 4/1 um); VCAS from a two-diode stack that is insensitive to IC near its final value | project rows cascode_lead (t_gl_us - t_vc_us >= 0) and wakeup_overshoot (<= 1.2) at every corner, -40/27/105 C, both ranges: lead 24-93 ns, overshoot 1.00; with the fast start-up (`signoff sim` wakeup runs at the three corners, -40/27/105 C, both ranges): lead 24-191 ns, overshoot 1.00-1.06 | held |
-| DR-3 | range_ratio at ff/105 C: the unselected array leaked through one off device | code switches at the source-device gates (GLk, GHk, with parks); each array's cascode line parked at VSS when the array is unselected, so its cells hold two off devices in series | range_ratio row: 8.003 at tt, 7.998 at ss_cold, 7.869 at ff_hot (limits 7.76-8.24); dc bench prints the code-0 current per range | held for range_ratio; the code-0 current at ff_hot is over its budget (DR-4) |
-| DR-4 | one model offset for both ranges | dc bench prints the code-0 current in each range's own LSB (i0_lo_lsb, i0_hi_lsb) | code 0 at ff_hot: 0.68 uA = 0.77 LSB in the low range, 0.97 uA = 0.14 LSB in the high range (budget 0.2 LSB); 0.027 and 0.005 LSB at tt | open: the low range misses its leakage budget at ff_hot, and the model (per-range LSB and offset) is not built (signoff/pending: model, viobiasdac:spec:model_agreement) |
-| DR-5 | pd_current: wide MN2 and the injector across the supply in PD | NMOS switch MSW (gate PDB) in series at MN2's drain; the start-up's injector and kick held off by a NOR with PD, its sensor node at VDD with the replica off (VBN parked) | pd_current row at ff_hot: 29.4-32.6 nA over codes 0/31 and both ranges (limit 300, budget 150); 40.1-43.3 nA with the new start-up and IC (`signoff sim` pd at ff_hot); the pd bench prints each named contributor's channel current (c_mn2_na, c_msw_na, c_minj_na, c_mjn_na, ...) | held |
-| DR-6 | headroom binds at ff/105 C too; master cascode margin | VCAS from a two-diode stack so that V_X falls with temperature (0.30-0.31 V at ss_cold, 0.25 V at tt, 0.20-0.21 V at ff_hot); the dc bench prints every line; the margins bench (schematic only, outside CI) prints V_X, GL - V_X and the saturation margins V_DS - V_DSsat of the master's and bit 4's first cell's devices | margins bench (schematic core, wider master cascodes): master cascode margin -32 to -37 mV at tt and ss_cold, -15 to -30 mV at ff_hot; source devices +82 to +199 mV at tt and ss_cold but -34 to -41 mV at ff_hot, the master's within 6 mV of bit 4's; compliance row 0.96% at ss_cold (limit 2%) | open: the master cascode sits below the kit model's V_DSsat at every corner and the source devices below it at ff_hot (budget: V_DSsat + 50 mV); the crossing run ff/105 C/1.08 V is not recorded (signoff/pending: crossings) |
-| DR-7 | gate line slew and C/gm at ss/-40 C | IM = 8 uA (8 units of MP1) into 16 low units or 2 high units; gate lines are the masters' own gates plus the selected bits' | wakeup row: t_gl_us 1.12-1.37 us and t_settle_us 1.39-1.55 us at ss_cold; 0.89-1.16 us and 1.10-1.31 us at tt (limit 3 us; the stretch row's 1 us is missed) | held for the 3 us row |
-| DR-8 | dnl CI time | the dnl bench sweeps one bench source through codes 0-31 in a single dc analysis, in Gray order (one bit a step, so about half of the points converge from the one before), after one transient at code 31; no figure unless the sweep's code 31 carries the transient's output current and every code the transient's I_REF within 0.1%; the bit-swap fault aims at the two-run project row dnl_typical | hand runs, tt, -j 1: 8.6-10.6 s a run against 17.3-21.3 s with 32 ops; ff_hot 6.7 s against 11.8 s; every figure within 1.3e-4 LSB of the op bench at tt, ss_cold and ff_hot, samples 1 and 2, both ranges | held at tt and ff_hot; at ss_cold a run still takes 22 s (docs/failures.md, entry 23) |
-| DR-9 | the gmr bench's typical constant goes stale | project row gmr_typical: gmr_rel at tt, 27 C within 1.000 +- 0.005 in both ranges; the constants are cited in the bench with the run that made them | gmr_typical row: 1.000 in both ranges | held |
-| RV-2 | CI time: the bit-swap fault reran the 180-run dnl row | project row dnl_typical (tt, both ranges, no samples); the fault's fails names it; the dnl bench made cheaper (DR-8) | `signoff run --only faults` on a clone (-j 1): caught by spec:dnl_typical, 16.0 LSB at code 8 in the low range against 0.0013 clean, 2 runs in 16 s | held; make test not rerun |
-| RV-3 | code 0 at ff/105 C, low range, 653-680 nA | the margins bench prints, per range at code 0, one unselected cell's and one selected-array off cell's cascode channel current, each times 31, the rest and the stack nodes | ff_hot low range: 542 nA through the unselected high array (17.5 nA a cell, stack node 54 mV), 136 nA through the low array's off cells (4.4 nA each), 0.7 nA elsewhere; high range 88 + 887 nA; tt 10.2 + 3.3 nA low, 1.5 + 19.9 nA high | open: no cut in steer or pdpark (docs/failures.md, entry 7); the model carries it as the per-range offset |
+| DR-1 | dnl at ss/-40 C: a 4 um² unit gives sigma(I)/I near 3% | unit source devices at W*L >= 10 um² in both arrays: low 1.12 um x 9 um, high 3.18 um x 3.18 um; every cell its own instance | dnl row, 30 samples, both ranges: worst 0.181 LSB at tt, 0.268 LSB at ss_cold, 0.117 LSB at ff_hot (limit 0.5) | held; sigma(I)/I per corner for the datasheet is open (signoff/pending: datasheet) |
+| DR-2 | wake-up spike: VCAS late, one IC for both arrays | IC = 6 I_REF (3 let VCH trail GH at -40 C in the high range once the start-up became fast, docs/failures.md entry 17); one cascode line per array (VCL, VCH); small cascodes; VCAS from a two-diode stack insensitive to IC near its final value | project rows cascode_lead and wakeup_overshoot, every corner, -40/27/105 C, both ranges: lead 16-180 ns, overshoot 1.00-1.06 (limit 1.2); at the crossings 16-147 ns and 1.00 | held |
+| DR-3 | range_ratio at ff/105 C: the unselected array leaked through one off device | code switches at the source-device gates (GLk, GHk, with parks); each array's cascode line parked at VSS when unselected, so its cells hold two off devices in series | range_ratio row: 7.989 at tt, 7.988 at ss_cold, 7.819 at ff_hot (limits 7.76-8.24); 7.766 at the crossing ff, 105 C, 1.32 V, wcs passives | held; thinnest at the fast, hot, weak-resistor crossing (the code-0 leakage of RV-3 rides on the low range's full scale) |
+| DR-4 | one model offset for both ranges | dc bench prints the code-0 current per range in its own LSB (i0_lo_lsb, i0_hi_lsb) | code 0: 0.68 uA = 0.78 LSB (low) and 0.97 uA = 0.14 LSB (high) at ff_hot; 13 and 21 nA (0.027, 0.005 LSB) at tt; 0.11 and 0.34 nA at ss_cold | open: the low range misses the 0.2 LSB budget at ff_hot (no clean cut, RV-3); the model's per-range offset is not built (signoff/pending: model) |
+| DR-5 | pd_current: wide MN2 and the injector across the supply in PD | NMOS switch MSW (gate PDB) in series at MN2's drain; the start-up's injector and kick held off by a NOR with PD, its sensor's replica off (VBN parked) | pd_current row at ff_hot: 40.1-43.3 nA over codes 0/31 and both ranges (limit 300, budget 150); contributors printed by the pd bench: pull-up 5.1 nA, MN2 2.7, injector 0.9, kick 0.4 | held |
+| DR-6 | headroom binds at ff/105 C too; master cascode margin | VCAS from a two-diode stack (V_X 0.30 V at ss_cold, 0.25 V at tt, 0.21 V at ff_hot); the master cascodes widened (0.6 um low, 4.8 um high) since they work in triode; the margins bench (schematic only, outside CI) prints V_X, GL - V_X and V_DS - V_DSsat of the master's and bit 4's devices | margins bench (hand runs, schematic core): master cascode -32 to -37 mV at tt and ss_cold, -15 to -30 mV at ff_hot; source devices +82 to +199 mV at tt and ss_cold, -34 to -41 mV at ff_hot; at the crossing ff/105 C/1.08 V: master cascode -31 / -17 mV (low / high), source devices -39 to -46 mV; compliance row 0.964% at ss_cold; three recorded attempts on VCAS (docs/failures.md, entry 20) | open: below the budget (V_DSsat + 50 mV) for the master cascode everywhere and the source devices at ff; the rows that depend on it hold, except core_gain at ff_hot (signoff/pending) |
+| DR-7 | gate line slew and C/gm at ss/-40 C | IM = 8 uA into 16 low units or 2 high units; the fast start-up has the reference up within 0.14 us | wakeup bench: t_gl_us 0.47-0.67 us and t_settle_us 0.78-0.88 us at ss_cold; 0.21-0.55 us and 0.46-0.72 us at tt (limit 3 us, stretch 1 us met) | held |
+| DR-8 | dnl CI time | one dc sweep of a bench source through the 32 codes in Gray order after one transient at code 31; no figure unless the sweep's code 31 carries the transient's output current and every code the transient's I_REF within 0.1% | CI run: 182 dnl runs of 27 s on average under an 8-wide load (tt 20 s, ss_cold 48 s, ff_hot 14 s; 31 s with 32 operating points in the previous CI run); dnl figures within 1.3e-4 LSB of the op bench (hand runs, samples 1 and 2, three corners); make test 14.3 min in all | held; at ss_cold the sweep still needs gmin stepping at almost every code (docs/failures.md, entry 23) |
+| DR-9 | the gmr bench's typical constant goes stale | project row gmr_typical at tt, 27 C within 1.000 +- 0.005; the constants retaken from the extracted core (commit 129f822) and cited in the bench | gmr_typical row: 1.000 in both ranges | held |
 
-Findings of the review of the first whole circuit (the project's design review, "Review of the
-first whole circuit"); figures from `signoff sim` runs of the named benches (schematic).
+## Review of the first whole circuit
 
 | id | finding | what was changed | run or figure that shows it | state |
 |---|---|---|---|---|
-| RV-1 | start-up weak at ss: VBN stalls at 0.22-0.34 V for 0.35-0.45 us, the injector peaks at 2.4-4.0 x I_REF | sensor of weak pull-up, replica NMOS on VBN and logic gain (rail-to-rail output); injector that pulls VBP down through MP1's diode; kick into VBN; IC = 6 I_REF (docs/failures.md, entries 14-19) | wakeup prints t_start_us and t_ref_us; project row ref_start (t_ref_us <= 0.25 us) at every corner, -40/27/105 C, both ranges: t_ref_us 0.002-0.136 (was 0.65-0.90 at ss_cold), t_settle_us 0.37-0.88 (was 1.39-1.55 at ss_cold); startup bench: inject_peak_ramp_iref and inject_peak_pd_iref 18-33 at tt, ss_cold, ff_hot, inject_end_iref under 4.4e-4 | held |
+| RV-1 | start-up weak at ss, 1.08 V: VBN stalls at 0.22-0.34 V for 0.35-0.45 us, the injector peaks at 2.4-4.0 x I_REF | sensor: weak pull-up against a replica NMOS on VBN, then logic gain (rail-to-rail output); injector that pulls VBP down through MP1's diode; a kick into VBN; IC = 6 I_REF (docs/failures.md, entries 14-19, 24) | wakeup bench prints t_ref_us and t_start_us; project row ref_start (t_ref_us <= 0.25 us) at every corner, -40/27/105 C, both ranges: 0.002-0.136 us; wakeup at ss_cold 0.78-0.88 us; startup bench: injector peak 31.7-32.8 x I_REF at ss_cold, 26.6-26.7 at tt, 18.1-18.2 at ff_hot, 12.0-54.2 at the crossings, 4.4e-4 x I_REF at the end at worst (ff_hot); start-up rows 1.000 everywhere. Before and after, wakeup at ss_cold (same bench, `signoff sim`, schematic, below) | held |
+| RV-2 | CI time with the layout added | the bit-swap fault aims at the two-run project row dnl_typical (tt, both ranges, no samples); the dnl bench's code sweep (DR-8) | CI run: make test 14.3 min with DRC, LVS and extraction in it (33.2 min before); bit3_on_gl2 caught by dnl_typical (16.0 LSB against 0.0026), the fault check 27 s | held |
+| RV-3 | code 0 at ff, 105 C, 1.32 V, low range: 653 nA | the dc bench prints the code-0 current per range; the margins bench (schematic) splits it | dc bench, CI run: low / high range 0.68 / 0.97 uA at ff_hot, 13 / 21 nA at tt, 0.11 / 0.34 nA at ss_cold. Margins bench (hand runs, schematic): at ff_hot, low range, 542 nA through the unselected high array (31 cells of 17.5 nA: both its gates parked, its stack node at 54 mV, so the 4/1 um cascode at V_GS = -54 mV still leaks) and 136 nA through the low array's 31 off source devices; high range 88 + 887 nA; tt 10.2 + 3.3 nA (low), 1.5 + 19.9 nA (high) | open: no cut in steer or pdpark (every gate on both paths is parked within 5 uV of VSS; keeping VCH biased made it 1022 nA); a cut needs a change in dac_core or a rail below VSS. The model is to carry it as the per-range offset (signoff/pending: model) |
+| RV-4 | full-scale change over supply: I_REF moves 7.6% at ss_cold | none (a stretch row) | supply_sens bench, CI run: iref_delta_pct 7.60% at ss_cold, 6.02% at tt, 5.35% at ff_hot; fs_supply 5.8-8.0% (stretch, limit 3%) | open: stretch row missed; a mirror with equal drain voltages is for after the specification is built |
+| RV-5 | comments: headers summarise ports, steps and tests, cite the review and the plan, repeat reasons | every block, generator, bench and configuration trimmed to bare labels and the reasons an engineer would not expect: bmref, pdpark, the top level, the steer generator and six benches with comment-only changes (each file compared with its comments stripped), the others along with their design changes; size reasons stay beside each device; figures in comments checked, one corrected (docs/failures.md, entry 25) | reading | held |
+
+Wake-up at ss_cold before and after the new start-up (`signoff sim signoff/viobiasdac.toml
+wakeup --corner ss_cold`, schematic core, the same bench; before is the first circuit):
+
+| case | t_ref_us | t_start_us | t_settle_us |
+|---|---|---|---|
+| -40 C, low range | 0.656 -> 0.017 | 0.670 -> 0.119 | 1.400 -> 0.783 |
+| 105 C, low range | 0.897 -> 0.136 | 0.674 -> 0.094 | 1.548 -> 0.878 |
+| -40 C, high range | 0.648 -> 0.017 | 0.676 -> 0.096 | 1.388 -> 0.774 |
+| 105 C, high range | 0.896 -> 0.136 | 0.650 -> 0.075 | 1.531 -> 0.862 |
+
+The CI run on the extracted core gives 0.786 / 0.877 / 0.775 / 0.862 us for the same four cases.
 
 ## Departures from the architecture's port lists
 - bmref has a seventh port, VBPM (MP2's gate), tied to VBP in the top cell, so that the loopgain
   bench can break the loop at a gate; in the IP it is always the VBP net.
-- bmref does not use PD, startup does not use PDB, biasgen does not use PD or PDB: the
-  ports stay so that every bias block takes the same control pair (each file says why).
+- bmref does not use PD, startup does not use PDB, biasgen does not use PD or PDB: the ports stay
+  so that every bias block takes the same control pair.
 
-## Budgets of the architecture not met yet (no locked row fails on them)
-- Supply current: 16.0 uA at tt (`signoff sim` supply) against the architecture's 14 uA budget
-  (limit 20), since IC went from 3 to 6 I_REF (RV-1 above).
-- Code-0 current in the low range at ff_hot, 0.77 LSB against 0.2 LSB (DR-4 above).
-- Saturation margins of the master cascode (every corner) and of the source devices (ff_hot)
-  (DR-6 above).
-- CI time, 33.2 min against 30 (DR-8 above).
+## Budgets of the architecture not met (no locked row fails on them)
+- IC is 6 I_REF against a budget of 2-3 uA, and the supply current 15.98 uA at tt against 14 uA
+  (limit 20): IC doubled so that VCH leads GH with the fast start-up (RV-1).
+- Code-0 current in the low range at ff_hot, 0.78 LSB against 0.2 LSB (DR-4, RV-3).
+- Saturation margins of the master cascode (every corner) and of the source devices (ff) (DR-6).
