@@ -3,7 +3,10 @@
 Each entry: what was seen, why, what changed. Runs named here are the schematic runs of the
 spice/ blocks with the kit's models at the named corner (ss = ss, -40 C, 1.08 V, wcs passives;
 ff = ff, 105 C, 1.32 V, bcs passives; tt = tt, 27 C, 1.2 V), made while sizing, before the benches
-existed, with a throwaway deck of the same form as benches/wakeup.sp.
+existed, with a throwaway deck of the same form as benches/wakeup.sp. That holds for entries 1-4.
+Entries 14-19 and 22-23 come from `signoff sim` runs of the project's benches while designing,
+with every block a schematic (before the core was drawn, its wire loads estimated); the other
+entries name their runs, and say where the core was the extracted layout.
 
 ## 1. Master cascode in triode at ff, 105 C (single VCAS diode)
 - Symptom: with VCAS from one diode NMOS (W/L = 0.3/2), the low master's V_X sat 70 mV below its
