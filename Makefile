@@ -5,6 +5,10 @@
 #   make sim       every bench once at the typical corner, with the figures it prints
 #   make test      what CI runs: `signoff run` on every configuration in signoff/, then the open list
 #   make crossings the short benches at the crossings of the ranges, outside CI (docs/crossings.md)
+#   make model-test  the model's self-checking Icarus bench at each corner, and the model bench's unit tests
+#   make model-constants  model/viobiasdac_corners.svh from the last `signoff run`'s model bench
+#   make characterise  every bench at every corner, extracted and schematic core, for the datasheet
+#   make datasheet  docs/datasheet.md's tables and plots from `make characterise` and the last `signoff run`
 # `signoff` is the project's sign-off command (see README.md); only SIGNOFF PASS is signed off.
 
 PYTHON  ?= python3
@@ -12,9 +16,11 @@ PYTHON  ?= python3
 PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := dc wakeup dnl gmr compliance supply pd startup loopgain supply_sens
+BENCHES := dc wakeup dnl gmr compliance supply pd startup loopgain supply_sens model
+MODEL_CORNERS := tt ss_cold ff_hot
+RUN := build/signoff/viobiasdac
 
-.PHONY: all netlists gds layout-png sim test crossings clean
+.PHONY: all netlists gds layout-png sim test crossings model-test model-constants characterise datasheet clean
 
 all: netlists
 
@@ -40,7 +46,7 @@ sim: netlists
 
 # Every configuration runs whole, even after one fails; the open list is printed either way, and
 # the target fails if any run did.
-test: netlists gds
+test: netlists gds model-test
 	@status=0; \
 	for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
@@ -59,6 +65,55 @@ crossings: netlists gds
 	  $(SIGNOFF) sim crossings/crossings.toml margins --schematic --corner $$c --out build/crossings/margins_$$c || status=1; \
 	done; \
 	exit $$status
+
+# Each corner's bench must end with no failure and with one $$error per unknown-input event it
+# announces, plus the one for its corner with no constants.
+model-test:
+	$(PYTHON) -m pytest -q tests
+	@mkdir -p build/model
+	@for c in $(MODEL_CORNERS); do \
+	  iverilog -g2012 -I model -Ptb_viobiasdac.CORNER=\"$$c\" -o build/model/tb_$$c.vvp \
+	    model/viobiasdac.sv model/tb_viobiasdac.sv || exit 1; \
+	  vvp -n build/model/tb_$$c.vvp > build/model/tb_$$c.log 2>&1; rc=$$?; \
+	  grep -v '^ *Time:' build/model/tb_$$c.log | grep -v 'unknown input'; \
+	  [ $$rc -eq 0 ] || { echo "model-test: $$c: the bench failed"; exit 1; }; \
+	  ev=$$(sed -n 's/^tb_viobiasdac .*: \([0-9]*\) unknown-input events, 0 failures$$/\1/p' build/model/tb_$$c.log); \
+	  [ -n "$$ev" ] || { echo "model-test: $$c: no summary line"; exit 1; }; \
+	  er=$$(grep -c '^ERROR: .*viobiasdac: unknown input' build/model/tb_$$c.log); \
+	  nk=$$(grep -c "^ERROR: .*no constants for corner 'nokit'" build/model/tb_$$c.log); \
+	  [ "$$er" -eq "$$ev" ] && [ "$$nk" -eq 1 ] || { echo "model-test: $$c: $$er errors for $$ev unknown-input events, $$nk for the unknown corner"; exit 1; }; \
+	  echo "model-test: $$c: passed, $$er errors for $$ev unknown-input events"; \
+	done
+	@rm -rf build/model/planted && mkdir -p build/model/planted && cp -r model build/model/planted/
+	@cd build/model/planted && patch -s -p1 < ../../../tests/faults/model_x_passes.patch
+	@iverilog -g2012 -I build/model/planted/model -o build/model/planted/tb.vvp \
+	  build/model/planted/model/viobiasdac.sv build/model/planted/model/tb_viobiasdac.sv
+	@if vvp -n build/model/planted/tb.vvp > build/model/planted/tb.log 2>&1; then \
+	  echo "model-test: the planted model_x_passes bug went unnoticed"; exit 1; \
+	else echo "model-test: planted model_x_passes caught: $$(grep -c '^FAIL' build/model/planted/tb.log) checks failed"; fi
+
+# Every bench at every corner, on the extracted core and on its schematic, for the datasheet. Rows
+# with samples are left out: the mismatch runs are the CI run's, on the extracted core.
+CHAR_CORNERS := tt,ss_cold,ff_hot
+characterise: netlists gds
+	@mkdir -p build/char
+	@echo "commit $$(git describe --always --dirty) ($$(date -u +%F))" > build/char/origin.txt
+	@status=0; \
+	for b in $(BENCHES); do \
+	  echo "== $$b (extracted core)"; \
+	  $(SIGNOFF) sim signoff/viobiasdac.toml $$b --corner $(CHAR_CORNERS) --samples 0 --out build/char/extracted/$$b || status=1; \
+	  echo "== $$b (schematic core)"; \
+	  $(SIGNOFF) sim signoff/viobiasdac.toml $$b --corner $(CHAR_CORNERS) --samples 0 --schematic --out build/char/schematic/$$b || status=1; \
+	done; \
+	exit $$status
+
+model-constants:
+	$(PYTHON) model/gather.py $(RUN)/spec/model model/viobiasdac_corners.svh
+
+# CI names the CI run's build/signoff folder, in a clean clone: make datasheet CI=../clean/build/signoff
+datasheet:
+	@[ -n "$(CI)" ] || { echo "datasheet: name the CI run's build/signoff folder, CI=..."; exit 1; }
+	$(PYTHON) docs/datasheet.py --char build/char --ci $(CI)
 
 clean:
 	rm -rf build spec
