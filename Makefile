@@ -18,7 +18,8 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc wakeup dnl gmr compliance supply pd startup loopgain supply_sens model
 MODEL_CORNERS := tt ss_cold ff_hot
-RUN := build/signoff/viobiasdac
+RUN ?= build/signoff/viobiasdac
+CHAR ?= build/char
 
 .PHONY: all netlists gds layout-png sim test crossings model-test model-constants characterise datasheet clean
 
@@ -93,17 +94,24 @@ model-test:
 	else echo "model-test: planted model_x_passes caught: $$(grep -c '^FAIL' build/model/planted/tb.log) checks failed"; fi
 
 # Every bench at every corner, on the extracted core and on its schematic, for the datasheet. Rows
-# with samples are left out: the mismatch runs are the CI run's, on the extracted core.
+# with samples are left out: the mismatch runs are the CI run's, on the extracted core. A row run
+# outside its own corners may miss its limit here (fs_typical away from tt); a run with no figure
+# fails the target.
 CHAR_CORNERS := tt,ss_cold,ff_hot
 characterise: netlists gds
-	@mkdir -p build/char
+	@rm -rf build/char && mkdir -p build/char
 	@echo "commit $$(git describe --always --dirty) ($$(date -u +%F))" > build/char/origin.txt
 	@status=0; \
 	for b in $(BENCHES); do \
-	  echo "== $$b (extracted core)"; \
-	  $(SIGNOFF) sim signoff/viobiasdac.toml $$b --corner $(CHAR_CORNERS) --samples 0 --out build/char/extracted/$$b || status=1; \
-	  echo "== $$b (schematic core)"; \
-	  $(SIGNOFF) sim signoff/viobiasdac.toml $$b --corner $(CHAR_CORNERS) --samples 0 --schematic --out build/char/schematic/$$b || status=1; \
+	  for k in extracted schematic; do \
+	    echo "== $$b ($$k core)"; \
+	    flag=; [ $$k = schematic ] && flag=--schematic; \
+	    $(SIGNOFF) sim signoff/viobiasdac.toml $$b --corner $(CHAR_CORNERS) --samples 0 $$flag \
+	      --out build/char/$$k/$$b > build/char/$$b.$$k.log 2>&1; \
+	    cat build/char/$$b.$$k.log; \
+	    grep -q 'not measured\|^Not a sign-off' build/char/$$b.$$k.log || status=1; \
+	    grep -q 'not measured' build/char/$$b.$$k.log && status=1; \
+	  done; \
 	done; \
 	exit $$status
 
@@ -113,7 +121,7 @@ model-constants:
 # CI names the CI run's build/signoff folder, in a clean clone: make datasheet CI=../clean/build/signoff
 datasheet:
 	@[ -n "$(CI)" ] || { echo "datasheet: name the CI run's build/signoff folder, CI=..."; exit 1; }
-	$(PYTHON) docs/datasheet.py --char build/char --ci $(CI)
+	$(PYTHON) docs/datasheet.py --char $(CHAR) --ci $(CI)
 
 clean:
 	rm -rf build spec

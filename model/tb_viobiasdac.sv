@@ -117,6 +117,19 @@ module tb_viobiasdac #(parameter CORNER = "tt");
     settle(1);
     check(near(iout, target(1, 20), 1e-9), "range change low to high");
 
+    // a code change inside the dead time keeps the dead time (corners with one)
+    if (dut.td_ns[0] > 2.0) begin
+      pd = 1'b1; rng = 1'b0; d = 5'd31;
+      #1000;
+      pd = 1'b0;
+      #(dut.td_ns[0] / 2.0);
+      d = 5'd9;
+      #(dut.td_ns[0] / 2.0 - 0.5);
+      check(near(iout, dut.ipd[0], 1e-9), "code change inside the dead time keeps the power-down current");
+      settle(0);
+      check(near(iout, target(0, 9), 1e-9), "code change inside the dead time: final");
+    end
+
     // X and Z on each input: nan, then a clean wake-up once known again
     for (k = 0; k < 7; k = k + 1) begin
       for (integer v = 0; v < 2; v = v + 1) begin

@@ -71,6 +71,8 @@ module viobiasdac #(
       if (unknown || pd_q !== 1'b0) begin
         i_from = ipd[RANGE];
         t_go   = now + td_ns[RANGE];
+      end else if (settling && now < t_go) begin
+        // a change inside the dead time keeps it
       end else begin
         i_from = value_at(now);
         t_go   = now;

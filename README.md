@@ -8,7 +8,9 @@ only; when power-down is released its self-biased constant-gm reference starts b
 output settles to 1% of its final current within 3 us (0.88 us at worst in the CI run). The
 circuit is hand-written SPICE; dac_core, the two arrays and their masters, is drawn
 (layout/dac_core.py) and every row is simulated with it extracted from its layout, the other five
-blocks as schematics. The real-number model and the datasheet are not built yet (signoff/pending).
+blocks as schematics. A real-number SystemVerilog model (model/) carries constants taken from the
+corner runs, and docs/datasheet.md gives the figures per corner, the spread of full-scale current
+and the area.
 
 ## Block diagram
 
@@ -160,6 +162,34 @@ cascode line within 2 uV of VSS and VBP at VDD, with 16.9 uA at tt and 38 uA at 
 those inverters (against under 1 nA and 33 nA with rail inputs). With PD = 0 a mid-rail code or
 range pin is outside the IP's use and was not simulated: drive every pin to a rail.
 
+## Real-number model
+
+model/viobiasdac.sv is the IP for chip simulations: the same pins, D4..D0, RANGE and PD as logic
+and IOUT as a real in amperes. Compile it with its constants file beside it and choose the corner:
+
+    iverilog -g2012 -I viobiasdac/model viobiasdac/model/viobiasdac.sv chip_tb.sv
+
+    viobiasdac #(.CORNER("ss_cold")) u_bias (.D4(c[4]), .D3(c[3]), .D2(c[2]), .D1(c[1]), .D0(c[0]),
+                                             .RANGE(rng), .PD(pd), .IOUT(i_bias));
+
+- Awake and settled: IOUT = offset(RANGE) + code x LSB(RANGE). PD = 1: the power-down current at
+  once. PD falling: the power-down current for a dead time, then an exponential with the range's
+  time constant; a code or range change: the same exponential, no dead time.
+- CORNER is "tt", "ss_cold" or "ff_hot"; any other name gives NaN and an error. STEP_NS (10 ns) is
+  how often IOUT is updated while settling.
+- An x or z on any input gives NaN on IOUT and an $error, never a number.
+- The constants, model/viobiasdac_corners.svh, are written by the model bench (model/bench.py, the
+  `model` bench of signoff/viobiasdac.toml) from the CI run and gathered by `make model-constants`.
+  At every corner the bench fits them again from the transistors (every code, both ranges, one
+  wake-up per range), runs the model in Icarus at the same codes and prints model.err_pct_fs
+  (locked row model_agreement) and, for the committed constants, shipped_err_pct_fs (project row
+  model_shipped, so the committed file cannot go stale).
+- model/tb_viobiasdac.sv checks the model itself: every code in both ranges, power-down, the time
+  to 1%, code and range changes, a change inside the dead time, x and z on each input, an unknown
+  corner. `make model-test` runs it at each corner, requires one error per x or z it drives, and
+  applies a planted x-blind model (tests/faults/model_x_passes.patch) to a copy, which it must
+  catch.
+
 ## Commands
 
 - `make sim`: every bench once at the typical corner (`signoff sim signoff/viobiasdac.toml BENCH
@@ -171,10 +201,17 @@ range pin is outside the IP's use and was not simulated: drive every pin to a ra
 - `make crossings`: outside CI, the short benches at six crossings of the ranges
   (crossings/crossings.toml), then the margins bench on the schematic core at each; recorded in
   docs/crossings.md.
+- `make model-test` (part of `make test`): the unit tests of the model bench's and the datasheet's
+  measurement code (pytest, tests/), then the model's self-checking bench at each corner.
+- `make model-constants`: model/viobiasdac_corners.svh from the last `signoff run`'s model bench.
+- `make characterise`: outside CI, every bench once at each corner on the extracted core and on
+  its schematic (`signoff sim`, no mismatch), into build/char.
+- `make datasheet CI=<clone>/build/signoff`: the tables and plots of docs/datasheet.md from
+  build/char and a CI run's folder.
 
 The project needs the sign-off command `signoff` (on this machine's PATH), with ngspice 45, Magic,
-Netgen, KLayout and a Python with the klayout module ($PYTHON_EXE), and the IHP SG13G2 kit under
-$PDK_ROOT. The last line of `signoff run` is the verdict: only SIGNOFF PASS is signed off;
+Netgen, KLayout, a Python with the klayout module ($PYTHON_EXE), Icarus Verilog 13, pytest (which
+.ci/run installs), and the IHP SG13G2 kit under $PDK_ROOT; `make datasheet` installs matplotlib. The last line of `signoff run` is the verdict: only SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 ## CI time
@@ -207,7 +244,8 @@ At ss_cold the dnl code sweep still needs gmin stepping at almost every code (en
 
 ## Layout of the repository
 
-spice/ the blocks; layout/ the layout script and its plot; benches/ the ngspice decks; signoff/
-the configurations, the locked limits' copy and the pending list; crossings/ the crossings
-configuration (outside CI); tests/faults/ the planted faults (patches); docs/ the review table,
-the design failures, the crossings and the layout's picture.
+spice/ the blocks; layout/ the layout script and its plot; benches/ the ngspice decks; model/ the
+real-number model, its constants, its bench and the model bench; signoff/ the configurations, the
+locked limits' copy and the pending list; crossings/ the crossings configuration (outside CI);
+tests/ the unit tests, their inputs (tests/cases/) and the planted faults (tests/faults/); docs/ the
+datasheet and its generator, the review table, the design failures, the crossings and the plots.

@@ -289,3 +289,25 @@ is near VBP's final value.
   source, which sits near 0.66 V at tt, so it is barely on.
 - Fix: the comment states the measured drop. No circuit change: MN2 stays in saturation (V_DS
   0.52 / 0.60 V against V_DSsat 0.17 / 0.25 V at tt / ff_hot).
+
+## 26. The model gave nan at every code: Icarus's $isunknown
+- Symptom: the first model sweep (model/sweep.sv, Icarus 13) reported "unknown input D=11111
+  RANGE=0 PD=0" and nan at every code, with every input known.
+- Cause: in Icarus 13, `$isunknown` of a concatenation reports 1 for some known values: a
+  throwaway test gives 1 for {5'd31, 1'b0, 1'b0} and 0 once the last bit is 1.
+- Fix: the model tests its inputs with an XOR reduction, `(^{...}) === 1'bx`, which is x on any
+  x or z bit; tb_viobiasdac drives x and z into each of the seven inputs and counts the errors.
+
+## 27. The model's output dipped at the start of a wake-up
+- Symptom: tb_viobiasdac failed "range 1 wake-up holds through the dead time and rises
+  monotonically" at tt, where the fitted dead time is zero.
+- Cause: at t = t_go the exponential evaluated i_to + (i_from - i_to) x exp(0), which rounds
+  below i_from by one unit in the last place.
+- Fix: the trajectory holds i_from up to and including t_go.
+
+## 28. A code change inside the dead time cut the dead time short
+- Symptom: reading the model: a code change while PD had just fallen restarted the exponential at
+  once from the power-down current. A throwaway copy with the old branch fails the new check at
+  ss_cold (the one corner with a dead time, 20-41 ns).
+- Cause: the change was treated as a change while awake, with t_go set to the present time.
+- Fix: a change before t_go keeps t_go and the power-down start; tb_viobiasdac checks it.

@@ -1,0 +1,9 @@
+# Test inputs
+
+| file | made by | for |
+|---|---|---|
+| model_tt/wake.txt, model_tt/codes.txt | gen_model_cases.py (known answers in its docstring) | the model bench's measurement: a known answer |
+| model_codes_short.txt, model_codes_dup.txt, model_codes_garbled.txt | gen_model_cases.py | a sweep one code short, a code twice, a number with a stray letter |
+| datasheet_runs/ | hand-written | run folders and logs as the sign-off command leaves them, for the datasheet's reader |
+
+`python3 tests/cases/gen_model_cases.py` writes the generated ones again.
