@@ -265,7 +265,8 @@ def mismatch_table(runs):
 def model_table(runs, svh):
     consts = read_svh(svh)
     head = ["corner", "range", "LSB (nA)", "offset (nA)", "power-down (nA)", "dead time (ns)",
-            "time constant (ns)", "to 1%, model (us)", "to 1%, transistors (us)", "agreement (% FS)"]
+            "time constant (ns)", "to 1%, model (us)", "to 1%, transistors (us)",
+            "agreement, worse range (% FS)"]
     rows = []
     for c in CORNERS:
         if c not in consts:

@@ -22,8 +22,15 @@ def main(run_root, out):
         if not text.startswith(f'      "{corner}": begin\n') or not text.rstrip().endswith("end"):
             sys.exit(f"gather: {path} is not the case item of {corner}")
         blocks.append(text)
-    rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    source = f"the model bench runs in {run_root} (commit {rev or 'unknown'}, extracted core)"
+    # the commit of the checkout that made the runs
+    git = ["git", "-C", run_root]
+    rev = subprocess.run(git + ["log", "-1", "--format=%h"], capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(git + ["status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True).stdout.strip()
+    if not rev:
+        sys.exit(f"gather: {run_root} is not inside a checkout, so its commit is unknown")
+    source = (f"the model bench of `signoff run` at commit {rev}{' with uncommitted changes' if dirty else ''}"
+              " (extracted core)")
     with open(out, "w") as f:
         f.write(ms.svh_file(blocks, source))
 

@@ -81,7 +81,7 @@ row listed in signoff/pending) and of the layout script's own print (`make gds`,
 | figure | value | source |
 |---|---|---|
 | area (bounding box) | 4355 um² (120.5 x 36.1 um; budget 5,000) | lvs figure dac_core.area_um2 |
-| DRC, kit deck, one thread | no violation (8 s) | drc |
+| DRC, kit deck, one thread | no violation (6 s) | drc |
 | LVS | 160 devices and 16 ports match (1 s) | lvs |
 | wiring capacitance | 590.2 fF | pex figure dac_core.wiring_fF |
 | centroid offset from the array's centre | 0.000 um for the masters and bits 1-4; bit 0: 0.93 um (low), 4.22 um (high) | layout script |
@@ -97,12 +97,13 @@ docs/failures.md, entries 7, 12 and 20).
 ## Results
 
 Every figure below is from the `signoff run signoff/viobiasdac.toml` that `make test` made in
-`bash .ci/run` on a fresh clone of commit a13a948, with an empty HOME ("the CI run" in this file
-and in docs/). Every row ran with dac_core extracted from its layout (wiring capacitance) and the
+`bash .ci/run` on a fresh clone of commit e54a263, with an empty HOME ("the CI run" in this file;
+docs/review.md and docs/failures.md name their own runs). Every row ran with dac_core extracted from its layout (wiring capacitance) and the
 other five blocks as schematics with junction areas; signoff's own table says "met on the
-schematic" for such runs, since not every block is drawn. Its verdict is SIGNOFF OPEN: every
-gating row is met except model_agreement, which has no figure yet (signoff/pending); the stretch
-row wakeup_1us is met and fs_supply missed, gating nothing. Corners: tt (tt, 1.2 V, 27 C), ss_cold
+schematic" for such runs, since not every block is drawn. Its verdict is SIGNOFF PASS: every
+gating row is met, model_agreement included; the stretch row wakeup_1us is met and fs_supply
+missed, gating nothing. The dac_core configuration's verdict is SIGNOFF OPEN, with core_gain on
+signoff/pending (Layout of dac_core, above). Corners: tt (tt, 1.2 V, 27 C), ss_cold
 (ss, 1.08 V, -40 C, wcs passives), ff_hot (ff, 1.32 V, 105 C, bcs passives); the wakeup and
 gm-tracking rows run each corner at -40, 27 and 105 C. The same rows at six crossings of the
 ranges are in docs/crossings.md (all met).
@@ -116,7 +117,7 @@ ranges are in docs/crossings.md (all met).
 | compliance (high range) | <= 2 % | 0.964 % | ss_cold | met |
 | supply_current | <= 20 uA | 15.98 uA | tt | met |
 | pd_current | <= 300 nA | 43.3 nA | ff_hot | met |
-| model_agreement | <= 2 % | none | | open: no model yet |
+| model_agreement | <= 2 % | 0.158 % (least 0.043) | ff_hot | met |
 | fs_supply (stretch) | <= 3 % | 8.04 % | ss_cold | missed (stretch, gates nothing) |
 | fs_typical | 0.97-1.03 | 0.9946 | tt, high range (15.44 uA, 123.3 uA) | met |
 | range_ratio | 7.76-8.24 | 7.819 | ff_hot | met |
@@ -128,13 +129,16 @@ ranges are in docs/crossings.md (all met).
 | wakeup_overshoot (project) | <= 1.2 x final | 1.062 | ff_hot, high range, -40 C | met |
 | cascode_lead (project) | >= 0 us | 0.016 us | ff_hot, high range, -40 C | met |
 | ref_start (project) | <= 0.25 us | 0.136 us | ss_cold, high range, 105 C | met |
+| model_shipped (project: the committed constants) | <= 2 % | 0.158 % | ff_hot | met |
 
 Other figures of the same run: full scale 9.40 / 75.1 uA at ss_cold and 26.9 / 210.6 uA at ff_hot
 (the current follows constant gm away from typical); code-0 current 0.68 uA (0.78 LSB) in the low
 range and 0.97 uA (0.14 LSB) in the high range at ff_hot, 13 and 21 nA at tt (dc bench); t_ref_us
 0.002-0.136 us and t_start_us 0.030-0.116 us over every corner and temperature (wakeup bench);
 planted faults: bit3_on_gl2 caught by dnl_typical (16.0 LSB), ref_segment_missing by fs_typical
-(1.18).
+(1.18) and, as ref_segment_missing_model, by model_shipped (15.2-16.2% at the three corners: the
+committed constants no longer fit). The model's constants and its agreement per corner and range
+are in docs/datasheet.md.
 
 What is not built yet, and every row not met, is in signoff/pending, which `make test` prints.
 The design review's findings and what shows each fixed are in docs/review.md; design failures met
@@ -206,8 +210,8 @@ and IOUT as a real in amperes. Compile it with its constants file beside it and 
 - `make model-constants`: model/viobiasdac_corners.svh from the last `signoff run`'s model bench.
 - `make characterise`: outside CI, every bench once at each corner on the extracted core and on
   its schematic (`signoff sim`, no mismatch), into build/char.
-- `make datasheet CI=<clone>/build/signoff`: the tables and plots of docs/datasheet.md from
-  build/char and a CI run's folder.
+- `make datasheet CI=<clone>/build/signoff CHAR=<clone>/build/char`: the tables and plots of
+  docs/datasheet.md from a characterisation and a CI run's folder (CHAR defaults to build/char).
 
 The project needs the sign-off command `signoff` (on this machine's PATH), with ngspice 45, Magic,
 Netgen, KLayout, a Python with the klayout module ($PYTHON_EXE), Icarus Verilog 13, pytest (which
@@ -216,31 +220,33 @@ SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 ## CI time
 
-From the CI run (`bash .ci/run` on a fresh clone of a13a948, empty HOME, 8 cores; runs of one
+From the CI run (`bash .ci/run` on a fresh clone of e54a263, empty HOME, 8 cores; runs of one
 check go in parallel, so seconds are each run's own wall time under that load, from its deck's
-and log's times; run-seconds are their sum). The whole run took 14.3 min (make test 860 s),
-inside the 30 min aim; it was 33.2 min before the dnl bench's code sweep and the short row for
-the bit-swap fault.
+and log's times, or for the model bench from its folder's first and last files; run-seconds are
+their sum). The whole run took 14.5 min (make test 870 s), inside the 30 min aim.
 
 | row (bench) | runs | seconds a run (mean) | run-seconds |
 |---|---|---|---|
+| model-test: unit tests, tb_viobiasdac at three corners, the planted x-blind model (wall; not timed in the CI run: 1.3 s by hand) | | | 1.3 |
 | dac_core.toml: DRC, LVS, pex, core_gain (6 runs), fault msb_drain_open | | | about 25 (wall) |
-| wakeup, wakeup_1us, wakeup_overshoot, cascode_lead, ref_start (wakeup) | 18 | 13.8 | 248 |
-| dnl (dnl), and dnl_typical | 182 | 27.4 (tt 20, ss_cold 48, ff_hot 14) | 4980 |
-| gm_tracking, gmr_typical (gmr) | 20 | 5.4 | 107 |
+| wakeup, wakeup_1us, wakeup_overshoot, cascode_lead, ref_start (wakeup) | 18 | 13.4 | 242 |
+| dnl (dnl), and dnl_typical | 182 | 24.2 (tt 16, ss_cold 44, ff_hot 13) | 4401 |
+| gm_tracking, gmr_typical (gmr) | 20 | 4.9 | 98 |
 | compliance (compliance) | 1 | 5.6 | 6 |
-| supply_current (supply) | 1 | 28 | 28 |
-| pd_current (pd) | 1 | 6.6 | 7 |
-| fs_typical, range_ratio (dc) | 3 | 28 | 85 |
-| startup_fast, startup_slow (startup) | 6 | 119 | 711 |
-| ref_loop (loopgain) | 3 | 14 | 42 |
-| fs_supply (supply_sens) | 3 | 31 | 92 |
-| spec check of viobiasdac.toml in all (wall) | | | 815 |
-| faults bit3_on_gl2 (dnl_typical, 2 runs) and ref_segment_missing (fs_typical, 1 run) (wall) | | | 27 |
-| `make test` in all (wall) | | | 860 |
+| supply_current (supply) | 1 | 23 | 23 |
+| pd_current (pd) | 1 | 5.8 | 6 |
+| fs_typical, range_ratio (dc) | 3 | 24 | 73 |
+| startup_fast, startup_slow (startup) | 6 | 114 | 687 |
+| ref_loop (loopgain) | 3 | 13 | 38 |
+| fs_supply (supply_sens) | 3 | 29 | 87 |
+| model_agreement, model_shipped (model) | 3 | 66 (tt 50, ss_cold 110, ff_hot 37) | 197 |
+| spec check of viobiasdac.toml in all (wall) | | | 753 |
+| faults bit3_on_gl2 (dnl_typical, 2 runs), ref_segment_missing (fs_typical, 1 run), ref_segment_missing_model (model_shipped, 3 runs) (wall) | | | 101 |
+| `make test` in all (wall) | | | 870 |
 
-The startup bench is the slowest a run: it limits its step to 20 ns (docs/failures.md, entry 24).
-At ss_cold the dnl code sweep still needs gmin stepping at almost every code (entry 23).
+The startup bench is the slowest deck a run: it limits its step to 20 ns (docs/failures.md, entry
+24). At ss_cold the dnl code sweep still needs gmin stepping at almost every code (entry 23), and
+so does the model bench's, which is why its ss_cold run takes longest.
 
 ## Layout of the repository
 

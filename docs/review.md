@@ -12,10 +12,10 @@ at -40, 27 and 105 C. Crossings: docs/crossings.md (`make crossings` on commit 4
 
 | id | finding | what was changed | run or figure that shows it | state |
 |---|---|---|---|---|
-| DR-1 | dnl at ss/-40 C: a 4 um² unit gives sigma(I)/I near 3% | unit source devices at W*L >= 10 um² in both arrays: low 1.12 um x 9 um, high 3.18 um x 3.18 um; every cell its own instance | dnl row, 30 samples, both ranges: worst 0.181 LSB at tt, 0.268 LSB at ss_cold, 0.117 LSB at ff_hot (limit 0.5) | held; sigma(I)/I per corner for the datasheet is open (signoff/pending: datasheet) |
+| DR-1 | dnl at ss/-40 C: a 4 um² unit gives sigma(I)/I near 3% | unit source devices at W*L >= 10 um² in both arrays: low 1.12 um x 9 um, high 3.18 um x 3.18 um; every cell its own instance | dnl row, 30 samples, both ranges: worst 0.181 LSB at tt, 0.268 LSB at ss_cold, 0.117 LSB at ff_hot (limit 0.5) | held; the full scale's sigma/mean over the 30 samples per corner and range is in docs/datasheet.md (2.8-5.4%, mostly the reference's); the unit's own sigma(I)/I is not measured |
 | DR-2 | wake-up spike: VCAS late, one IC for both arrays | IC = 6 I_REF (3 let VCH trail GH at -40 C in the high range once the start-up became fast, docs/failures.md entry 17); one cascode line per array (VCL, VCH); small cascodes; VCAS from a two-diode stack insensitive to IC near its final value | project rows cascode_lead and wakeup_overshoot, every corner, -40/27/105 C, both ranges: lead 16-180 ns, overshoot 1.00-1.06 (limit 1.2); at the crossings 16-147 ns and 1.00 | held |
 | DR-3 | range_ratio at ff/105 C: the unselected array leaked through one off device | code switches at the source-device gates (GLk, GHk, with parks); each array's cascode line parked at VSS when unselected, so its cells hold two off devices in series | range_ratio row: 7.989 at tt, 7.988 at ss_cold, 7.819 at ff_hot (limits 7.76-8.24); 7.766 at the crossing ff, 105 C, 1.32 V, wcs passives | held; thinnest at the fast, hot, weak-resistor crossing (the code-0 leakage of RV-3 rides on the low range's full scale) |
-| DR-4 | one model offset for both ranges | dc bench prints the code-0 current per range in its own LSB (i0_lo_lsb, i0_hi_lsb) | code 0: 0.68 uA = 0.78 LSB (low) and 0.97 uA = 0.14 LSB (high) at ff_hot; 13 and 21 nA (0.027, 0.005 LSB) at tt; 0.11 and 0.34 nA at ss_cold | open: the low range misses the 0.2 LSB budget at ff_hot (no clean cut, RV-3); the model's per-range offset is not built (signoff/pending: model) |
+| DR-4 | one model offset for both ranges | the model carries an offset (the code-0 current), an LSB and a power-down current per range, fitted at each corner by the model bench from every code; the dc bench prints the code-0 current per range in its own LSB | model_agreement (model bench, CI run of e54a263, extracted core): 0.158% of full scale at ff_hot (high range, code 15), 0.045% at tt, 0.043% at ss_cold (limit 2%); the committed constants the same (model_shipped); offsets at ff_hot 679 nA = 0.80 LSB (low) and 975 nA = 0.14 LSB (high), 13 and 21 nA at tt | closed for the model. The 0.2 LSB leakage budget is still missed in the low range at ff_hot (RV-3; core_gain on signoff/pending) |
 | DR-5 | pd_current: wide MN2 and the injector across the supply in PD | NMOS switch MSW (gate PDB) in series at MN2's drain; the start-up's injector and kick held off by a NOR with PD, its sensor's replica off (VBN parked) | pd_current row at ff_hot: 40.1-43.3 nA over codes 0/31 and both ranges (limit 300, budget 150); contributors printed by the pd bench: pull-up 5.1 nA, MN2 2.7, injector 0.9, kick 0.4 | held |
 | DR-6 | headroom binds at ff/105 C too; master cascode margin | VCAS from a two-diode stack (V_X 0.30 V at ss_cold, 0.25 V at tt, 0.21 V at ff_hot); the master cascodes widened (0.6 um low, 4.8 um high) since they work in triode; the margins bench (schematic only, outside CI) prints V_X, GL - V_X and V_DS - V_DSsat of the master's and bit 4's devices | margins bench (hand runs, schematic core): master cascode -32 to -37 mV at tt and ss_cold, -15 to -30 mV at ff_hot; source devices +82 to +199 mV at tt and ss_cold, -34 to -41 mV at ff_hot; at the crossing ff/105 C/1.08 V: master cascode -31 / -17 mV (low / high), source devices -39 to -46 mV; compliance row 0.964% at ss_cold; three recorded attempts on VCAS (docs/failures.md, entry 20) | open: below the budget (V_DSsat + 50 mV) for the master cascode everywhere and the source devices at ff; the rows that depend on it hold, except core_gain at ff_hot (signoff/pending) |
 | DR-7 | gate line slew and C/gm at ss/-40 C | IM = 8 uA into 16 low units or 2 high units; the fast start-up has the reference up within 0.14 us | wakeup bench: t_gl_us 0.47-0.67 us and t_settle_us 0.78-0.88 us at ss_cold; 0.21-0.55 us and 0.46-0.72 us at tt (limit 3 us, stretch 1 us met) | held |
