@@ -168,8 +168,8 @@ range pin is outside the IP's use and was not simulated: drive every pin to a ra
 
 ## Real-number model
 
-model/viobiasdac.sv is the IP for chip simulations: the same pins, D4..D0, RANGE and PD as logic
-and IOUT as a real in amperes. Compile it with its constants file beside it and choose the corner:
+model/viobiasdac.sv is the IP for chip simulations: the subcircuit's signal pins, D4..D0, RANGE and
+PD as logic and IOUT as a real in amperes (the current it sinks); it has no supply pins. Compile it with its constants file beside it and choose the corner:
 
     iverilog -g2012 -I viobiasdac/model viobiasdac/model/viobiasdac.sv chip_tb.sv
 
