@@ -89,7 +89,8 @@ model-test:
 	@cd build/model/planted && patch -s -p1 < ../../../tests/faults/model_x_passes.patch
 	@iverilog -g2012 -I build/model/planted/model -o build/model/planted/tb.vvp \
 	  build/model/planted/model/viobiasdac.sv build/model/planted/model/tb_viobiasdac.sv
-	@if vvp -n build/model/planted/tb.vvp > build/model/planted/tb.log 2>&1; then \
+	@if vvp -n build/model/planted/tb.vvp > build/model/planted/tb.log 2>&1 \
+	    || ! grep -q '^FAIL .* gives nan' build/model/planted/tb.log; then \
 	  echo "model-test: the planted model_x_passes bug went unnoticed"; exit 1; \
 	else echo "model-test: planted model_x_passes caught: $$(grep -c '^FAIL' build/model/planted/tb.log) checks failed"; fi
 
@@ -109,7 +110,7 @@ characterise: netlists gds
 	    $(SIGNOFF) sim signoff/viobiasdac.toml $$b --corner $(CHAR_CORNERS) --samples 0 $$flag \
 	      --out build/char/$$k/$$b > build/char/$$b.$$k.log 2>&1; \
 	    cat build/char/$$b.$$k.log; \
-	    grep -q 'not measured\|^Not a sign-off' build/char/$$b.$$k.log || status=1; \
+	    grep -q '^Not a sign-off' build/char/$$b.$$k.log || status=1; \
 	    grep -q 'not measured' build/char/$$b.$$k.log && status=1; \
 	  done; \
 	done; \
@@ -118,10 +119,10 @@ characterise: netlists gds
 model-constants:
 	$(PYTHON) model/gather.py $(RUN)/spec/model model/viobiasdac_corners.svh
 
-# CI names the CI run's build/signoff folder, in a clean clone: make datasheet CI=../clean/build/signoff
+# CIRUN names the CI run's build/signoff folder, in a clean clone: CIRUN=../clean/build/signoff
 datasheet:
-	@[ -n "$(CI)" ] || { echo "datasheet: name the CI run's build/signoff folder, CI=..."; exit 1; }
-	$(PYTHON) docs/datasheet.py --char $(CHAR) --ci $(CI)
+	@[ -n "$(CIRUN)" ] || { echo "datasheet: name the CI run's build/signoff folder, CIRUN=..."; exit 1; }
+	$(PYTHON) docs/datasheet.py --char $(CHAR) --ci $(CIRUN)
 
 clean:
 	rm -rf build spec

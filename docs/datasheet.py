@@ -91,6 +91,13 @@ class Runs:
             return None
         return hits[0]["figs"][name][index]
 
+    def need(self, kind, bench, corner, name, index=0, **params):
+        """One printed figure; a missing run or figure is an error."""
+        v = self.one(kind, bench, corner, name, index=index, **params)
+        if v is None:
+            raise DataError(f"no {bench}.{name} at {corner} {params} on the {kind} core")
+        return v
+
     def samples(self, kind, bench, corner, name, **params):
         vals = [r["figs"][name][0] for r in self.records
                 if r["kind"] == kind and r["bench"] == bench and r["corner"] == corner and r["sample"] is not None
@@ -121,8 +128,6 @@ def sigma_over_mean(values):
 # ---- tables ----
 
 def fmt(v, digits=3):
-    if v is None:
-        return "not run"
     if v == 0:
         return "0"
     return f"{v:.{digits}g}" if abs(v) < 10 ** digits else f"{v:.0f}"
@@ -136,13 +141,8 @@ def table(head, rows):
 
 def both(runs, bench, name, corner, scale=1.0, index=0, form=fmt, **params):
     """Schematic and extracted values of one figure."""
-    out = []
-    for kind in ("schematic", "extracted"):
-        v = runs.one(kind, bench, corner, name, index=index, **params)
-        if v is None:
-            raise DataError(f"no {bench}.{name} at {corner} {params} on the {kind} core")
-        out.append(form(v * scale))
-    return out
+    return [form(runs.need(kind, bench, corner, name, index=index, **params) * scale)
+            for kind in ("schematic", "extracted")]
 
 
 def per_corner_table(runs):
@@ -157,10 +157,10 @@ def per_corner_table(runs):
         ("code-0 current, high range (nA)", "dc", "i0_hi_ua", 1e3, {}),
         ("code-0 current, low range (LSB)", "dc", "i0_lo_lsb", 1, {}),
         ("code-0 current, high range (LSB)", "dc", "i0_hi_lsb", 1, {}),
-        ("worst abs DNL, low range, no mismatch (LSB)", "model", "dnl_lo_lsb", 1, {}),
-        ("worst abs DNL, high range, no mismatch (LSB)", "model", "dnl_hi_lsb", 1, {}),
-        ("worst abs INL, low range, no mismatch (LSB)", "model", "inl_lo_lsb", 1, {}),
-        ("worst abs INL, high range, no mismatch (LSB)", "model", "inl_hi_lsb", 1, {}),
+        ("worst abs DNL, low range, no mismatch (LSB)", "dnl", "dnl_lsb", 1, {"range_hi": 0}),
+        ("worst abs DNL, high range, no mismatch (LSB)", "dnl", "dnl_lsb", 1, {"range_hi": 1}),
+        ("worst abs INL, low range, no mismatch (LSB)", "dnl", "inl_lsb", 1, {"range_hi": 0}),
+        ("worst abs INL, high range, no mismatch (LSB)", "dnl", "inl_lsb", 1, {"range_hi": 1}),
         ("supply current, worst of codes 0/31 and ranges (uA)", "supply", "idd_ua", 1, {}),
         ("power-down supply current, worst of codes 0/31 and ranges (nA)", "pd", "ipd_na", 1, {}),
         ("compliance, high range, 0.7 V to 0.35 V (%)", "compliance", "err_pct", 1, {}),
@@ -210,9 +210,8 @@ def wake_table(runs):
     for c in CORNERS:
         for r, _, word in RANGES:
             for kind in ("schematic", "extracted"):
-                vals = [runs.one(kind, "wakeup", c, n, range_hi=r, temp=CORNER_TEMP[c]) for n in names]
-                rows.append([c, word, kind] + [fmt(v) for v in vals[:-1]]
-                            + [f"{vals[-1]:.3f}" if vals[-1] is not None else fmt(None)])
+                vals = [runs.need(kind, "wakeup", c, n, range_hi=r, temp=CORNER_TEMP[c]) for n in names]
+                rows.append([c, word, kind] + [fmt(v) for v in vals[:-1]] + [f"{vals[-1]:.3f}"])
     return table(head, rows)
 
 
@@ -221,7 +220,7 @@ def wake_temp_table(runs):
     rows = []
     for c in CORNERS:
         for r, _, word in RANGES:
-            rows.append([c, word] + [fmt(runs.one("extracted", "wakeup", c, "t_settle_us", range_hi=r, temp=t))
+            rows.append([c, word] + [fmt(runs.need("extracted", "wakeup", c, "t_settle_us", range_hi=r, temp=t))
                                      for t in TEMPS])
     return table(head, rows)
 
@@ -233,12 +232,10 @@ def fs_spread_table(runs):
         pts = []
         for c in CORNERS:
             for t in TEMPS:
-                v = runs.one("extracted", "wakeup", c, "ifin_ua", range_hi=r, temp=t)
-                if v is None:
-                    raise DataError(f"no full scale from the wakeup bench at {c}, {t} C, range {r}")
+                v = runs.need("extracted", "wakeup", c, "ifin_ua", range_hi=r, temp=t)
                 pts.append((v, f"{c}, {t} C"))
         lo, hi = min(pts), max(pts)
-        typ = runs.one("extracted", "wakeup", "tt", "ifin_ua", range_hi=r, temp=27)
+        typ = runs.need("extracted", "wakeup", "tt", "ifin_ua", range_hi=r, temp=27)
         rows.append([word, fmt(lo[0], 4), lo[1], fmt(hi[0], 4), hi[1], fmt(typ, 4),
                      f"{(lo[0] / typ - 1) * 100:+.0f}% / {(hi[0] / typ - 1) * 100:+.0f}%"])
     return table(head, rows)
@@ -276,8 +273,8 @@ def model_table(runs, svh):
             t1 = (k["td_ns"] + k["tau_ns"] * math.log(100.0)) * 1e-3
             rows.append([c, word, fmt(k["lsb"] * 1e9, 4), fmt(k["off"] * 1e9), fmt(k["ipd"] * 1e9),
                          fmt(k["td_ns"]), fmt(k["tau_ns"]), fmt(t1),
-                         fmt(runs.one("extracted", "model", c, f"t_wake_{key}_us")),
-                         fmt(runs.one("extracted", "model", c, "shipped_err_pct_fs"))])
+                         fmt(runs.need("extracted", "model", c, f"t_wake_{key}_us")),
+                         fmt(runs.need("extracted", "model", c, "shipped_err_pct_fs"))])
     return table(head, rows)
 
 
@@ -335,6 +332,15 @@ def device_area(paths):
 
 # ---- plots ----
 
+def model_wake(k, t_us):
+    """The model's wake-up at code 31 over its final value, t_us after PD falls (its equation)."""
+    fin = k["off"] + 31 * k["lsb"]
+    x = t_us * 1e3 - k["td_ns"]
+    if x <= 0:
+        return k["ipd"] / fin
+    return 1 - (1 - k["ipd"] / fin) * math.exp(-x / k["tau_ns"])
+
+
 def plots(runs, svh, outdir):
     try:
         import matplotlib
@@ -362,14 +368,9 @@ def plots(runs, svh, outdir):
             fin = ms.mean_over(t, i, 31.5e-6, 32e-6)
             xs = [(a - tpd) * 1e6 for a in t]
             ax.plot(xs, [v / fin for v in i], color=colours[c], label=f"{c} transistors")
-            k = consts[c][r]
             model_t = [x * 0.01 for x in range(-20, 201)]
-            mfin = k["off"] + 31 * k["lsb"]
-            mod = [k["ipd"] / mfin if x * 1e3 <= k["td_ns"] else
-                   (mfin - (mfin - k["ipd"]) * math.exp(-(x * 1e3 - k["td_ns"]) / k["tau_ns"])) / mfin
-                   for x in model_t]
-            mod = [k["ipd"] / mfin if x < 0 else m for x, m in zip(model_t, mod)]
-            ax.plot(model_t, mod, color=colours[c], linestyle="--", linewidth=1, label=f"{c} model")
+            ax.plot(model_t, [model_wake(consts[c][r], x) for x in model_t], color=colours[c],
+                    linestyle="--", linewidth=1, label=f"{c} model")
         ax.axhspan(0.99, 1.01, color="0.85")
         ax.set_xlim(-0.2, 2.0)
         ax.set_title(f"{word} range, code 31")
@@ -408,7 +409,7 @@ def plots(runs, svh, outdir):
     fig, axes = plt.subplots(1, 2, figsize=(8, 3.2))
     for (r, _, word), ax in zip(RANGES, axes):
         for c in CORNERS:
-            ys = [runs.one("extracted", "wakeup", c, "ifin_ua", range_hi=r, temp=t) for t in TEMPS]
+            ys = [runs.need("extracted", "wakeup", c, "ifin_ua", range_hi=r, temp=t) for t in TEMPS]
             ax.plot(TEMPS, ys, marker="o", color=colours[c], label=process[c])
         ax.set_title(f"{word} range, code 31")
         ax.set_xlabel("temperature (C)")

@@ -133,7 +133,6 @@ def main():
     print(f"err_code = {c_w}")
     for r, name in zip(RANGES, ("lo", "hi")):
         x = tr[r]
-        dnl, inl = ms.dnl_inl(x["codes"])
         print(f"fs_{name}_ua = {x['codes'][31] * 1e6:.5f}")
         print(f"lsb_{name}_na = {x['lsb'] * 1e9:.4f}")
         print(f"off_{name}_na = {x['off'] * 1e9:.5f}")
@@ -142,8 +141,6 @@ def main():
         print(f"tau_{name}_ns = {x['tau_ns']:.3f}")
         print(f"t_wake_{name}_us = {x['t1_us']:.4f}")
         print(f"model_t_wake_{name}_us = {fresh['wake_ns'][r] * 1e-3:.4f}")
-        print(f"dnl_{name}_lsb = {max(abs(d) for d in dnl):.4f}")
-        print(f"inl_{name}_lsb = {max(abs(d) for d in inl):.4f}")
 
     # the constants a user of the model gets
     try:

@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -65,3 +66,10 @@ def test_fill_needs_its_markers():
     assert ds.fill(doc, "x", "new") == "a\n<!-- generated: x (docs/datasheet.py) -->\nnew\n<!-- end: x -->\nb\n"
     with pytest.raises(ds.DataError):
         ds.fill(doc, "y", "new")
+
+
+def test_model_wake_curve():
+    k = {"off": 0.0, "lsb": 1e-6, "ipd": 0.0, "td_ns": 50.0, "tau_ns": 100.0}
+    assert ds.model_wake(k, 0.04) == 0.0
+    assert ds.model_wake(k, 0.15) == pytest.approx(1 - math.exp(-1.0))
+    assert ds.model_wake(k, 0.05 + 0.1 * math.log(100)) == pytest.approx(0.99)

@@ -210,7 +210,7 @@ PD as logic and IOUT as a real in amperes (the current it sinks); it has no supp
 - `make model-constants`: model/viobiasdac_corners.svh from the last `signoff run`'s model bench.
 - `make characterise`: outside CI, every bench once at each corner on the extracted core and on
   its schematic (`signoff sim`, no mismatch), into build/char.
-- `make datasheet CI=<clone>/build/signoff CHAR=<clone>/build/char`: the tables and plots of
+- `make datasheet CIRUN=<clone>/build/signoff CHAR=<clone>/build/char`: the tables and plots of
   docs/datasheet.md from a characterisation and a CI run's folder (CHAR defaults to build/char).
 
 The project needs the sign-off command `signoff` (on this machine's PATH), with ngspice 45, Magic,

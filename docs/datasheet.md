@@ -58,7 +58,7 @@ says so.
 <!-- end: sources -->
 
 `make characterise` runs every bench once at each corner with `signoff sim`, on both netlists, with
-no mismatch; `make datasheet CI=...` (docs/datasheet.py) reads those runs, the CI run's mismatch
+no mismatch; `make datasheet CIRUN=...` (docs/datasheet.py) reads those runs, the CI run's mismatch
 samples and area, and the model constants, and writes the tables marked as generated and the
 plots datasheet_*.png. Both ran in the clone that CI ran in.
 
@@ -82,9 +82,9 @@ its offset. The supply current excludes the delivered output, which the load's o
 | code-0 current, high range (nA) | 21.5 | 21.5 | 0.334 | 0.342 | 975 | 975 |
 | code-0 current, low range (LSB) | 0.0271 | 0.027 | 0.000391 | 0.000366 | 0.781 | 0.781 |
 | code-0 current, high range (LSB) | 0.0054 | 0.00539 | 0.000138 | 0.000141 | 0.144 | 0.143 |
-| worst abs DNL, low range, no mismatch (LSB) | 0.0013 | 0.0013 | 0.0016 | 0.0016 | 0.0056 | 0.0056 |
-| worst abs DNL, high range, no mismatch (LSB) | 0.0026 | 0.0026 | 0.0026 | 0.0026 | 0.0083 | 0.0083 |
-| worst abs INL, low range, no mismatch (LSB) | 0.0084 | 0.0084 | 0.0083 | 0.0083 | 0.0336 | 0.0336 |
+| worst abs DNL, low range, no mismatch (LSB) | 0.00127 | 0.00129 | 0.00162 | 0.00162 | 0.00559 | 0.0056 |
+| worst abs DNL, high range, no mismatch (LSB) | 0.00263 | 0.00263 | 0.00264 | 0.00264 | 0.00832 | 0.00832 |
+| worst abs INL, low range, no mismatch (LSB) | 0.0084 | 0.00842 | 0.00835 | 0.00835 | 0.0336 | 0.0336 |
 | worst abs INL, high range, no mismatch (LSB) | 0.014 | 0.014 | 0.0134 | 0.0134 | 0.0492 | 0.0491 |
 | supply current, worst of codes 0/31 and ranges (uA) | 16 | 16 | 9.73 | 9.73 | 27.3 | 27.3 |
 | power-down supply current, worst of codes 0/31 and ranges (nA) | 1.35 | 1.35 | 0.163 | 0.163 | 43.3 | 43.3 |

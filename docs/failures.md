@@ -311,3 +311,18 @@ is near VBP's final value.
   ss_cold (the one corner with a dead time, 20-41 ns).
 - Cause: the change was treated as a change while awake, with t_go set to the present time.
 - Fix: a change before t_go keeps t_go and the power-down start; tb_viobiasdac checks it.
+
+## 29. Icarus would not pass the corner name down to the model
+- Symptom: the first model sweep stopped at elaboration: "Unable to bind variable `CORNER'".
+- Cause: Icarus 13 cannot override a `parameter string` of an instance with a parameter of the
+  module above; a throwaway pair of modules shows the same with any name, and an untyped parameter
+  binds.
+- Fix: CORNER is an untyped parameter holding a string literal; the case items compare it as such.
+
+## 30. `make characterise` failed on rows run outside their own corners
+- Symptom: the first `make characterise` (commit 44e4b2d plus the model) ended with Error 1
+  though every run gave its figures.
+- Cause: `signoff sim` exits 1 when a row misses, and running fs_typical (a typical-only row) at
+  ss_cold and ff_hot misses by design.
+- Fix: the target ignores sim's exit code and fails only on a run with no figure ("not measured")
+  or a sim that did not finish.

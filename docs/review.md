@@ -12,7 +12,7 @@ at -40, 27 and 105 C. Crossings: docs/crossings.md (`make crossings` on commit 4
 
 | id | finding | what was changed | run or figure that shows it | state |
 |---|---|---|---|---|
-| DR-1 | dnl at ss/-40 C: a 4 um² unit gives sigma(I)/I near 3% | unit source devices at W*L >= 10 um² in both arrays: low 1.12 um x 9 um, high 3.18 um x 3.18 um; every cell its own instance | dnl row, 30 samples, both ranges: worst 0.181 LSB at tt, 0.268 LSB at ss_cold, 0.117 LSB at ff_hot (limit 0.5) | held; the full scale's sigma/mean over the 30 samples per corner and range is in docs/datasheet.md (2.8-5.4%, mostly the reference's); the unit's own sigma(I)/I is not measured |
+| DR-1 | dnl at ss/-40 C: a 4 um² unit gives sigma(I)/I near 3% | unit source devices at W*L >= 10 um² in both arrays: low 1.12 um x 9 um, high 3.18 um x 3.18 um; every cell its own instance | dnl row, 30 samples, both ranges: worst 0.181 LSB at tt, 0.268 LSB at ss_cold, 0.117 LSB at ff_hot (limit 0.5) | held; the full scale's sigma/mean over the 30 samples per corner and range (dnl bench, CI run of e54a263, extracted core): 2.8-5.4%, mostly the reference's (docs/datasheet.md); the unit's own sigma(I)/I is not measured |
 | DR-2 | wake-up spike: VCAS late, one IC for both arrays | IC = 6 I_REF (3 let VCH trail GH at -40 C in the high range once the start-up became fast, docs/failures.md entry 17); one cascode line per array (VCL, VCH); small cascodes; VCAS from a two-diode stack insensitive to IC near its final value | project rows cascode_lead and wakeup_overshoot, every corner, -40/27/105 C, both ranges: lead 16-180 ns, overshoot 1.00-1.06 (limit 1.2); at the crossings 16-147 ns and 1.00 | held |
 | DR-3 | range_ratio at ff/105 C: the unselected array leaked through one off device | code switches at the source-device gates (GLk, GHk, with parks); each array's cascode line parked at VSS when unselected, so its cells hold two off devices in series | range_ratio row: 7.989 at tt, 7.988 at ss_cold, 7.819 at ff_hot (limits 7.76-8.24); 7.766 at the crossing ff, 105 C, 1.32 V, wcs passives | held; thinnest at the fast, hot, weak-resistor crossing (the code-0 leakage of RV-3 rides on the low range's full scale) |
 | DR-4 | one model offset for both ranges | the model carries an offset (the code-0 current), an LSB and a power-down current per range, fitted at each corner by the model bench from every code; the dc bench prints the code-0 current per range in its own LSB | model_agreement (model bench, CI run of e54a263, extracted core): 0.158% of full scale at ff_hot (high range, code 15), 0.045% at tt, 0.043% at ss_cold (limit 2%); the committed constants the same (model_shipped); offsets at ff_hot 679 nA = 0.80 LSB (low) and 975 nA = 0.14 LSB (high), 13 and 21 nA at tt | closed for the model. The 0.2 LSB leakage budget is still missed in the low range at ff_hot (RV-3; core_gain on signoff/pending) |
