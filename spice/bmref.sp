@@ -3,7 +3,7 @@
 * between two off devices); the port stays so that every bias block takes the same control pair.
 * VBPM, MP2's gate, is tied to VBP in the top cell; it is a port only so that the loop can be
 * broken at a gate.
-.subckt bmref VDD VSS VBP VBN PD PDB VBPM
+.subckt bmref VDD VSS VBP VBN PD PDN VBPM
 * PMOS mirror
 Xmp1 VBP VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 $ diode, the unit biasgen repeats; L 2 um for low drain-voltage error
 Xmp2 VBN VBPM VDD VDD sg13_lv_pmos w=2u l=2u ng=1 $ MP1's size, so the two branches match
@@ -13,7 +13,7 @@ Xmn2 d2 VBN s2 VSS sg13_lv_nmos w=2u l=8u ng=4 $ 4 fingers of MN1's geometry, so
 * power-down switch
 * In series with MN2's drain, so that no wide NMOS spans the supply when VBP is parked at VDD.
 * Its gate is only about 0.5 V above its source, hence the drop; MN2 stays in saturation.
-Xmsw VBP PDB d2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ open in PD; min L leaks least; W/L 7.7, yet 39-55 mV across
+Xmsw VBP PDN d2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ open in PD; min L leaks least; W/L 7.7, yet 39-55 mV across
 * reference resistor
 * Ten equal segments, not one bar, so that the layout can interleave them; 149 kOhm in all at tt,
 * where I_REF is 0.99 uA.

@@ -1,6 +1,6 @@
 * startup: start-up of the beta multiplier in bmref. Hand-written.
-* PDB is not used; the port stays so that every bias block takes the same control pair.
-.subckt startup VDD VSS VBP VBN PD PDB
+* PDN is not used; the port stays so that every bias block takes the same control pair.
+.subckt startup VDD VSS VBP VBN PD PDN
 * sensor
 * A single PMOS at the kit's least W carries 0.3-1 uA (narrow-width effect), so the pull-up is four
 * in series.
