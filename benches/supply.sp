@@ -1,96 +1,92 @@
-viobiasdac supply: supply-pin current apart from the delivered output, codes 0 and 31, both ranges
+viobiasdac supply: supply-pin current apart from the delivered outputs, both channels at full scale in every range pair
 .include ../spice/viobiasdac.sp
 
-vdda vdda 0 {vdd}
-vddb vddb 0 {vdd}
-vddc vddc 0 {vdd}
-vddd vddd 0 {vdd}
+* one channel's pins through 1 kOhm from the bench's nodes, and its load from vddl
+.subckt chan io d4 d3 d2 d1 d0 rg pd cds rgs pds vddl rh=0
+rd4 d4 cds 1k
+rd3 d3 cds 1k
+rd2 d2 cds 1k
+rd1 d1 cds 1k
+rd0 d0 cds 1k
+rrg rg rgs 1k
+rpd pd pds 1k
+vim ld io 0
+* load: 8 um a finger, 1 finger low and 8 high
+xld ld ld vddl vddl sg13_lv_pmos w={8u+56u*rh} l=1u ng={1+7*rh}
+cld ld 0 2p
+.ends chan
+
+* supplies: one per copy, loads, input levels
+vdd1 vdd1 0 {vdd}
+vdd2 vdd2 0 {vdd}
+vdd3 vdd3 0 {vdd}
+vdd4 vdd4 0 {vdd}
+vdd5 vdd5 0 {vdd}
+vdd6 vdd6 0 {vdd}
 vld vddl 0 {vdd}
 vhi hi 0 {vdd}
 vlo lo 0 0
 vpd pds 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 
-* copy a: low range, code 0
-rpda pda pds 1k
-rrga rga lo 1k
-rd4a d4a lo 1k
-rd3a d3a lo 1k
-rd2a d2a lo 1k
-rd1a d1a lo 1k
-rd0a d0a lo 1k
-xa vdda 0 ioa d4a d3a d2a d1a d0a rga pda viobiasdac
-vima lda ioa 0
-xlda lda lda vddl vddl sg13_lv_pmos w=8u l=1u ng=1
-clda lda 0 2p
-
-* copy b: low range, code 31
-rpdb pdb pds 1k
-rrgb rgb lo 1k
-rd4b d4b hi 1k
-rd3b d3b hi 1k
-rd2b d2b hi 1k
-rd1b d1b hi 1k
-rd0b d0b hi 1k
-xb vddb 0 iob d4b d3b d2b d1b d0b rgb pdb viobiasdac
-vimb ldb iob 0
-xldb ldb ldb vddl vddl sg13_lv_pmos w=8u l=1u ng=1
-cldb ldb 0 2p
-
-* copy c: high range, code 0
-rpdc pdc pds 1k
-rrgc rgc hi 1k
-rd4c d4c lo 1k
-rd3c d3c lo 1k
-rd2c d2c lo 1k
-rd1c d1c lo 1k
-rd0c d0c lo 1k
-xc vddc 0 ioc d4c d3c d2c d1c d0c rgc pdc viobiasdac
-vimc ldc ioc 0
-xldc ldc ldc vddl vddl sg13_lv_pmos w=64u l=1u ng=8
-cldc ldc 0 2p
-
-* copy d: high range, code 31
-rpdd pdd pds 1k
-rrgd rgd hi 1k
-rd4d d4d hi 1k
-rd3d d3d hi 1k
-rd2d d2d hi 1k
-rd1d d1d hi 1k
-rd0d d0d hi 1k
-xd vddd 0 iod d4d d3d d2d d1d d0d rgd pdd viobiasdac
-vimd ldd iod 0
-xldd ldd ldd vddl vddl sg13_lv_pmos w=64u l=1u ng=8
-cldd ldd 0 2p
+* copies 1-4: both at code 31, ranges A/B low/low, low/high, high/low, high/high
+xa1 ioa1 d4a1 d3a1 d2a1 d1a1 d0a1 rga1 pda1 hi lo pds vddl chan rh=0
+xb1 iob1 d4b1 d3b1 d2b1 d1b1 d0b1 rgb1 pdb1 hi lo pds vddl chan rh=0
+xip1 vdd1 0 ioa1 d4a1 d3a1 d2a1 d1a1 d0a1 rga1 pda1 iob1 d4b1 d3b1 d2b1 d1b1 d0b1 rgb1 pdb1 viobiasdac
+xa2 ioa2 d4a2 d3a2 d2a2 d1a2 d0a2 rga2 pda2 hi lo pds vddl chan rh=0
+xb2 iob2 d4b2 d3b2 d2b2 d1b2 d0b2 rgb2 pdb2 hi hi pds vddl chan rh=1
+xip2 vdd2 0 ioa2 d4a2 d3a2 d2a2 d1a2 d0a2 rga2 pda2 iob2 d4b2 d3b2 d2b2 d1b2 d0b2 rgb2 pdb2 viobiasdac
+xa3 ioa3 d4a3 d3a3 d2a3 d1a3 d0a3 rga3 pda3 hi hi pds vddl chan rh=1
+xb3 iob3 d4b3 d3b3 d2b3 d1b3 d0b3 rgb3 pdb3 hi lo pds vddl chan rh=0
+xip3 vdd3 0 ioa3 d4a3 d3a3 d2a3 d1a3 d0a3 rga3 pda3 iob3 d4b3 d3b3 d2b3 d1b3 d0b3 rgb3 pdb3 viobiasdac
+xa4 ioa4 d4a4 d3a4 d2a4 d1a4 d0a4 rga4 pda4 hi hi pds vddl chan rh=1
+xb4 iob4 d4b4 d3b4 d2b4 d1b4 d0b4 rgb4 pdb4 hi hi pds vddl chan rh=1
+xip4 vdd4 0 ioa4 d4a4 d3a4 d2a4 d1a4 d0a4 rga4 pda4 iob4 d4b4 d3b4 d2b4 d1b4 d0b4 rgb4 pdb4 viobiasdac
+* copy 5: both at code 0, A low, B high
+xa5 ioa5 d4a5 d3a5 d2a5 d1a5 d0a5 rga5 pda5 lo lo pds vddl chan rh=0
+xb5 iob5 d4b5 d3b5 d2b5 d1b5 d0b5 rgb5 pdb5 lo hi pds vddl chan rh=1
+xip5 vdd5 0 ioa5 d4a5 d3a5 d2a5 d1a5 d0a5 rga5 pda5 iob5 d4b5 d3b5 d2b5 d1b5 d0b5 rgb5 pdb5 viobiasdac
+* copy 6: A at code 31 in the high range, B asleep
+xa6 ioa6 d4a6 d3a6 d2a6 d1a6 d0a6 rga6 pda6 hi hi pds vddl chan rh=1
+xb6 iob6 d4b6 d3b6 d2b6 d1b6 d0b6 rgb6 pdb6 hi lo hi vddl chan rh=0
+xip6 vdd6 0 ioa6 d4a6 d3a6 d2a6 d1a6 d0a6 rga6 pda6 iob6 d4b6 d3b6 d2b6 d1b6 d0b6 rgb6 pdb6 viobiasdac
 
 .control
-save i(vdda) i(vddb) i(vddc) i(vddd) i(vimb) i(vimd)
-tran 20n 16u 0 50n
+save i(vdd1) i(vdd2) i(vdd3) i(vdd4) i(vdd5) i(vdd6) i(v.xa1.vim) i(v.xb4.vim)
+tran 20n 8u 0 50n
 let tend = time[length(time)-1]
-if tend < 15.99e-6
+if tend < 7.99e-6
   echo "supply: the transient stopped at $&tend s; no figure"
 else
   * pin currents: -i(v)
-  meas tran sa avg i(vdda) from=15u to=16u
-  meas tran sb avg i(vddb) from=15u to=16u
-  meas tran sc avg i(vddc) from=15u to=16u
-  meas tran sd avg i(vddd) from=15u to=16u
-  meas tran ioutb avg i(vimb) from=15u to=16u
-  meas tran ioutd avg i(vimd) from=15u to=16u
-  let idd_lo0_ua = -sa*1e6
-  let idd_lo31_ua = -sb*1e6
-  let idd_hi0_ua = -sc*1e6
-  let idd_hi31_ua = -sd*1e6
-  let idd_ua = idd_lo0_ua
+  meas tran s1 avg i(vdd1) from=7u to=8u
+  meas tran s2 avg i(vdd2) from=7u to=8u
+  meas tran s3 avg i(vdd3) from=7u to=8u
+  meas tran s4 avg i(vdd4) from=7u to=8u
+  meas tran s5 avg i(vdd5) from=7u to=8u
+  meas tran s6 avg i(vdd6) from=7u to=8u
+  meas tran o1 avg i(v.xa1.vim) from=7u to=8u
+  meas tran o4 avg i(v.xb4.vim) from=7u to=8u
+  let idd_ll_ua = -s1*1e6
+  let idd_lh_ua = -s2*1e6
+  let idd_hl_ua = -s3*1e6
+  let idd_hh_ua = -s4*1e6
+  let idd_code0_ua = -s5*1e6
+  let idd_ua = idd_ll_ua
   print idd_ua
-  let idd_ua = idd_lo31_ua
+  let idd_ua = idd_lh_ua
   print idd_ua
-  let idd_ua = idd_hi0_ua
+  let idd_ua = idd_hl_ua
   print idd_ua
-  let idd_ua = idd_hi31_ua
+  let idd_ua = idd_hh_ua
   print idd_ua
-  let iout_lo31_ua = ioutb*1e6
-  let iout_hi31_ua = ioutd*1e6
-  print idd_lo0_ua idd_lo31_ua idd_hi0_ua idd_hi31_ua iout_lo31_ua iout_hi31_ua
+  let idd_ua = idd_code0_ua
+  print idd_ua
+  print idd_ll_ua idd_lh_ua idd_hl_ua idd_hh_ua idd_code0_ua
+  * one channel asleep: not a row, for the datasheet
+  let idd_one_asleep_ua = -s6*1e6
+  let iout_lo31_ua = o1*1e6
+  let iout_hi31_ua = o4*1e6
+  print idd_one_asleep_ua iout_lo31_ua iout_hi31_ua
 end
 quit
 .endc

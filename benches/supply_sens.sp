@@ -1,6 +1,21 @@
-viobiasdac supply_sens: full-scale change from a 1.08 V to a 1.32 V supply, each range
+viobiasdac supply_sens: full-scale change from a 1.08 V to a 1.32 V supply, both channels, each range
 * The bench sets its own supplies; process and temperature are the corner's.
 .include ../spice/viobiasdac.sp
+
+* one channel's pins through 1 kOhm from the bench's nodes, and its load from vddl
+.subckt chan io d4 d3 d2 d1 d0 rg pd cds rgs pds vddl rh=0
+rd4 d4 cds 1k
+rd3 d3 cds 1k
+rd2 d2 cds 1k
+rd1 d1 cds 1k
+rd0 d0 cds 1k
+rrg rg rgs 1k
+rpd pd pds 1k
+vim ld io 0
+* load: 8 um a finger, 1 finger low and 8 high
+xld ld ld vddl vddl sg13_lv_pmos w={8u+56u*rh} l=1u ng={1+7*rh}
+cld ld 0 2p
+.ends chan
 
 * supplies, also loads and input highs
 vsl vsl 0 1.08
@@ -9,96 +24,46 @@ vpdl pdls 0 dc 0 pwl(0 1.08 1u 1.08 1.001u 0)
 vpdh pdhs 0 dc 0 pwl(0 1.32 1u 1.32 1.001u 0)
 vlo lo 0 0
 * supply-pin meters
-vsa vsl vdda 0
-vsb vsh vddb 0
-vsc vsl vddc 0
-vsd vsh vddd 0
+vs1 vsl vdd1 0
+vs2 vsh vdd2 0
 
-* copy a: low range, 1.08 V
-rpda pda pdls 1k
-rrga rga lo 1k
-rd4a d4a vsl 1k
-rd3a d3a vsl 1k
-rd2a d2a vsl 1k
-rd1a d1a vsl 1k
-rd0a d0a vsl 1k
-xa vdda 0 ioa d4a d3a d2a d1a d0a rga pda viobiasdac
-vima lda ioa 0
-xlda lda lda vsl vsl sg13_lv_pmos w=8u l=1u ng=1
-clda lda 0 2p
-
-* copy b: low range, 1.32 V
-rpdb pdb pdhs 1k
-rrgb rgb lo 1k
-rd4b d4b vsh 1k
-rd3b d3b vsh 1k
-rd2b d2b vsh 1k
-rd1b d1b vsh 1k
-rd0b d0b vsh 1k
-xb vddb 0 iob d4b d3b d2b d1b d0b rgb pdb viobiasdac
-vimb ldb iob 0
-xldb ldb ldb vsh vsh sg13_lv_pmos w=8u l=1u ng=1
-cldb ldb 0 2p
-
-* copy c: high range, 1.08 V
-rpdc pdc pdls 1k
-rrgc rgc vsl 1k
-rd4c d4c vsl 1k
-rd3c d3c vsl 1k
-rd2c d2c vsl 1k
-rd1c d1c vsl 1k
-rd0c d0c vsl 1k
-xc vddc 0 ioc d4c d3c d2c d1c d0c rgc pdc viobiasdac
-vimc ldc ioc 0
-xldc ldc ldc vsl vsl sg13_lv_pmos w=64u l=1u ng=8
-cldc ldc 0 2p
-
-* copy d: high range, 1.32 V
-rpdd pdd pdhs 1k
-rrgd rgd vsh 1k
-rd4d d4d vsh 1k
-rd3d d3d vsh 1k
-rd2d d2d vsh 1k
-rd1d d1d vsh 1k
-rd0d d0d vsh 1k
-xd vddd 0 iod d4d d3d d2d d1d d0d rgd pdd viobiasdac
-vimd ldd iod 0
-xldd ldd ldd vsh vsh sg13_lv_pmos w=64u l=1u ng=8
-cldd ldd 0 2p
+* copy 1 at 1.08 V, copy 2 at 1.32 V: A low, B high, both at code 31
+xa1 ioa1 d4a1 d3a1 d2a1 d1a1 d0a1 rga1 pda1 vsl lo pdls vsl chan rh=0
+xb1 iob1 d4b1 d3b1 d2b1 d1b1 d0b1 rgb1 pdb1 vsl vsl pdls vsl chan rh=1
+xip1 vdd1 0 ioa1 d4a1 d3a1 d2a1 d1a1 d0a1 rga1 pda1 iob1 d4b1 d3b1 d2b1 d1b1 d0b1 rgb1 pdb1 viobiasdac
+xa2 ioa2 d4a2 d3a2 d2a2 d1a2 d0a2 rga2 pda2 vsh lo pdhs vsh chan rh=0
+xb2 iob2 d4b2 d3b2 d2b2 d1b2 d0b2 rgb2 pdb2 vsh vsh pdhs vsh chan rh=1
+xip2 vdd2 0 ioa2 d4a2 d3a2 d2a2 d1a2 d0a2 rga2 pda2 iob2 d4b2 d3b2 d2b2 d1b2 d0b2 rgb2 pdb2 viobiasdac
 
 .control
-save i(vima) i(vimb) i(vimc) i(vimd) i(vsa) i(vsb) i(vsc) i(vsd)
-+ @n.xa.xref.xmn1.nsg13_lv_nmos[ids] @n.xb.xref.xmn1.nsg13_lv_nmos[ids]
-tran 20n 16u 0 50n
+save i(v.xa1.vim) i(v.xb1.vim) i(v.xa2.vim) i(v.xb2.vim) i(vs1) i(vs2)
++ @n.xip1.xip.xref.xmn1.nsg13_lv_nmos[ids] @n.xip2.xip.xref.xmn1.nsg13_lv_nmos[ids]
+tran 20n 8u 0 50n
 let tend = time[length(time)-1]
-if tend < 15.99e-6
+if tend < 7.99e-6
   echo "supply_sens: the transient stopped at $&tend s; no figure"
 else
-  meas tran ia avg i(vima) from=15u to=16u
-  meas tran ib avg i(vimb) from=15u to=16u
-  meas tran ic avg i(vimc) from=15u to=16u
-  meas tran idd avg i(vimd) from=15u to=16u
-  let fs_delta_pct = 100*abs(ib - ia)/ia
+  meas tran la avg i(v.xa1.vim) from=7u to=8u
+  meas tran ha avg i(v.xb1.vim) from=7u to=8u
+  meas tran lb avg i(v.xa2.vim) from=7u to=8u
+  meas tran hb avg i(v.xb2.vim) from=7u to=8u
+  * A in the low range, B in the high range
+  let fs_delta_pct = 100*abs(lb - la)/la
   print fs_delta_pct
-  let fs_delta_pct = 100*abs(idd - ic)/ic
+  let fs_delta_pct = 100*abs(hb - ha)/ha
   print fs_delta_pct
-  let fs_lo_108_ua = ia*1e6
-  let fs_lo_132_ua = ib*1e6
-  let fs_hi_108_ua = ic*1e6
-  let fs_hi_132_ua = idd*1e6
+  let fs_lo_108_ua = la*1e6
+  let fs_lo_132_ua = lb*1e6
+  let fs_hi_108_ua = ha*1e6
+  let fs_hi_132_ua = hb*1e6
   print fs_lo_108_ua fs_lo_132_ua fs_hi_108_ua fs_hi_132_ua
-  meas tran sa avg i(vsa) from=15u to=16u
-  meas tran sb avg i(vsb) from=15u to=16u
-  meas tran sc avg i(vsc) from=15u to=16u
-  meas tran sd avg i(vsd) from=15u to=16u
-  let idd_lo_108_ua = sa*1e6
-  let idd_lo_132_ua = sb*1e6
-  let idd_hi_108_ua = sc*1e6
-  let idd_hi_132_ua = sd*1e6
-  print idd_lo_108_ua idd_lo_132_ua idd_hi_108_ua idd_hi_132_ua
-  * I_REF at each supply, low range
-  meas tran ra avg @n.xa.xref.xmn1.nsg13_lv_nmos[ids] from=15u to=16u
-  meas tran rb avg @n.xb.xref.xmn1.nsg13_lv_nmos[ids] from=15u to=16u
+  meas tran sa avg i(vs1) from=7u to=8u
+  meas tran sb avg i(vs2) from=7u to=8u
+  let idd_108_ua = sa*1e6
+  let idd_132_ua = sb*1e6
+  print idd_108_ua idd_132_ua
+  meas tran ra avg @n.xip1.xip.xref.xmn1.nsg13_lv_nmos[ids] from=7u to=8u
+  meas tran rb avg @n.xip2.xip.xref.xmn1.nsg13_lv_nmos[ids] from=7u to=8u
   let iref_108_ua = ra*1e6
   let iref_132_ua = rb*1e6
   let iref_delta_pct = 100*abs(rb - ra)/ra

@@ -12,7 +12,7 @@
 + VBP VBPM LEG_A IM_A LEG_B IM_B
 xref VDD VSS VBP vbn pdr pdr_n VBPM bmref
 xsu VDD VSS VBP vbn pdr pdr_n startup
-xbias VDD VSS VBP LEG_A LEG_B pdr pdr_n biasgen
+xbias VDD VSS VBP vbn LEG_A LEG_B pdr pdr_n biasgen
 xpark VDD VSS PD_A PD_B pdr pdr_n VBP vbn pdpark
 * channel A
 xsta VDD VSS IM_A gl_a gh_a vcl_a vch_a gl4_a gl3_a gl2_a gl1_a gl0_a gh4_a gh3_a gh2_a gh1_a gh0_a
