@@ -1,43 +1,61 @@
-viobiasdac core_gain: full-scale current of dac_core over its master's current
+viobiasdac core_gain: each channel's full-scale current over its master's current
 .include ../spice/viobiasdac.sp
 .param range_hi=0
 .csparam rh={range_hi}
 
+* one channel's pins through 1 kOhm from the bench's nodes, and its load from vddl
+.subckt chan io d4 d3 d2 d1 d0 rg pd cds rgs pds vddl rh=0
+rd4 d4 cds 1k
+rd3 d3 cds 1k
+rd2 d2 cds 1k
+rd1 d1 cds 1k
+rd0 d0 cds 1k
+rrg rg rgs 1k
+rpd pd pds 1k
+vim ld io 0
+* load: 8 um a finger, 1 finger low and 8 high
+xld ld ld vddl vddl sg13_lv_pmos w={8u+56u*rh} l=1u ng={1+7*rh}
+cld ld 0 2p
+.ends chan
+
 vdd vddn 0 {vdd}
 vld vddl 0 {vdd}
 vhi hi 0 {vdd}
-vrg rg 0 {vdd*range_hi}
+* A in range_hi, B in the other range
+vrga rgas 0 {vdd*range_hi}
+vrgb rgbs 0 {vdd*(1-range_hi)}
 vpd pds 0 dc 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
-rpd pd pds 1k
 
-* the IP's blocks, a meter in IM
-xref vddn 0 vbp vbn pd pdb vbp bmref
-xsu vddn 0 vbp vbn pd pdb startup
-xbias vddn 0 vbp vcas imb pd pdb biasgen
-vmeter imb im 0
-xsteer vddn 0 im vcas gl gh vcl vch gl4 gl3 gl2 gl1 gl0 gh4 gh3 gh2 gh1 gh0 hi hi hi hi hi rg pd steer
-xpark vddn 0 pd pdb vbp vbn vcas gl gh vcl vch pdpark
-xcore io 0 gl gh gl4 gl3 gl2 gl1 gl0 gh4 gh3 gh2 gh1 gh0 vcl vch dac_core
-vim ld io 0
-* load: 8 um a finger, 1 finger low and 8 high
-xld ld ld vddl vddl sg13_lv_pmos w={8u+56u*range_hi} l=1u ng={1+7*range_hi}
-cld ld 0 2p
+xa ioa d4a d3a d2a d1a d0a rga pda hi rgas pds vddl chan rh={range_hi}
+xb iob d4b d3b d2b d1b d0b rgb pdb hi rgbs pds vddl chan rh={1-range_hi}
+* the IP with a meter in each channel's IM
+xip vddn 0 ioa d4a d3a d2a d1a d0a rga pda iob d4b d3b d2b d1b d0b rgb pdb
++ vbp vbp lega ima legb imb viobiasdac_taps
+vmta lega ima 0
+vmtb legb imb 0
 
 .control
-save i(vim) i(vmeter)
+save i(v.xa.vim) i(v.xb.vim) i(vmta) i(vmtb)
 tran 5n 8u 0 20n
 let tend = time[length(time)-1]
 if tend < 7.99e-6
   echo "core_gain: the transient stopped at $&tend s; no figure"
 else
-  meas tran iout avg i(vim) from=7.5u to=8u
-  meas tran imaster avg i(vmeter) from=7.5u to=8u
-  let nominal = 31/16 + (31/2 - 31/16)*rh
-  let gain = iout/imaster
-  let gain_rel = gain/nominal
-  let iout_ua = iout*1e6
-  let imaster_ua = imaster*1e6
-  print gain gain_rel iout_ua imaster_ua
+  meas tran iout_a avg i(v.xa.vim) from=7.5u to=8u
+  meas tran im_a avg i(vmta) from=7.5u to=8u
+  meas tran iout_b avg i(v.xb.vim) from=7.5u to=8u
+  meas tran im_b avg i(vmtb) from=7.5u to=8u
+  let nominal_a = 31/16 + (31/2 - 31/16)*rh
+  let nominal_b = 31/16 + (31/2 - 31/16)*(1-rh)
+  let gain_rel = iout_a/im_a/nominal_a
+  print gain_rel
+  let gain_rel = iout_b/im_b/nominal_b
+  print gain_rel
+  let iout_a_ua = iout_a*1e6
+  let im_a_ua = im_a*1e6
+  let iout_b_ua = iout_b*1e6
+  let im_b_ua = im_b*1e6
+  print iout_a_ua im_a_ua iout_b_ua im_b_ua
 end
 quit
 .endc

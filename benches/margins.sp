@@ -1,99 +1,111 @@
-viobiasdac margins: saturation margins at full scale and the code-0 current's paths, schematic only
+viobiasdac margins: stack nodes and saturation margins at full scale, and the code-0 current's paths, schematic only
 * Probes devices inside dac_core by their schematic names: run with --schematic.
 .include ../spice/viobiasdac.sp
 
+* one channel's pins through 1 kOhm from the bench's nodes, and its load from vddl
+.subckt chan io d4 d3 d2 d1 d0 rg pd cds rgs pds vddl rh=0
+rd4 d4 cds 1k
+rd3 d3 cds 1k
+rd2 d2 cds 1k
+rd1 d1 cds 1k
+rd0 d0 cds 1k
+rrg rg rgs 1k
+rpd pd pds 1k
+vim ld io 0
+* load: 8 um a finger, 1 finger low and 8 high
+xld ld ld vddl vddl sg13_lv_pmos w={8u+56u*rh} l=1u ng={1+7*rh}
+cld ld 0 2p
+.ends chan
+
 vdd vddn 0 {vdd}
 vld vddl 0 {vdd}
+vhi hi 0 {vdd}
 vlo lo 0 0
 * code: all bits 1, then 0 by alter
-vcd cd 0 {vdd}
+vcd cds 0 {vdd}
 vpd pds 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 
-* low range
-rpda pda pds 1k
-rrga rga lo 1k
-rd4a d4a cd 1k
-rd3a d3a cd 1k
-rd2a d2a cd 1k
-rd1a d1a cd 1k
-rd0a d0a cd 1k
-xa vddn 0 ioa d4a d3a d2a d1a d0a rga pda viobiasdac
-vima lda ioa 0
-xlda lda lda vddl vddl sg13_lv_pmos w=8u l=1u ng=1
-clda lda 0 2p
-
-* high range
-vhi hi 0 {vdd}
-rpdc pdc pds 1k
-rrgc rgc hi 1k
-rd4c d4c cd 1k
-rd3c d3c cd 1k
-rd2c d2c cd 1k
-rd1c d1c cd 1k
-rd0c d0c cd 1k
-xc vddn 0 ioc d4c d3c d2c d1c d0c rgc pdc viobiasdac
-vimc ldc ioc 0
-xldc ldc ldc vddl vddl sg13_lv_pmos w=64u l=1u ng=8
-cldc ldc 0 2p
+* A low, B high; a meter in each leg
+xa ioa d4a d3a d2a d1a d0a rga pda cds lo pds vddl chan rh=0
+xb iob d4b d3b d2b d1b d0b rgb pdb cds hi pds vddl chan rh=1
+xip vddn 0 ioa d4a d3a d2a d1a d0a rga pda iob d4b d3b d2b d1b d0b rgb pdb
++ vbp vbp lega ima legb imb viobiasdac_taps
+vmta lega ima 0
+vmtb legb imb 0
 
 .control
-save i(vima) i(vimc) v(xa.gl) v(xa.xcore.xlm0) v(xc.gh) v(xc.xcore.xhm0)
-+ v(xa.xcore.xl4_0) v(xa.xcore.xh4_0) v(xc.xcore.xl4_0) v(xc.xcore.xh4_0)
-+ v(xa.vch) v(xa.gh4) v(xc.vcl) v(xc.gl4)
-+ @n.xa.xcore.xlm0s.nsg13_lv_nmos[vds] @n.xa.xcore.xlm0s.nsg13_lv_nmos[vdss]
-+ @n.xa.xcore.xlm0c.nsg13_lv_nmos[vds] @n.xa.xcore.xlm0c.nsg13_lv_nmos[vdss]
-+ @n.xa.xcore.xl4_0s.nsg13_lv_nmos[vds] @n.xa.xcore.xl4_0s.nsg13_lv_nmos[vdss]
-+ @n.xa.xcore.xl4_0c.nsg13_lv_nmos[vds] @n.xa.xcore.xl4_0c.nsg13_lv_nmos[vdss]
-+ @n.xc.xcore.xhm0s.nsg13_lv_nmos[vds] @n.xc.xcore.xhm0s.nsg13_lv_nmos[vdss]
-+ @n.xc.xcore.xhm0c.nsg13_lv_nmos[vds] @n.xc.xcore.xhm0c.nsg13_lv_nmos[vdss]
-+ @n.xc.xcore.xh4_0s.nsg13_lv_nmos[vds] @n.xc.xcore.xh4_0s.nsg13_lv_nmos[vdss]
-+ @n.xc.xcore.xh4_0c.nsg13_lv_nmos[vds] @n.xc.xcore.xh4_0c.nsg13_lv_nmos[vdss]
-+ @n.xa.xcore.xl4_0c.nsg13_lv_nmos[ids] @n.xa.xcore.xh4_0c.nsg13_lv_nmos[ids]
-+ @n.xc.xcore.xl4_0c.nsg13_lv_nmos[ids] @n.xc.xcore.xh4_0c.nsg13_lv_nmos[ids]
+save i(v.xa.vim) i(v.xb.vim) i(vmta) i(vmtb) v(xip.gl_a) v(xip.vcl_a) v(xip.gh_b) v(xip.vch_b)
++ v(xip.xcra.xlm0) v(xip.xcra.xl4_0) v(xip.xcrb.xhm0) v(xip.xcrb.xh4_0)
++ v(xip.vch_a) v(xip.gh4_a) v(xip.vcl_b) v(xip.gl4_b) v(xip.xcra.xh4_0) v(xip.xcrb.xl4_0)
++ @n.xip.xcra.xlm0s.nsg13_lv_nmos[vds] @n.xip.xcra.xlm0s.nsg13_lv_nmos[vdss]
++ @n.xip.xcra.xlm0c.nsg13_lv_nmos[vds] @n.xip.xcra.xlm0c.nsg13_lv_nmos[vdss]
++ @n.xip.xcra.xl4_0s.nsg13_lv_nmos[vds] @n.xip.xcra.xl4_0s.nsg13_lv_nmos[vdss]
++ @n.xip.xcra.xl4_0c.nsg13_lv_nmos[vds] @n.xip.xcra.xl4_0c.nsg13_lv_nmos[vdss]
++ @n.xip.xcrb.xhm0s.nsg13_lv_nmos[vds] @n.xip.xcrb.xhm0s.nsg13_lv_nmos[vdss]
++ @n.xip.xcrb.xhm0c.nsg13_lv_nmos[vds] @n.xip.xcrb.xhm0c.nsg13_lv_nmos[vdss]
++ @n.xip.xcrb.xh4_0s.nsg13_lv_nmos[vds] @n.xip.xcrb.xh4_0s.nsg13_lv_nmos[vdss]
++ @n.xip.xcrb.xh4_0c.nsg13_lv_nmos[vds] @n.xip.xcrb.xh4_0c.nsg13_lv_nmos[vdss]
++ @n.xip.xcra.xl4_0c.nsg13_lv_nmos[ids] @n.xip.xcra.xh4_0c.nsg13_lv_nmos[ids]
++ @n.xip.xcrb.xl4_0c.nsg13_lv_nmos[ids] @n.xip.xcrb.xh4_0c.nsg13_lv_nmos[ids]
 
 * ---- full scale ----
-tran 20n 16u 0 50n
+tran 20n 8u 0 50n
 let n = length(time)-1
 let tend = time[n]
-if tend < 15.99e-6
+if tend < 7.99e-6
   echo "margins: the transient at full scale stopped at $&tend s; no figure"
   quit
 end
-* master's V_X and its cascode's V_DS, each range
-let vx_lo = v(xa.xcore.xlm0)[n]
-let vgl_x_lo = v(xa.gl)[n] - vx_lo
-let vx_hi = v(xc.xcore.xhm0)[n]
-let vgh_x_hi = v(xc.gh)[n] - vx_hi
-print vx_lo vgl_x_lo vx_hi vgh_x_hi
+* stack nodes, V: master and bit 4's first cell; master minus bit 4 in mV
+let vx_master_lo = v(xip.xcra.xlm0)[n]
+let vx_cell_lo = v(xip.xcra.xl4_0)[n]
+let vx_master_hi = v(xip.xcrb.xhm0)[n]
+let vx_cell_hi = v(xip.xcrb.xh4_0)[n]
+let dvx_lo_mv = (vx_master_lo - vx_cell_lo)*1e3
+let dvx_hi_mv = (vx_master_hi - vx_cell_hi)*1e3
+* the master cascode's gate over its drain (IM R_C) and its drain over its source
+let vrc_lo = v(xip.vcl_a)[n] - v(xip.gl_a)[n]
+let vrc_hi = v(xip.vch_b)[n] - v(xip.gh_b)[n]
+let vgl_x_lo = v(xip.gl_a)[n] - vx_master_lo
+let vgh_x_hi = v(xip.gh_b)[n] - vx_master_hi
+let im_lo_ua = i(vmta)[n]*1e6
+let im_hi_ua = i(vmtb)[n]*1e6
+print dvx_lo_mv dvx_hi_mv vx_master_lo vx_cell_lo vx_master_hi vx_cell_hi
+print vrc_lo vrc_hi vgl_x_lo vgh_x_hi im_lo_ua im_hi_ua
 * V_DS - V_DSsat in mV: master and bit 4's first cell, source device and cascode
-let msat_src_master_lo_mv = (@n.xa.xcore.xlm0s.nsg13_lv_nmos[vds][n] - @n.xa.xcore.xlm0s.nsg13_lv_nmos[vdss][n])*1e3
-let msat_cas_master_lo_mv = (@n.xa.xcore.xlm0c.nsg13_lv_nmos[vds][n] - @n.xa.xcore.xlm0c.nsg13_lv_nmos[vdss][n])*1e3
-let msat_src_cell_lo_mv = (@n.xa.xcore.xl4_0s.nsg13_lv_nmos[vds][n] - @n.xa.xcore.xl4_0s.nsg13_lv_nmos[vdss][n])*1e3
-let msat_cas_cell_lo_mv = (@n.xa.xcore.xl4_0c.nsg13_lv_nmos[vds][n] - @n.xa.xcore.xl4_0c.nsg13_lv_nmos[vdss][n])*1e3
-let msat_src_master_hi_mv = (@n.xc.xcore.xhm0s.nsg13_lv_nmos[vds][n] - @n.xc.xcore.xhm0s.nsg13_lv_nmos[vdss][n])*1e3
-let msat_cas_master_hi_mv = (@n.xc.xcore.xhm0c.nsg13_lv_nmos[vds][n] - @n.xc.xcore.xhm0c.nsg13_lv_nmos[vdss][n])*1e3
-let msat_src_cell_hi_mv = (@n.xc.xcore.xh4_0s.nsg13_lv_nmos[vds][n] - @n.xc.xcore.xh4_0s.nsg13_lv_nmos[vdss][n])*1e3
-let msat_cas_cell_hi_mv = (@n.xc.xcore.xh4_0c.nsg13_lv_nmos[vds][n] - @n.xc.xcore.xh4_0c.nsg13_lv_nmos[vdss][n])*1e3
+let msat_src_master_lo_mv = (@n.xip.xcra.xlm0s.nsg13_lv_nmos[vds][n] - @n.xip.xcra.xlm0s.nsg13_lv_nmos[vdss][n])*1e3
+let msat_cas_master_lo_mv = (@n.xip.xcra.xlm0c.nsg13_lv_nmos[vds][n] - @n.xip.xcra.xlm0c.nsg13_lv_nmos[vdss][n])*1e3
+let msat_src_cell_lo_mv = (@n.xip.xcra.xl4_0s.nsg13_lv_nmos[vds][n] - @n.xip.xcra.xl4_0s.nsg13_lv_nmos[vdss][n])*1e3
+let msat_cas_cell_lo_mv = (@n.xip.xcra.xl4_0c.nsg13_lv_nmos[vds][n] - @n.xip.xcra.xl4_0c.nsg13_lv_nmos[vdss][n])*1e3
+let msat_src_master_hi_mv = (@n.xip.xcrb.xhm0s.nsg13_lv_nmos[vds][n] - @n.xip.xcrb.xhm0s.nsg13_lv_nmos[vdss][n])*1e3
+let msat_cas_master_hi_mv = (@n.xip.xcrb.xhm0c.nsg13_lv_nmos[vds][n] - @n.xip.xcrb.xhm0c.nsg13_lv_nmos[vdss][n])*1e3
+let msat_src_cell_hi_mv = (@n.xip.xcrb.xh4_0s.nsg13_lv_nmos[vds][n] - @n.xip.xcrb.xh4_0s.nsg13_lv_nmos[vdss][n])*1e3
+let msat_cas_cell_hi_mv = (@n.xip.xcrb.xh4_0c.nsg13_lv_nmos[vds][n] - @n.xip.xcrb.xh4_0c.nsg13_lv_nmos[vdss][n])*1e3
 print msat_src_master_lo_mv msat_cas_master_lo_mv msat_src_cell_lo_mv msat_cas_cell_lo_mv
 print msat_src_master_hi_mv msat_cas_master_hi_mv msat_src_cell_hi_mv msat_cas_cell_hi_mv
+let ifs_lo_ua = i(v.xa.vim)[n]*1e6
+let ifs_hi_ua = i(v.xb.vim)[n]*1e6
+let gain_rel_lo = i(v.xa.vim)[n]/i(vmta)[n]/(31/16)
+let gain_rel_hi = i(v.xb.vim)[n]/i(vmtb)[n]/(31/2)
+print ifs_lo_ua ifs_hi_ua gain_rel_lo gain_rel_hi
 
 * ---- code 0 ----
 alter vcd dc = 0
-tran 20n 16u 0 50n
+tran 20n 8u 0 50n
 let n = length(time)-1
 let tend = time[n]
-if tend < 15.99e-6
+if tend < 7.99e-6
   echo "margins: the transient at code 0 stopped at $&tend s; no figure"
   quit
 end
-meas tran i0_lo avg i(vima) from=15u to=16u
-meas tran i0_hi avg i(vimc) from=15u to=16u
+meas tran i0_lo avg i(v.xa.vim) from=7.5u to=8u
+meas tran i0_hi avg i(v.xb.vim) from=7.5u to=8u
 * one cell's cascode channel current, nA: unselected array (gates parked) and selected array's
 * off cell (source gate parked, cascode biased); 31 of each in either range
-let i0u_lo_na = @n.xa.xcore.xh4_0c.nsg13_lv_nmos[ids][n]*1e9
-let i0s_lo_na = @n.xa.xcore.xl4_0c.nsg13_lv_nmos[ids][n]*1e9
-let i0u_hi_na = @n.xc.xcore.xl4_0c.nsg13_lv_nmos[ids][n]*1e9
-let i0s_hi_na = @n.xc.xcore.xh4_0c.nsg13_lv_nmos[ids][n]*1e9
+let i0u_lo_na = @n.xip.xcra.xh4_0c.nsg13_lv_nmos[ids][n]*1e9
+let i0s_lo_na = @n.xip.xcra.xl4_0c.nsg13_lv_nmos[ids][n]*1e9
+let i0u_hi_na = @n.xip.xcrb.xl4_0c.nsg13_lv_nmos[ids][n]*1e9
+let i0s_hi_na = @n.xip.xcrb.xh4_0c.nsg13_lv_nmos[ids][n]*1e9
 let i0u31_lo_na = 31*i0u_lo_na
 let i0s31_lo_na = 31*i0s_lo_na
 let i0u31_hi_na = 31*i0u_hi_na
@@ -103,15 +115,15 @@ let i0_hi_na = i0_hi*1e9
 let i0_rest_lo_na = i0_lo_na - i0u31_lo_na - i0s31_lo_na
 let i0_rest_hi_na = i0_hi_na - i0u31_hi_na - i0s31_hi_na
 * stack node of that unselected cell and X of that off cell, mV
-let vxu_lo_mv = v(xa.xcore.xh4_0)[n]*1e3
-let vxs_lo_mv = v(xa.xcore.xl4_0)[n]*1e3
-let vxu_hi_mv = v(xc.xcore.xl4_0)[n]*1e3
-let vxs_hi_mv = v(xc.xcore.xh4_0)[n]*1e3
+let vxu_lo_mv = v(xip.xcra.xh4_0)[n]*1e3
+let vxs_lo_mv = v(xip.xcra.xl4_0)[n]*1e3
+let vxu_hi_mv = v(xip.xcrb.xl4_0)[n]*1e3
+let vxs_hi_mv = v(xip.xcrb.xh4_0)[n]*1e3
 * the unselected array's cascode and bit 4 gate lines, mV
-let vpark_cas_lo_mv = v(xa.vch)[n]*1e3
-let vpark_src_lo_mv = v(xa.gh4)[n]*1e3
-let vpark_cas_hi_mv = v(xc.vcl)[n]*1e3
-let vpark_src_hi_mv = v(xc.gl4)[n]*1e3
+let vpark_cas_lo_mv = v(xip.vch_a)[n]*1e3
+let vpark_src_lo_mv = v(xip.gh4_a)[n]*1e3
+let vpark_cas_hi_mv = v(xip.vcl_b)[n]*1e3
+let vpark_src_hi_mv = v(xip.gl4_b)[n]*1e3
 print vpark_cas_lo_mv vpark_src_lo_mv vpark_cas_hi_mv vpark_src_hi_mv
 print i0_lo_na i0u_lo_na i0u31_lo_na i0s_lo_na i0s31_lo_na i0_rest_lo_na vxu_lo_mv vxs_lo_mv
 print i0_hi_na i0u_hi_na i0u31_hi_na i0s_hi_na i0s31_hi_na i0_rest_hi_na vxu_hi_mv vxs_hi_mv
