@@ -5,6 +5,7 @@
 #   make sim       every bench once at the typical corner, with the figures it prints
 #   make test      what CI runs: `signoff run` on every configuration in signoff/, then the open list
 #   make crossings the short benches at the crossings of the ranges, outside CI (docs/crossings.md)
+#   make xtalk     every crosstalk event at every corner and crossing, the other channel waking in either range
 #   make model-test  the model's self-checking Icarus bench at each corner, and the model bench's unit tests
 #   make model-constants  model/viobiasdac_corners.svh from the last `signoff run`'s model bench
 #   make characterise  every bench at every corner, extracted and schematic core, for the datasheet
@@ -16,12 +17,14 @@ PYTHON  ?= python3
 PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := dc wakeup dnl gmr compliance supply pd startup loopgain supply_sens model
+BENCHES := dc wakeup dnl gmr compliance supply pd startup loopgain supply_sens xtalk match model
 MODEL_CORNERS := tt ss_cold ff_hot
 RUN ?= build/signoff/viobiasdac
 CHAR ?= build/char
+# signoff's parallel runs for the make targets outside CI, e.g. JOBS="-j 2" on a shared machine
+JOBS ?=
 
-.PHONY: all netlists gds layout-png sim test crossings model-test model-constants characterise datasheet clean
+.PHONY: all netlists gds layout-png sim test crossings xtalk model-test model-constants characterise datasheet clean
 
 all: netlists
 
@@ -59,6 +62,7 @@ test: netlists gds model-test
 
 # The margins bench probes devices inside dac_core, so it runs on the schematic core.
 CROSSINGS := ss_cold_hiv ff_hot_lowv ss_bcs_cold ff_wcs_hot sf fs
+XCROSSINGS := ss_cold_hiv,ff_hot_lowv,ss_bcs_cold,ff_wcs_hot,sf,fs
 crossings: netlists gds
 	@status=0; \
 	$(SIGNOFF) run crossings/crossings.toml || status=1; \
@@ -69,6 +73,13 @@ crossings: netlists gds
 
 # Each corner's bench must end with no failure and with one $$error per unknown-input event it
 # announces, plus the one for its corner with no constants.
+# CI runs the other channel waking in the high range only (the harder case); here both.
+xtalk: netlists gds
+	@status=0; \
+	$(SIGNOFF) sim signoff/viobiasdac.toml xtalk --corner tt,ss_cold,ff_hot --at agg_hi=0,1 $(JOBS) --out build/xtalk/corners || status=1; \
+	$(SIGNOFF) sim crossings/crossings.toml xtalk --corner $(XCROSSINGS) $(JOBS) --out build/xtalk/crossings || status=1; \
+	exit $$status
+
 model-test:
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build/model

@@ -326,3 +326,24 @@ is near VBP's final value.
   ss_cold and ff_hot misses by design.
 - Fix: the target ignores sim's exit code and fails only on a run with no figure ("not measured")
   or a sim that did not finish.
+
+## 31. A range change on one channel moved the other by 5.6%
+- Symptom: the first xtalk run (tt, the running channel in the low range, the other toggling its
+  range): peaks of 4.0% and 5.6% about 1.2 ns after the range edge, back within 1% in 0.09 us;
+  VBP fell 6.4 mV.
+- Cause: IM lands on the newly selected master's parked cascode line (1.5 pF at VSS), and the
+  waking leg's drain drops about 0.6 V within 2 ns; the leg's gate-drain overlap (16 um of gate
+  edge) couples that into VBP (about 0.7 pF), and the running leg pushes the step into its own
+  light cascode line, whose cells then spike. The sleep and code events gave 1% or less.
+- Fix: a PMOS cascode in each leg (4u/0.5u). With one gate bias shared by both cascodes the peak
+  fell only to 2.7% (that node, kicked 65 mV, carried the step to the other leg through its
+  cascode's own overlap); with a gate bias per leg (0.25 uA each) the two legs share no node but
+  VBP: 1.0% at tt, 0.7% at ss_cold, 0.2% at ff_hot (high range).
+
+## 32. The cascoded legs lost 3% of full scale
+- Symptom: dc bench at tt: fs_rel 0.969 (limit 0.97) once the legs were cascoded.
+- Cause: the cascode holds each leg's drain about 0.32 V below VDD where MP1, a diode, sits at
+  its V_SG (0.48 V); channel-length modulation at L = 2 um takes about 3% for that difference.
+- Fix: the legs are 3% wider (16.48 um, fingers of 2.06 um): fs_rel 0.995 at tt. The legs' gate
+  bias puts their drains about 1.5 overdrives below VDD, not at V_SG, so that IM keeps the
+  cascodes in saturation at ss_cold.
