@@ -2,6 +2,7 @@
 
 import glob
 import os
+import re
 import subprocess
 import sys
 
@@ -10,9 +11,17 @@ import measure as ms  # noqa: E402
 
 ROOT = os.getcwd()
 RANGES = (0, 1)
-T_EDGE_AFTER = 1.9e-6     # PD falls at 2 us in the deck
-T_FINAL = (31.5e-6, 32e-6)
-T_PD = (1.5e-6, 1.95e-6)
+IA, IB = "i(v.xa.vim)", "i(v.xb.vim)"
+PDA, PDB = "v(pdas)", "v(pdbs)"
+IREF = "@n.xdut.xip.xref.xmn1.nsg13_lv_nmos[ids]"
+DRIVERS = ["v(d4s)", "v(d3s)", "v(d2s)", "v(d1s)", "v(d0s)"]
+# times of the deck: PD_A falls at 1 us, PD_B at 5 us, the run ends at 9 us
+T_END = 9e-6
+T_PD = (0.5e-6, 0.95e-6)
+T_COLD_EDGE_AFTER = 0.9e-6
+T_WARM_EDGE_AFTER = 4.9e-6
+T_COLD_FINAL = (4.5e-6, 4.95e-6)
+T_FINAL = (8.5e-6, 9e-6)
 
 
 def fail(msg):
@@ -27,15 +36,14 @@ def env(name):
     return v
 
 
-def top_subckt(path):
-    """The top level's own .subckt, without the .include lines of its blocks."""
+def top_subckts(path):
+    """The top level's own subcircuits, without the .include lines of its blocks."""
     with open(path) as f:
         text = f.read()
-    start = text.find(".subckt viobiasdac ")
-    end = text.find(".ends viobiasdac", start)
-    if start < 0 or end < 0:
+    blocks = re.findall(r"^\.subckt .*?^\.ends\b[^\n]*", text, re.S | re.M)
+    if not any(b.startswith(".subckt viobiasdac ") for b in blocks):
         fail(f"{path} has no viobiasdac subcircuit")
-    return text[start:end + len(".ends viobiasdac")]
+    return "\n".join(blocks)
 
 
 def spiceinit(folder):
@@ -47,54 +55,72 @@ def spiceinit(folder):
         f.writelines(f"osdi {p}\n" for p in osdi)
 
 
-def characterise(run_dir, r, top):
-    """One range: wake-up transient and code sweep on the transistors."""
-    folder = os.path.join(run_dir, f"range{r}")
-    os.makedirs(folder, exist_ok=True)
-    spiceinit(folder)
+def characterise(run_dir, top):
+    """Both runs at once (A in range r, B in the other): A's cold wake, B's warm wake, every code."""
     with open(os.path.join(ROOT, "model/char.sp")) as f:
-        deck = f.read()
-    deck = (deck.replace("@HEADER@", env("SIGNOFF_HEADER")).replace("@NETLIST@", env("SIGNOFF_NETLIST"))
-            .replace("@TOP@", top).replace("@RANGE@", str(r)))
-    with open(os.path.join(folder, "char.sp"), "w") as f:
-        f.write(deck)
-    p = subprocess.run(["ngspice", "-b", "-o", "char.log", "char.sp"], cwd=folder, stdout=subprocess.DEVNULL)
-    if p.returncode != 0:
-        fail(f"ngspice ended with {p.returncode} in range {r} (see {folder}/char.log)")
-    return folder
+        template = f.read()
+    folders, procs = [], []
+    for r in RANGES:
+        folder = os.path.join(run_dir, f"range{r}")
+        os.makedirs(folder, exist_ok=True)
+        spiceinit(folder)
+        deck = (template.replace("@HEADER@", env("SIGNOFF_HEADER")).replace("@NETLIST@", env("SIGNOFF_NETLIST"))
+                .replace("@TOP@", top).replace("@RANGE@", str(r)))
+        with open(os.path.join(folder, "char.sp"), "w") as f:
+            f.write(deck)
+        folders.append(folder)
+        procs.append(subprocess.Popen(["ngspice", "-b", "-o", "char.log", "char.sp"], cwd=folder,
+                                      stdout=subprocess.DEVNULL))
+    codes = [p.wait() for p in procs]
+    for r, rc in zip(RANGES, codes):
+        if rc != 0:
+            fail(f"ngspice ended with {rc} in the run with A in range {r} (see {folders[r]}/char.log)")
+    return folders
 
 
 def transistor_figures(folder, vsup):
-    iref = "@n.xdut.xref.xmn1.nsg13_lv_nmos[ids]"
-    w = ms.read_wrdata(os.path.join(folder, "wake.txt"), ["i(vim)", "v(pd)", iref])
+    """One run's figures: static fits of A and B, A's cold wake, B's warm wake and sleep current."""
+    w = ms.read_wrdata(os.path.join(folder, "wake.txt"), [IA, IB, PDA, PDB, IREF])
     t = w["scale"]
-    if t[-1] < T_FINAL[1] * 0.9995:
+    if t[-1] < T_END * 0.9995:
         raise ms.MeasureError(f"the transient stopped at {t[-1]:.4g} s")
-    tpd = ms.falling_edge(t, w["v(pd)"], 0.5 * vsup, T_EDGE_AFTER)
-    fin = ms.mean_over(t, w["i(vim)"], *T_FINAL)
-    iref_fin = ms.mean_over(t, w[iref], *T_FINAL)
-    ipd = ms.mean_over(t, w["i(vim)"], *T_PD)
-    t10 = ms.last_exit(t, w["i(vim)"], fin, 0.10, tpd) - tpd
-    t1 = ms.last_exit(t, w["i(vim)"], fin, 0.01, tpd) - tpd
-    td, tau = ms.wake_constants(t10, t1)
 
-    c = ms.read_wrdata(os.path.join(folder, "codes.txt"),
-                       ["i(vim)", iref, "v(d4s)", "v(d3s)", "v(d2s)", "v(d1s)", "v(d0s)"])
-    drivers = [c[f"v(d{k}s)"] for k in (4, 3, 2, 1, 0)]
-    cur = ms.codes_in_order(drivers, c["i(vim)"], vsup)
-    irefs = ms.codes_in_order(drivers, c[iref], vsup)
+    # A wakes with the reference asleep
+    tpa = ms.falling_edge(t, w[PDA], 0.5 * vsup, T_COLD_EDGE_AFTER)
+    tpb = ms.falling_edge(t, w[PDB], 0.5 * vsup, T_WARM_EDGE_AFTER)
+    fin_a = ms.mean_over(t, w[IA], *T_COLD_FINAL)
+    t10 = ms.last_exit(t, w[IA], fin_a, 0.10, tpa, T_COLD_FINAL[1]) - tpa
+    t1 = ms.last_exit(t, w[IA], fin_a, 0.01, tpa, T_COLD_FINAL[1]) - tpa
+    td, tau = ms.wake_constants(t10, t1)
+    cold = {"td_ns": td * 1e9, "tau_ns": tau * 1e9, "t1_us": t1 * 1e6, "t10_us": t10 * 1e6}
+
+    # B wakes with the reference running
+    fin_b = ms.mean_over(t, w[IB], *T_FINAL)
+    t1w = ms.last_exit(t, w[IB], fin_b, 0.01, tpb) - tpb
+    isl = ms.mean_over(t, w[IB], *T_COLD_FINAL)
+    warm = {"t1_us": t1w * 1e6, "isl": isl, "tau_ns": ms.warm_tau(t1w, isl, fin_b) * 1e9}
+
+    c = ms.read_wrdata(os.path.join(folder, "codes.txt"), [IA, IB, IREF] + DRIVERS)
+    drivers = [c[d] for d in DRIVERS]
+    irefs = ms.codes_in_order(drivers, c[IREF], vsup)
+    iref_fin = ms.mean_over(t, w[IREF], *T_FINAL)
     # the DC points must be the state the transient settled in
-    if abs(cur[31] - fin) > 1e-3 * fin:
-        raise ms.MeasureError(f"code 31 by DC ({cur[31]:.6g} A) is not within 0.1% of the transient ({fin:.6g} A)")
     if max(abs(x - iref_fin) for x in irefs) > 1e-3 * iref_fin:
         raise ms.MeasureError("a code's I_REF is not within 0.1% of the transient's")
-    off, lsb = ms.endpoint_line(cur)
-    return {"codes": cur, "lsb": lsb, "off": off, "ipd": ipd, "td_ns": td * 1e9, "tau_ns": tau * 1e9,
-            "t1_us": t1 * 1e6, "t10_us": t10 * 1e6}
+    fits = {}
+    for ch, col in (("A", IA), ("B", IB)):
+        cur = ms.codes_in_order(drivers, c[col], vsup)
+        fin = ms.mean_over(t, w[col], *T_FINAL)
+        if abs(cur[31] - fin) > 1e-3 * fin:
+            raise ms.MeasureError(f"{ch}'s code 31 by DC ({cur[31]:.6g} A) is not within 0.1% of the transient"
+                                  f" ({fin:.6g} A)")
+        off, lsb = ms.endpoint_line(cur)
+        fits[ch] = {"codes": cur, "lsb": lsb, "off": off, "ipd": ms.mean_over(t, w[col], *T_PD)}
+    return {"fits": fits, "cold": cold, "warm": warm}
 
 
 def run_model(run_dir, corner, include_dir, tag):
-    """The model in Icarus at every code and both ranges, with the constants in include_dir."""
+    """The model in Icarus, as the transistor runs: both channels, every code, both ranges."""
     vvp = os.path.join(run_dir, f"sweep_{tag}.vvp")
     cmd = ["iverilog", "-g2012", "-I", include_dir, f'-Psweep.CORNER="{corner}"', "-o", vvp,
            os.path.join(ROOT, "model/viobiasdac.sv"), os.path.join(ROOT, "model/sweep.sv")]
@@ -109,46 +135,67 @@ def run_model(run_dir, corner, include_dir, tag):
     return ms.parse_model_run(p.stdout)
 
 
+def errors(model, fits):
+    """Each channel's worst |model - transistors|: {channel: (percent, range, code)}."""
+    return {ch: ms.worst_error(model["code"][ch], [fits[ch][r]["codes"] for r in RANGES]) for ch in ms.CHANNELS}
+
+
 def main():
     run_dir = env("SIGNOFF_DIR")
     corner = env("SIGNOFF_CORNER")
     vsup = float(env("SIGNOFF_VDD"))
-    top = top_subckt(os.path.join(ROOT, "spice/viobiasdac.sp"))
+    top = top_subckts(os.path.join(ROOT, "spice/viobiasdac.sp"))
     try:
-        tr = [transistor_figures(characterise(run_dir, r, top), vsup) for r in RANGES]
+        runs = [transistor_figures(folder, vsup) for folder in characterise(run_dir, top)]
     except ms.MeasureError as e:
         fail(str(e))
+    # run r has A in range r and B in range 1 - r
+    fits = {"A": [runs[r]["fits"]["A"] for r in RANGES], "B": [runs[1 - r]["fits"]["B"] for r in RANGES]}
+    cold = [runs[r]["cold"] for r in RANGES]
+    warm = [runs[1 - r]["warm"] for r in RANGES]
 
     # constants of this corner
+    consts = ms.shared_constants(fits, cold, warm)
     with open(os.path.join(run_dir, "viobiasdac_corners.svh"), "w") as f:
-        f.write(ms.svh_items(corner, tr))
+        f.write(ms.svh_items(corner, consts))
 
     try:
         fresh = run_model(run_dir, corner, run_dir, "fresh")
-        err, r_w, c_w = ms.worst_error(fresh["code"], [x["codes"] for x in tr])
+        err = errors(fresh, fits)
+        split = ms.split_pct([x["codes"] for x in fits["A"]], [x["codes"] for x in fits["B"]])
     except ms.MeasureError as e:
         fail(str(e))
-    print(f"err_pct_fs = {err:.4f}")
-    print(f"err_range = {r_w}")
-    print(f"err_code = {c_w}")
+    # channel A, then B
+    for ch in ms.CHANNELS:
+        print(f"err_pct_fs = {err[ch][0]:.4f}")
+    for ch in ms.CHANNELS:
+        print(f"err_range = {err[ch][1]}")
+        print(f"err_code = {err[ch][2]}")
+    print(f"ch_split_pct = {split[0]:.4f}")
     for r, name in zip(RANGES, ("lo", "hi")):
-        x = tr[r]
-        print(f"fs_{name}_ua = {x['codes'][31] * 1e6:.5f}")
-        print(f"lsb_{name}_na = {x['lsb'] * 1e9:.4f}")
-        print(f"off_{name}_na = {x['off'] * 1e9:.5f}")
-        print(f"ipd_{name}_na = {x['ipd'] * 1e9:.5f}")
-        print(f"td_{name}_ns = {x['td_ns']:.3f}")
-        print(f"tau_{name}_ns = {x['tau_ns']:.3f}")
-        print(f"t_wake_{name}_us = {x['t1_us']:.4f}")
-        print(f"model_t_wake_{name}_us = {fresh['wake_ns'][r] * 1e-3:.4f}")
+        for ch in ms.CHANNELS:
+            x = fits[ch][r]
+            print(f"fs_{name}_ua = {x['codes'][31] * 1e6:.5f}")
+            print(f"lsb_{name}_na = {x['lsb'] * 1e9:.4f}")
+            print(f"off_{name}_na = {x['off'] * 1e9:.5f}")
+            print(f"ipd_{name}_na = {x['ipd'] * 1e9:.5f}")
+        print(f"isl_{name}_na = {warm[r]['isl'] * 1e9:.5f}")
+        print(f"td_{name}_ns = {cold[r]['td_ns']:.3f}")
+        print(f"tau_{name}_ns = {cold[r]['tau_ns']:.3f}")
+        print(f"t_wake_{name}_us = {cold[r]['t1_us']:.4f}")
+        print(f"model_t_wake_{name}_us = {fresh['wake_ns'][('A', r, 'cold')] * 1e-3:.4f}")
+        print(f"tauw_{name}_ns = {warm[r]['tau_ns']:.3f}")
+        print(f"t_warm_{name}_us = {warm[r]['t1_us']:.4f}")
+        print(f"model_t_warm_{name}_us = {fresh['wake_ns'][('B', r, 'warm')] * 1e-3:.4f}")
 
     # the constants a user of the model gets
     try:
         shipped = run_model(run_dir, corner, os.path.join(ROOT, "model"), "shipped")
-        err_s, _, _ = ms.worst_error(shipped["code"], [x["codes"] for x in tr])
+        err_s = errors(shipped, fits)
     except ms.MeasureError as e:
         fail(str(e))
-    print(f"shipped_err_pct_fs = {err_s:.4f}")
+    for ch in ms.CHANNELS:
+        print(f"shipped_err_pct_fs = {err_s[ch][0]:.4f}")
 
 
 if __name__ == "__main__":

@@ -64,29 +64,48 @@ def codes_in_order(drivers, currents, vsup):
     return out
 
 
+CHANNELS = ("A", "B")
+
+
 def parse_model_run(text):
-    """The model sweep's printout: pd, wake and code lines, both ranges."""
-    pd, wake, code = {}, {}, {0: {}, 1: {}}
+    """The model sweep's printout, keyed by channel and range.
+
+    Lines: "pd CH R I", "sleep CH R I", "wake CH R cold|warm NS", "code CH R C I". Each channel needs
+    pd and every code in both ranges; channel A a cold wake and B a warm wake and its sleep current
+    in each range, as the transistor runs have them."""
+    pd, sleep, wake = {}, {}, {}
+    code = {ch: {0: {}, 1: {}} for ch in CHANNELS}
     for ln in text.splitlines():
         f = ln.split()
-        if not f or f[0] not in ("pd", "wake", "code"):
+        if not f or f[0] not in ("pd", "sleep", "wake", "code"):
             continue
         try:
-            if f[0] == "code" and len(f) == 4:
-                code[int(f[1])][int(f[2])] = float(f[3])
-            elif f[0] in ("pd", "wake") and len(f) == 3:
-                (pd if f[0] == "pd" else wake)[int(f[1])] = float(f[2])
+            if len(f) < 4 or f[1] not in CHANNELS or f[2] not in ("0", "1"):
+                raise ValueError
+            ch, r = f[1], int(f[2])
+            if f[0] == "code" and len(f) == 5:
+                code[ch][r][int(f[3])] = float(f[4])
+            elif f[0] == "wake" and len(f) == 5 and f[3] in ("cold", "warm"):
+                wake[(ch, r, f[3])] = float(f[4])
+            elif f[0] in ("pd", "sleep") and len(f) == 4:
+                (pd if f[0] == "pd" else sleep)[(ch, r)] = float(f[3])
             else:
                 raise ValueError
-        except (ValueError, KeyError):
+        except ValueError:
             raise MeasureError(f"model run: unreadable line '{ln}'")
+    for ch in CHANNELS:
+        for r in (0, 1):
+            if (ch, r) not in pd or sorted(code[ch][r]) != list(range(CODES)):
+                raise MeasureError(f"model run: channel {ch}, range {r} is incomplete")
     for r in (0, 1):
-        if r not in pd or r not in wake or sorted(code[r]) != list(range(CODES)):
-            raise MeasureError(f"model run: range {r} is incomplete")
-    values = list(pd.values()) + list(wake.values()) + [v for r in (0, 1) for v in code[r].values()]
+        if ("A", r, "cold") not in wake or ("B", r, "warm") not in wake or ("B", r) not in sleep:
+            raise MeasureError(f"model run: a wake of range {r} is missing")
+    values = (list(pd.values()) + list(sleep.values()) + list(wake.values())
+              + [v for ch in CHANNELS for r in (0, 1) for v in code[ch][r].values()])
     if any(math.isnan(v) for v in values):
         raise MeasureError("model run: the model gave nan")
-    return {"pd": pd, "wake_ns": wake, "code": [[code[r][c] for c in range(CODES)] for r in (0, 1)]}
+    return {"pd": pd, "sleep": sleep, "wake_ns": wake,
+            "code": {ch: [[code[ch][r][c] for c in range(CODES)] for r in (0, 1)] for ch in CHANNELS}}
 
 
 # ---- waveform figures ----
@@ -108,17 +127,23 @@ def mean_over(t, y, t0, t1):
     return area / (pts[-1][0] - pts[0][0])
 
 
-def last_exit(t, y, final, frac, after):
-    """Time after which y stays within frac of final, interpolated into the band's edge."""
+def last_exit(t, y, final, frac, after, until=None):
+    """Time after which y stays within frac of final up to `until`, interpolated into the band's edge."""
     band = frac * abs(final)
     ko = None
+    last = None
     for k in range(len(t)):
-        if t[k] >= after and abs(y[k] - final) > band:
+        if t[k] < after:
+            continue
+        if until is not None and t[k] > until:
+            break
+        last = k
+        if abs(y[k] - final) > band:
             ko = k
     if ko is None:
         raise MeasureError(f"the output never left {frac:.0%} of final after the edge")
-    if ko == len(t) - 1:
-        raise MeasureError(f"the output is outside {frac:.0%} of final at the end of the run")
+    if ko == last:
+        raise MeasureError(f"the output is outside {frac:.0%} of final at the end of its window")
     e1 = abs(y[ko] - final) - band
     e2 = abs(y[ko + 1] - final) - band
     return t[ko] + (t[ko + 1] - t[ko]) * e1 / (e1 - e2)
@@ -136,6 +161,15 @@ def wake_constants(t10, t1):
     if td < 0:
         td, tau = 0.0, t1 / (2 * LN10)
     return td, tau
+
+
+def warm_tau(t1, start, final):
+    """Time constant of an exponential with no dead time from start that leaves 1% of final at t1."""
+    if not t1 > 0:
+        raise MeasureError(f"time to 1% ({t1:.3g} s) is not positive")
+    if not final > 0 or not 0.01 * final < final - start:
+        raise MeasureError(f"a wake from {start:.3g} A to {final:.3g} A does not rise beyond 1%")
+    return t1 / math.log(100 * (final - start) / final)
 
 
 # ---- static figures ----
@@ -178,13 +212,48 @@ def worst_error(model, trans):
     return best
 
 
+def split_pct(a, b):
+    """Largest |a - b| over codes and ranges, in % of that range's mean full scale.
+
+    a, b: two channels' currents per range, indexed by code. Returns (percent, range, code)."""
+    best = None
+    for r, (x, y) in enumerate(zip(a, b)):
+        if len(x) != CODES or len(y) != CODES:
+            raise MeasureError(f"range {r}: {len(x)} and {len(y)} codes")
+        fs = (x[-1] + y[-1]) / 2
+        if not fs > 0:
+            raise MeasureError(f"range {r}: full scale {fs:.3g} A is not positive")
+        for c in range(CODES):
+            e = abs(x[c] - y[c]) / fs * 100
+            if best is None or e > best[0]:
+                best = (e, r, c)
+    if best is None:
+        raise MeasureError("no ranges to compare")
+    return best
+
+
+def shared_constants(fits, cold, warm):
+    """The model's constants per range: the mean of both channels' static fits and the wakes' timing.
+
+    fits: {channel: [range 0, range 1]}, each with lsb, off, ipd; cold: per range, td_ns and tau_ns;
+    warm: per range, tau_ns."""
+    out = []
+    for r in (0, 1):
+        c = {k: sum(fits[ch][r][k] for ch in CHANNELS) / len(CHANNELS) for k in ("lsb", "off", "ipd")}
+        c["td_ns"] = cold[r]["td_ns"]
+        c["tau_ns"] = cold[r]["tau_ns"]
+        c["tauw_ns"] = warm[r]["tau_ns"]
+        out.append(c)
+    return out
+
+
 # ---- constants file ----
 
-SVH_KEYS = ("lsb", "off", "ipd", "td_ns", "tau_ns")
+SVH_KEYS = ("lsb", "off", "ipd", "td_ns", "tau_ns", "tauw_ns")
 
 
 def svh_items(corner, consts):
-    """The case item of one corner: consts[r] holds lsb, off, ipd (A), td_ns, tau_ns (ns)."""
+    """The case item of one corner: consts[r] holds lsb, off, ipd (A), td_ns, tau_ns, tauw_ns (ns)."""
     if not re.fullmatch(r"[a-z][a-z0-9_]*", corner):
         raise MeasureError(f"corner name '{corner}'")
     lines = [f'      "{corner}": begin']
@@ -199,5 +268,5 @@ def svh_file(blocks, source):
     """The committed constants file: a header naming its generator and source, then the corners."""
     head = ("// Generated by model/bench.py (the model bench) and gathered by `make model-constants`\n"
             f"// from {source}. Do not edit: rerun the model bench.\n"
-            "// Case items of the model's corner selection; index = RANGE. A, ns.\n")
+            "// Case items of the model's corner selection; index = RANGE, both channels. A, ns.\n")
     return head + "".join(blocks)

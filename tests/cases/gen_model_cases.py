@@ -1,34 +1,61 @@
 """Writes the model bench's test inputs in tests/cases (run from the project root).
 
-Known answers: PD's 50% point at 2.0005 us; a 200 ns dead time and a 100 ns time constant from
-10 nA in power-down to full scale; codes at 20 nA + code x 500 nA, with code 16 0.2 LSB high."""
+Known answers, as one run of model/char.sp with A in the low range and B in the high range:
+PD_A's 50% point at 1.0005 us, PD_B's at 5.0005 us. A: 10 nA asleep, then a 200 ns dead time and a
+100 ns time constant to full scale; codes at 20 nA + code x 500 nA, with code 16 0.2 LSB high.
+B: 12 nA asleep, 40 nA from PD_A's edge (asleep beside the running reference), then from PD_B's edge
+a 40 ns time constant with no dead time; codes at 40 nA + code x 4 uA."""
 
 import math
 import os
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 VDD = 1.2
-IREF = "@n.xdut.xref.xmn1.nsg13_lv_nmos[ids]"
-TPD, TD, TAU, IPD = 2.0005e-6, 200e-9, 100e-9, 10e-9
-OFF, LSB = 20e-9, 500e-9
-FIN = OFF + 31 * LSB
+IA, IB = "i(v.xa.vim)", "i(v.xb.vim)"
+IREF = "@n.xdut.xip.xref.xmn1.nsg13_lv_nmos[ids]"
+TPA, TPB = 1.0005e-6, 5.0005e-6
+A = {"ipd": 10e-9, "off": 20e-9, "lsb": 500e-9, "td": 200e-9, "tau": 100e-9}
+B = {"ipd": 12e-9, "off": 40e-9, "lsb": 4e-6, "tau": 40e-9}
 
 
-def code_current(c):
-    return OFF + c * LSB + (0.2 * LSB if c == 16 else 0.0)
+def fin(ch):
+    return ch["off"] + 31 * ch["lsb"]
+
+
+def code_a(c):
+    return A["off"] + c * A["lsb"] + (0.2 * A["lsb"] if c == 16 else 0.0)
+
+
+def code_b(c):
+    return B["off"] + c * B["lsb"]
+
+
+def pd_level(t, t_fall):
+    if t <= t_fall:
+        return VDD
+    if t >= t_fall + 1e-9:
+        return 0.0
+    return VDD * (t_fall + 1e-9 - t) / 1e-9
 
 
 def wake_rows():
-    ts = [k * 0.1e-6 for k in range(20)]                        # 0 .. 1.9 us
-    ts += [1.9e-6 + k * 10e-9 for k in range(1, 311)]           # to 5 us, 10 ns apart
-    ts += [5e-6 + k * 0.5e-6 for k in range(1, 55)]             # to 32 us
-    ts = sorted(ts + [2.001e-6])                                 # the PD edge's end
+    ts = [k * 0.1e-6 for k in range(10)]                        # 0 .. 0.9 us
+    ts += [0.9e-6 + k * 5e-9 for k in range(1, 421)]            # to 3 us, 5 ns apart
+    ts += [3e-6 + k * 0.1e-6 for k in range(1, 20)]             # to 4.9 us
+    ts += [4.9e-6 + k * 5e-9 for k in range(1, 221)]            # to 6 us
+    ts += [6e-6 + k * 0.1e-6 for k in range(1, 31)]             # to 9 us
+    ts = sorted(set(ts + [1.001e-6, 5.001e-6]))                  # the PD edges' ends
     rows = []
     for t in ts:
-        vpd = VDD if t <= 2e-6 else (0.0 if t >= 2.001e-6 else VDD * (2.001e-6 - t) / 1e-9)
-        x = t - TPD - TD
-        i = IPD if x <= 0 else FIN - (FIN - IPD) * math.exp(-x / TAU)
-        rows.append((t, i, vpd, 1e-6))
+        x = t - TPA - A["td"]
+        ia = A["ipd"] if x <= 0 else fin(A) - (fin(A) - A["ipd"]) * math.exp(-x / A["tau"])
+        if t <= TPA:
+            ib = B["ipd"]
+        elif t <= TPB:
+            ib = B["off"]
+        else:
+            ib = fin(B) - (fin(B) - B["off"]) * math.exp(-(t - TPB) / B["tau"])
+        rows.append((t, ia, ib, pd_level(t, 1e-6), pd_level(t, 5e-6), 1e-6))
     return rows
 
 
@@ -41,11 +68,12 @@ def code_rows():
     for step in range(32):
         g = gray(step)
         bits = [VDD * ((g >> k) & 1) for k in (4, 3, 2, 1, 0)]
-        rows.append((float(step), code_current(g), 1e-6, *bits))
+        rows.append((float(step), code_a(g), code_b(g), 1e-6, *bits))
     return rows
 
 
 def write(path, head, rows):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path, "w") as f:
         f.write(" " + " ".join(f"{h:<15}" for h in head) + "\n")
         for r in rows:
@@ -53,11 +81,17 @@ def write(path, head, rows):
 
 
 def main():
-    wake_head = ["time", "i(vim)", "v(pd)", IREF]
-    code_head = ["v-sweep", "i(vim)", IREF, "v(d4s)", "v(d3s)", "v(d2s)", "v(d1s)", "v(d0s)"]
+    wake_head = ["time", IA, IB, "v(pdas)", "v(pdbs)", IREF]
+    code_head = ["v-sweep", IA, IB, IREF, "v(d4s)", "v(d3s)", "v(d2s)", "v(d1s)", "v(d0s)"]
     write(os.path.join(HERE, "model_tt/wake.txt"), wake_head, wake_rows())
     write(os.path.join(HERE, "model_tt/codes.txt"), code_head, code_rows())
+    # B's code 31 by DC 1% off its transient
     rows = code_rows()
+    k = [gray(s) for s in range(32)].index(31)
+    bad = list(rows)
+    bad[k] = (bad[k][0], bad[k][1], bad[k][2] * 1.01, *bad[k][3:])
+    write(os.path.join(HERE, "model_dc_off/wake.txt"), wake_head, wake_rows())
+    write(os.path.join(HERE, "model_dc_off/codes.txt"), code_head, bad)
     write(os.path.join(HERE, "model_codes_short.txt"), code_head, rows[:31])
     dup = list(rows)
     dup[5] = dup[4]
