@@ -99,6 +99,10 @@ def transistor_figures(folder, vsup):
     t1w = ms.last_exit(t, w[IB], fin_b, 0.01, tpb) - tpb
     isl = ms.mean_over(t, w[IB], *T_COLD_FINAL)
     warm = {"t1_us": t1w * 1e6, "isl": isl, "tau_ns": ms.warm_tau(t1w, isl, fin_b) * 1e9}
+    # what the model leaves out: A moved by B's wake
+    fin_a2 = ms.mean_over(t, w[IA], *T_FINAL)
+    moved = [abs(y - fin_a2) for x, y in zip(t, w[IA]) if x >= tpb]
+    warm["a_moved_pct"] = max(moved) / fin_a2 * 100
 
     c = ms.read_wrdata(os.path.join(folder, "codes.txt"), [IA, IB, IREF] + DRIVERS)
     drivers = [c[d] for d in DRIVERS]
@@ -172,6 +176,9 @@ def main():
         print(f"err_range = {err[ch][1]}")
         print(f"err_code = {err[ch][2]}")
     print(f"ch_split_pct = {split[0]:.4f}")
+    # A in the low range, then in the high range
+    for x in runs:
+        print(f"warm_moves_other_pct = {x['warm']['a_moved_pct']:.4f}")
     for r, name in zip(RANGES, ("lo", "hi")):
         for ch in ms.CHANNELS:
             x = fits[ch][r]

@@ -24,10 +24,21 @@ def simulate(sim_root):
             sys.exit(f"gather: the model bench at {corner} gave no figure:\n{p.stderr}")
 
 
-def item_path(root, corner, sim):
-    if sim:
-        return os.path.join(root, corner, "spec", "model", corner, "viobiasdac_corners.svh")
-    return os.path.join(root, corner, "viobiasdac_corners.svh")
+def item_path(root, corner):
+    """A signoff run's folder (ROOT/CORNER), else a signoff sim's (ROOT/CORNER/spec/model/CORNER); and which."""
+    run = os.path.join(root, corner, "viobiasdac_corners.svh")
+    sim = os.path.join(root, corner, "spec", "model", corner, "viobiasdac_corners.svh")
+    return (sim, True) if not os.path.exists(run) and os.path.exists(sim) else (run, False)
+
+
+def commit(folder):
+    git = ["git", "-C", folder]
+    rev = subprocess.run(git + ["log", "-1", "--format=%h"], capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(git + ["status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True).stdout.strip()
+    if not rev:
+        sys.exit(f"gather: {folder} is not inside a checkout, so the runs' commit is unknown")
+    return rev, dirty
 
 
 def main(args):
@@ -35,14 +46,17 @@ def main(args):
     if sim:
         args = args[1:]
     if len(args) != 2:
-        sys.exit("usage: gather.py RUN_ROOT OUT.svh (RUN_ROOT/CORNER from a signoff run), or\n"
-                 "       gather.py --sim SIM_ROOT OUT.svh (runs the model bench into SIM_ROOT/CORNER first)")
+        sys.exit("usage: gather.py ROOT OUT.svh (ROOT/CORNER from a signoff run or a signoff sim), or\n"
+                 "       gather.py --sim ROOT OUT.svh (runs the model bench into ROOT/CORNER first)")
     root, out = args
+    # the commit of the checkout that makes the runs (this one) or made them (root's)
+    rev, dirty = commit(os.getcwd() if sim else root)
     if sim:
         simulate(root)
-    blocks = []
+    blocks, kinds = [], set()
     for corner in CORNERS:
-        path = item_path(root, corner, sim)
+        path, by_sim = item_path(root, corner)
+        kinds.add(by_sim)
         try:
             with open(path) as f:
                 text = f.read()
@@ -51,14 +65,9 @@ def main(args):
         if not text.startswith(f'      "{corner}": begin\n') or not text.rstrip().endswith("end"):
             sys.exit(f"gather: {path} is not the case item of {corner}")
         blocks.append(text)
-    # the commit of the checkout that made the runs
-    git = ["git", "-C", root]
-    rev = subprocess.run(git + ["log", "-1", "--format=%h"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(git + ["status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True).stdout.strip()
-    if not rev:
-        sys.exit(f"gather: {root} is not inside a checkout, so its commit is unknown")
-    how = "`signoff sim`, one corner at a time" if sim else "`signoff run`"
+    if len(kinds) != 1:
+        sys.exit(f"gather: {root} mixes signoff run and signoff sim folders")
+    how = "`signoff sim` (one corner at a time)" if kinds.pop() else "`signoff run`"
     source = (f"the model bench of {how} at commit {rev}{' with uncommitted changes' if dirty else ''}"
               " (extracted core)")
     with open(out, "w") as f:

@@ -35,6 +35,7 @@ def test_transistor_figures_known_answer():
     assert x["warm"]["isl"] == pytest.approx(40e-9, rel=1e-6)
     assert x["warm"]["t1_us"] == pytest.approx(40 * math.log(100 * (1 - 40e-9 / 124.04e-6)) * 1e-3, abs=1e-3)
     assert x["warm"]["tau_ns"] == pytest.approx(40.0, rel=0.01)
+    assert x["warm"]["a_moved_pct"] == pytest.approx(2.0, rel=1e-3)
 
 
 def test_transistor_figures_dc_not_the_transient():

@@ -4,7 +4,8 @@ Known answers, as one run of model/char.sp with A in the low range and B in the 
 PD_A's 50% point at 1.0005 us, PD_B's at 5.0005 us. A: 10 nA asleep, then a 200 ns dead time and a
 100 ns time constant to full scale; codes at 20 nA + code x 500 nA, with code 16 0.2 LSB high.
 B: 12 nA asleep, 40 nA from PD_A's edge (asleep beside the running reference), then from PD_B's edge
-a 40 ns time constant with no dead time; codes at 40 nA + code x 4 uA."""
+a 40 ns time constant with no dead time; codes at 40 nA + code x 4 uA. B's wake lifts A by 2% of its
+full scale from 5.05 to 5.1 us."""
 
 import math
 import os
@@ -49,6 +50,8 @@ def wake_rows():
     for t in ts:
         x = t - TPA - A["td"]
         ia = A["ipd"] if x <= 0 else fin(A) - (fin(A) - A["ipd"]) * math.exp(-x / A["tau"])
+        if 5.05e-6 - 1e-12 <= t <= 5.1e-6 + 1e-12:
+            ia += 0.02 * fin(A)
         if t <= TPA:
             ib = B["ipd"]
         elif t <= TPB:
