@@ -91,7 +91,7 @@ def transistor_figures(folder, vsup):
     fin_a = ms.mean_over(t, w[IA], *T_COLD_FINAL)
     t10 = ms.last_exit(t, w[IA], fin_a, 0.10, tpa, T_COLD_FINAL[1]) - tpa
     t1 = ms.last_exit(t, w[IA], fin_a, 0.01, tpa, T_COLD_FINAL[1]) - tpa
-    td, tau = ms.wake_constants(t10, t1)
+    td, tau = ms.wake_constants(t10, t1, ms.mean_over(t, w[IA], *T_PD) / fin_a)
     cold = {"td_ns": td * 1e9, "tau_ns": tau * 1e9, "t1_us": t1 * 1e6, "t10_us": t10 * 1e6}
 
     # B wakes with the reference running

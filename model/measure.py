@@ -149,17 +149,20 @@ def last_exit(t, y, final, frac, after, until=None):
     return t[ko] + (t[ko + 1] - t[ko]) * e1 / (e1 - e2)
 
 
-def wake_constants(t10, t1):
-    """Dead time and time constant of an exponential that leaves 10% at t10 and 1% at t1.
+def wake_constants(t10, t1, start=0.0):
+    """Dead time and time constant of an exponential from start (a share of final) that leaves 10%
+    at t10 and 1% at t1.
 
-    Error exp(-(t - td)/tau): t10 = td + tau ln10, t1 = td + 2 tau ln10. A negative dead time
-    becomes zero with tau = t1/ln100, which keeps the time to 1%."""
+    Error (1 - start) exp(-(t - td)/tau): t10 = td + tau ln(10 (1 - start)), t1 = td + tau
+    ln(100 (1 - start)). A negative dead time becomes zero with the tau that keeps the time to 1%."""
     if not 0 < t10 < t1:
         raise MeasureError(f"times to 10% ({t10:.3g}) and 1% ({t1:.3g}) are out of order")
+    if not 0 <= start < 0.9:
+        raise MeasureError(f"a wake from {start:.3g} of its final value")
     tau = (t1 - t10) / LN10
-    td = t10 - tau * LN10
+    td = t10 - tau * math.log(10 * (1 - start))
     if td < 0:
-        td, tau = 0.0, t1 / (2 * LN10)
+        td, tau = 0.0, t1 / math.log(100 * (1 - start))
     return td, tau
 
 

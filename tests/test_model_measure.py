@@ -65,6 +65,23 @@ def test_wake_constants_negative_dead_time_keeps_time_to_1pct():
     assert td + tau * math.log(100) == pytest.approx(600e-9, rel=1e-9)
 
 
+@pytest.mark.parametrize("start", [0.02, 0.3])
+def test_wake_constants_from_a_start_current(start):
+    t10 = 50e-9 + 100e-9 * math.log(10 * (1 - start))
+    t1 = 50e-9 + 100e-9 * math.log(100 * (1 - start))
+    td, tau = ms.wake_constants(t10, t1, start)
+    assert td == pytest.approx(50e-9, rel=1e-9)
+    assert tau == pytest.approx(100e-9, rel=1e-9)
+    td, tau = ms.wake_constants(0.9 * t10 - 50e-9, t1, start)
+    assert td == 0.0
+    assert tau * math.log(100 * (1 - start)) == pytest.approx(t1, rel=1e-9)
+
+
+def test_wake_constants_rejects_a_start_near_final():
+    with pytest.raises(ms.MeasureError):
+        ms.wake_constants(100e-9, 600e-9, 0.95)
+
+
 def test_wake_constants_out_of_order():
     with pytest.raises(ms.MeasureError):
         ms.wake_constants(600e-9, 100e-9)
