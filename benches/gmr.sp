@@ -12,40 +12,52 @@ viobiasdac gmr: constant-gm tracking, load gm at full scale times the reference 
 .csparam gtlo={gmr_tt_lo}
 .csparam gthi={gmr_tt_hi}
 
+* one channel's pins through 1 kOhm from the bench's nodes, and its load from vddl
+.subckt chan io d4 d3 d2 d1 d0 rg pd cds rgs pds vddl rh=0
+rd4 d4 cds 1k
+rd3 d3 cds 1k
+rd2 d2 cds 1k
+rd1 d1 cds 1k
+rd0 d0 cds 1k
+rrg rg rgs 1k
+rpd pd pds 1k
+vim ld io 0
+* load: the range's diode-connected PMOS, 8 um per finger, 1 finger low and 8 high
+xld ld ld vddl vddl sg13_lv_pmos w={8u+56u*rh} l=1u ng={1+7*rh}
+cld ld 0 2p
+.ends chan
+
 vdd vddn 0 {vdd}
 vld vddl 0 {vdd}
 vhi hi 0 {vdd}
-vrg rgs 0 {vdd*range_hi}
+vrga rgsa 0 {vdd*range_hi}
+vrgb rgsb 0 {vdd*(1-range_hi)}
 vpd pds 0 dc 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
-rpd pd pds 1k
-rrg rg rgs 1k
-rd4 d4 hi 1k
-rd3 d3 hi 1k
-rd2 d2 hi 1k
-rd1 d1 hi 1k
-rd0 d0 hi 1k
-xdut vddn 0 io d4 d3 d2 d1 d0 rg pd viobiasdac
-vim ld io 0
-* load: the range's diode-connected PMOS, 8 um per finger, 1 finger low and 8 high
-xld ld ld vddl vddl sg13_lv_pmos w={8u+56u*range_hi} l=1u ng={1+7*range_hi}
-cld ld 0 2p
+* A in the bench's range, B in the other, both at code 31
+xa ioa d4a d3a d2a d1a d0a rga pda hi rgsa pds vddl chan rh={range_hi}
+xb iob d4b d3b d2b d1b d0b rgb pdb hi rgsb pds vddl chan rh={1-range_hi}
+xdut vddn 0 ioa d4a d3a d2a d1a d0a rga pda iob d4b d3b d2b d1b d0b rgb pdb viobiasdac
 
 .control
-save i(vim) @n.xdut.xref.xmn1.nsg13_lv_nmos[ids] @n.xdut.xref.xmn2.nsg13_lv_nmos[ids]
-+ v(xdut.xref.s2) @n.xld.nsg13_lv_pmos[gm]
+save i(v.xa.vim) i(v.xb.vim) @n.xdut.xip.xref.xmn1.nsg13_lv_nmos[ids] @n.xdut.xip.xref.xmn2.nsg13_lv_nmos[ids]
++ v(xdut.xip.xref.s2) @n.xa.xld.nsg13_lv_pmos[gm] @n.xb.xld.nsg13_lv_pmos[gm]
 tran 20n 12u 0 50n
 let tend = time[length(time)-1]
 if tend < 11.99e-6
   echo "gmr: the transient stopped at $&tend s; no figure"
   quit
 end
-meas tran itr avg i(vim) from=11.5u to=12u
-meas tran ireftr avg @n.xdut.xref.xmn1.nsg13_lv_nmos[ids] from=11.5u to=12u
+meas tran itra avg i(v.xa.vim) from=11.5u to=12u
+meas tran itrb avg i(v.xb.vim) from=11.5u to=12u
+meas tran ireftr avg @n.xdut.xip.xref.xmn1.nsg13_lv_nmos[ids] from=11.5u to=12u
 set tplot = $curplot
 op
-let iop = i(vim)
-let irefop = @n.xdut.xref.xmn1.nsg13_lv_nmos[ids]
-let erri = abs(iop - {$tplot}.itr)/{$tplot}.itr
+let ioa = i(v.xa.vim)
+let iob = i(v.xb.vim)
+let irefop = @n.xdut.xip.xref.xmn1.nsg13_lv_nmos[ids]
+let erra = abs(ioa - {$tplot}.itra)/{$tplot}.itra
+let errb = abs(iob - {$tplot}.itrb)/{$tplot}.itrb
+let erri = (erra gt errb)*erra + (erra le errb)*errb
 let errr = abs(irefop - {$tplot}.ireftr)/{$tplot}.ireftr
 let op_vs_tran_pct = 100*erri
 let iref_op_vs_tran_pct = 100*errr
@@ -56,16 +68,24 @@ else
   if errr > 1e-3
     echo "gmr: the operating point's I_REF differs from the transient's by more than 0.1%; no figure"
   else
-    let gm = @n.xld.nsg13_lv_pmos[gm]
-    let rref = v(xdut.xref.s2)/@n.xdut.xref.xmn2.nsg13_lv_nmos[ids]
-    let gmr_abs = gm*rref
-    let gm_us = gm*1e6
+    let rref = v(xdut.xip.xref.s2)/@n.xdut.xip.xref.xmn2.nsg13_lv_nmos[ids]
     let r_kohm = rref*1e-3
-    let iout_ua = iop*1e6
     let iref_ua = irefop*1e6
-    print gmr_abs gm_us r_kohm iout_ua iref_ua
-    let gtyp = (1 - rh)*gtlo + rh*gthi
-    let gmr_rel = gmr_abs/gtyp
+    print r_kohm iref_ua
+    * A in range_hi, B in the other
+    let gma = @n.xa.xld.nsg13_lv_pmos[gm]
+    let gmb = @n.xb.xld.nsg13_lv_pmos[gm]
+    let gmr_abs = gma*rref
+    let gm_us = gma*1e6
+    let iout_ua = ioa*1e6
+    print gmr_abs gm_us iout_ua
+    let gmr_rel = gmr_abs/((1 - rh)*gtlo + rh*gthi)
+    print gmr_rel
+    let gmr_abs = gmb*rref
+    let gm_us = gmb*1e6
+    let iout_ua = iob*1e6
+    print gmr_abs gm_us iout_ua
+    let gmr_rel = gmr_abs/(rh*gtlo + (1 - rh)*gthi)
     print gmr_rel
   end
 end
