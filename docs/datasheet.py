@@ -15,8 +15,14 @@ import measure as ms  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CORNER_TEMP = {"tt": 27, "ss_cold": -40, "ff_hot": 105}
 RANGES = ((0, "lo", "low"), (1, "hi", "high"))
+CHANNELS = ("A", "B")
+KINDS = ("schematic", "extracted")
 TEMPS = (-40, 27, 105)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+# a run folder's NAME_VALUE pair: the name's parts start with a letter, the value with a digit
+PARAM = re.compile(r"_([a-z][a-z0-9]*(?:_[a-z][a-z0-9]*)*)_(-?\d+(?:\.\d+)?)(?=_|$)")
+# the blocks that are not drawn yet
+UNDRAWN = ("bmref", "startup", "biasgen", "steer", "pdpark")
 
 
 class DataError(Exception):
@@ -34,12 +40,14 @@ def parse_point(folder):
         raise DataError(f"run folder '{folder}' names no known corner")
     rest = folder[len(corner):]
     params, sample = {}, None
-    for m in re.finditer(r"_(range_hi|temp|vdd|sample)_(-?\d+(?:\.\d+)?)", rest):
+    for m in PARAM.finditer(rest):
         if m.group(1) == "sample":
+            if "." in m.group(2) or m.group(2).startswith("-"):
+                raise DataError(f"run folder '{folder}': sample '{m.group(2)}'")
             sample = int(m.group(2))
         else:
             params[m.group(1)] = float(m.group(2))
-    if re.sub(r"_(range_hi|temp|vdd|sample)_(-?\d+(?:\.\d+)?)", "", rest):
+    if PARAM.sub("", rest):
         raise DataError(f"run folder '{folder}': unread part")
     return corner, params, sample
 
@@ -82,6 +90,14 @@ class Runs:
                 if r["kind"] == kind and r["bench"] == bench and r["corner"] == corner and r["sample"] == sample
                 and r["params"] == want]
 
+    def run(self, kind, bench, corner, **params):
+        """The one run at a point; none or two is an error."""
+        hits = self.find(kind, bench, corner, **params)
+        if len(hits) != 1:
+            what = "no run" if not hits else f"{len(hits)} runs"
+            raise DataError(f"{what} of {bench} at {corner} {params} on the {kind} core")
+        return hits[0]
+
     def one(self, kind, bench, corner, name, index=0, **params):
         """One printed figure, or None where the run or the figure is missing."""
         hits = self.find(kind, bench, corner, **params)
@@ -91,18 +107,51 @@ class Runs:
             return None
         return hits[0]["figs"][name][index]
 
-    def need(self, kind, bench, corner, name, index=0, **params):
-        """One printed figure; a missing run or figure is an error."""
-        v = self.one(kind, bench, corner, name, index=index, **params)
-        if v is None:
-            raise DataError(f"no {bench}.{name} at {corner} {params} on the {kind} core")
-        return v
-
-    def samples(self, kind, bench, corner, name, **params):
-        vals = [r["figs"][name][0] for r in self.records
-                if r["kind"] == kind and r["bench"] == bench and r["corner"] == corner and r["sample"] is not None
-                and all(r["params"].get(k) == float(v) for k, v in params.items()) and name in r["figs"]]
+    def all(self, kind, bench, corner, name, count, **params):
+        """Every value printed under a name in one run, which must print it count times."""
+        rec = self.run(kind, bench, corner, **params)
+        vals = rec["figs"].get(name, [])
+        if len(vals) != count:
+            raise DataError(f"{bench}.{name} at {corner} {params} on the {kind} core: printed {len(vals)}"
+                            f" times, not {count}")
         return vals
+
+    def need(self, kind, bench, corner, name, index=0, count=1, **params):
+        """One printed figure of a run that prints it count times; anything else is an error."""
+        return self.all(kind, bench, corner, name, count, **params)[index]
+
+    def samples(self, kind, bench, corner, name, index=0, count=1, **params):
+        """The figure of every mismatch sample at a point, in sample order. Every sample run must
+        print it count times."""
+        want = {k: float(v) for k, v in params.items()}
+        recs = sorted((r for r in self.records
+                       if r["kind"] == kind and r["bench"] == bench and r["corner"] == corner
+                       and r["sample"] is not None and r["params"] == want), key=lambda r: r["sample"])
+        if not recs:
+            raise DataError(f"no mismatch samples of {bench} at {corner} {params} in the {kind} run")
+        out = []
+        for r in recs:
+            vals = r["figs"].get(name, [])
+            if len(vals) != count:
+                raise DataError(f"{bench}.{name} at {corner} {params}, sample {r['sample']}: printed"
+                                f" {len(vals)} times, not {count}")
+            out.append(vals[index])
+        return out
+
+
+def chan(runs, kind, bench, corner, name, ch, r, **params):
+    """A channel's figure in range r from a bench that puts A in range_hi and B in the other and
+    prints each figure for A, then B."""
+    if ch == "A":
+        return runs.need(kind, bench, corner, name, index=0, count=2, range_hi=r, **params)
+    return runs.need(kind, bench, corner, name, index=1, count=2, range_hi=1 - r, **params)
+
+
+def chan_samples(runs, bench, corner, name, ch, r, **params):
+    """As chan, over the CI run's mismatch samples."""
+    if ch == "A":
+        return runs.samples("ci", bench, corner, name, index=0, count=2, range_hi=r, **params)
+    return runs.samples("ci", bench, corner, name, index=1, count=2, range_hi=1 - r, **params)
 
 
 # ---- statistics ----
@@ -114,23 +163,49 @@ def worst_abs(values):
     return max(values, key=abs)
 
 
-def sigma_over_mean(values):
-    """Sample standard deviation over the mean."""
+def mean(values):
+    if not values:
+        raise DataError("no values")
+    return sum(values) / len(values)
+
+
+def sigma(values):
+    """Sample standard deviation (n - 1)."""
     if len(values) < 2:
         raise DataError(f"{len(values)} samples")
-    mean = sum(values) / len(values)
-    if mean == 0:
+    m = mean(values)
+    return math.sqrt(sum((v - m) ** 2 for v in values) / (len(values) - 1))
+
+
+def sigma_over_mean(values):
+    """Sample standard deviation over the mean."""
+    s = sigma(values)
+    m = mean(values)
+    if m == 0:
         raise DataError("mean is zero")
-    var = sum((v - mean) ** 2 for v in values) / (len(values) - 1)
-    return math.sqrt(var) / mean
+    return s / m
+
+
+def least_greatest(points):
+    """(value, where) pairs: the least and the greatest, by value."""
+    if not points:
+        raise DataError("no values")
+    return min(points, key=lambda p: p[0]), max(points, key=lambda p: p[0])
 
 
 # ---- tables ----
 
 def fmt(v, digits=3):
+    if v is None:
+        raise DataError("a figure is missing")
     if v == 0:
         return "0"
     return f"{v:.{digits}g}" if abs(v) < 10 ** digits else f"{v:.0f}"
+
+
+def pair(a, b, form=fmt):
+    """A and B in one cell."""
+    return f"{form(a)} / {form(b)}"
 
 
 def table(head, rows):
@@ -139,79 +214,104 @@ def table(head, rows):
     return "\n".join(lines)
 
 
-def both(runs, bench, name, corner, scale=1.0, index=0, form=fmt, **params):
-    """Schematic and extracted values of one figure."""
-    return [form(runs.need(kind, bench, corner, name, index=index, **params) * scale)
-            for kind in ("schematic", "extracted")]
+def per_corner_rows():
+    """(label, get(runs, kind, corner) -> value, form) for the per-corner table."""
+    def fig(bench, name, scale=1.0, index=0, count=1, **params):
+        return lambda runs, k, c: runs.need(k, bench, c, name, index=index, count=count, **params) * scale
+
+    def by_chan(bench, name, ch, r, temp=False):
+        def get(runs, k, c):
+            extra = {"temp": CORNER_TEMP[c]} if temp else {}
+            return chan(runs, k, bench, c, name, ch, r, **extra)
+        return get
+
+    rows = []
+    for r, key, word in RANGES:
+        for i, ch in enumerate(CHANNELS):
+            rows.append((f"full scale, {word} range, {ch} (uA)", fig("dc", f"ifs_{key}_{ch.lower()}_ua"), fmt))
+    for r, key, word in RANGES:
+        for i, ch in enumerate(CHANNELS):
+            rows.append((f"LSB, {word} range, {ch} (nA, end points)", fig("model", f"lsb_{key}_na", index=i, count=2), fmt))
+    for i, ch in enumerate(CHANNELS):
+        rows.append((f"range ratio, {ch}", fig("dc", "range_ratio", index=i, count=2), fmt))
+    for unit, scale in (("nA", 1e3), ("LSB", 1.0)):
+        for r, key, word in RANGES:
+            for ch in CHANNELS:
+                name = f"i0_{key}_{ch.lower()}_{'ua' if unit == 'nA' else 'lsb'}"
+                rows.append((f"code-0 current, {word} range, {ch} ({unit})", fig("dc", name, scale=scale), fmt))
+    for what, name in (("DNL", "dnl_lsb"), ("INL", "inl_lsb")):
+        for r, key, word in RANGES:
+            for ch in CHANNELS:
+                rows.append((f"worst abs {what}, {word} range, {ch}, no mismatch (LSB)", by_chan("dnl", name, ch, r), fmt))
+    for i, ch in enumerate(CHANNELS):
+        rows.append((f"compliance, high range, 0.7 V to 0.35 V, {ch} (%)", fig("compliance", "err_pct", index=i, count=2), fmt))
+    rows += [
+        ("I_REF (uA)", fig("loopgain", "iref_ua"), fmt),
+        ("reference loop gain, peak", fig("loopgain", "lg_peak"), fmt),
+        ("full-scale change 1.08-1.32 V, low range, A (%)", fig("supply_sens", "fs_delta_pct", index=0, count=2), fmt),
+        ("full-scale change 1.08-1.32 V, high range, B (%)", fig("supply_sens", "fs_delta_pct", index=1, count=2), fmt),
+        ("I_REF change 1.08-1.32 V (%)", fig("supply_sens", "iref_delta_pct"), fmt),
+    ]
+    for i, ch in enumerate(CHANNELS):
+        rows.append((f"model agreement, worst of codes and ranges, {ch} (% of full scale)",
+                     fig("model", "err_pct_fs", index=i, count=2), fmt))
+    rows.append(("A - B with no mismatch, worst of codes and ranges (% of full scale, model bench)",
+                 fig("model", "ch_split_pct"), fmt))
+    for r, key, word in RANGES:
+        rows.append((f"A in the {word} range moved by B's warm wake, peak (% of A, model bench)",
+                     fig("model", "warm_moves_other_pct", index=r, count=2), fmt))
+    for r, key, word in RANGES:
+        for ch in CHANNELS:
+            rows.append((f"gm tracking at the corner's temperature, {word} range, {ch}",
+                         by_chan("gmr", "gmr_rel", ch, r, temp=True), fmt))
+    for r, key, word in RANGES:
+        for name, what in (("ratio_fast", "10 ns"), ("ratio_slow", "100 us")):
+            for ch in CHANNELS:
+                rows.append((f"start-up, {what} supply ramp, {word} range, {ch}: I(IOUT) over the steady value",
+                             by_chan("startup", name, ch, r), lambda v: f"{v:.4f}"))
+    return rows
 
 
 def per_corner_table(runs):
-    spec = [
-        # label, bench, figure, scale, params
-        ("full scale, low range (uA)", "dc", "ifs_lo_ua", 1, {}),
-        ("full scale, high range (uA)", "dc", "ifs_hi_ua", 1, {}),
-        ("LSB, low range (nA, end points)", "model", "lsb_lo_na", 1, {}),
-        ("LSB, high range (nA, end points)", "model", "lsb_hi_na", 1, {}),
-        ("range ratio", "dc", "range_ratio", 1, {}),
-        ("code-0 current, low range (nA)", "dc", "i0_lo_ua", 1e3, {}),
-        ("code-0 current, high range (nA)", "dc", "i0_hi_ua", 1e3, {}),
-        ("code-0 current, low range (LSB)", "dc", "i0_lo_lsb", 1, {}),
-        ("code-0 current, high range (LSB)", "dc", "i0_hi_lsb", 1, {}),
-        ("worst abs DNL, low range, no mismatch (LSB)", "dnl", "dnl_lsb", 1, {"range_hi": 0}),
-        ("worst abs DNL, high range, no mismatch (LSB)", "dnl", "dnl_lsb", 1, {"range_hi": 1}),
-        ("worst abs INL, low range, no mismatch (LSB)", "dnl", "inl_lsb", 1, {"range_hi": 0}),
-        ("worst abs INL, high range, no mismatch (LSB)", "dnl", "inl_lsb", 1, {"range_hi": 1}),
-        ("supply current, worst of codes 0/31 and ranges (uA)", "supply", "idd_ua", 1, {}),
-        ("power-down supply current, worst of codes 0/31 and ranges (nA)", "pd", "ipd_na", 1, {}),
-        ("compliance, high range, 0.7 V to 0.35 V (%)", "compliance", "err_pct", 1, {}),
-        ("I_REF (uA)", "loopgain", "iref_ua", 1, {}),
-        ("reference loop gain, peak", "loopgain", "lg_peak", 1, {}),
-        ("full-scale change 1.08-1.32 V, low range (%)", "supply_sens", "fs_delta_pct", 1, {"index": 0}),
-        ("full-scale change 1.08-1.32 V, high range (%)", "supply_sens", "fs_delta_pct", 1, {"index": 1}),
-        ("I_REF change 1.08-1.32 V (%)", "supply_sens", "iref_delta_pct", 1, {}),
-        ("model agreement, worst of codes and ranges (% of full scale)", "model", "err_pct_fs", 1, {}),
-    ]
-    head = ["figure"] + [f"{c} {k}" for c in CORNERS for k in ("schematic", "extracted")]
+    head = ["figure"] + [f"{c} {k}" for c in CORNERS for k in KINDS]
     rows = []
-    for label, bench, name, scale, extra in spec:
-        row = [label]
-        for c in CORNERS:
-            if name in ("idd_ua", "ipd_na"):
-                # printed once per code and range
-                for kind in ("schematic", "extracted"):
-                    hit = runs.find(kind, bench, c)
-                    v = hit[0]["figs"].get(name) if hit else None
-                    if v is not None and len(v) != 4:
-                        raise DataError(f"{kind} {bench} at {c}: {len(v)} values of {name}, not 4")
-                    row.append(fmt(max(v) if v else None))
-            else:
-                row += both(runs, bench, name, c, scale=scale, **extra)
-        rows.append(row)
-    # gm tracking and start-up carry the range
-    for r, key, word in RANGES:
-        row = [f"gm tracking at the corner's temperature, {word} range"]
-        for c in CORNERS:
-            row += both(runs, "gmr", "gmr_rel", c, range_hi=r, temp=CORNER_TEMP[c])
-        rows.append(row)
-    for r, key, word in RANGES:
-        for name, what in (("ratio_fast", "10 ns"), ("ratio_slow", "100 us")):
-            row = [f"start-up, {what} supply ramp, {word} range: I(IOUT) over the steady value"]
-            for c in CORNERS:
-                row += both(runs, "startup", name, c, form=lambda v: f"{v:.4f}", range_hi=r)
-            rows.append(row)
+    for label, get, form in per_corner_rows():
+        rows.append([label] + [form(get(runs, k, c)) for c in CORNERS for k in KINDS])
+    return table(head, rows)
+
+
+def supply_table(runs):
+    """Supply-pin current apart from the delivered outputs: both awake, one asleep, both asleep."""
+    head = ["corner", "netlist", "both at code 31, ranges A/B low/low, low/high, high/low, high/high (uA)",
+            "both at code 0 (uA)", "A at code 31 (high range), B asleep (uA)", "both asleep, code 0 / 31 (nA)"]
+    rows = []
+    for c in CORNERS:
+        for k in KINDS:
+            idd = runs.all(k, "supply", c, "idd_ua", 5)
+            named = [runs.need(k, "supply", c, f"idd_{n}_ua") for n in ("ll", "lh", "hl", "hh", "code0")]
+            if named != idd:
+                raise DataError(f"supply at {c} on the {k} core: idd_ua and its named copies differ")
+            ipd = runs.all(k, "pd", c, "ipd_na", 2)
+            rows.append([c, k, ", ".join(fmt(v) for v in idd[:4]), fmt(idd[4]),
+                         fmt(runs.need(k, "supply", c, "idd_one_asleep_ua")), pair(*ipd)])
     return table(head, rows)
 
 
 def wake_table(runs):
+    """Cold wake: both channels released together from both asleep, at the corner's temperature."""
     head = ["corner", "range", "netlist", "to 1% (us)", "output 10% (us)", "VBP within 10% (us)",
             "cascode line 99% (us)", "gate line 99% (us)", "overshoot (x final)"]
-    names = ("t_settle_us", "t_start_us", "t_ref_us", "t_vc_us", "t_gl_us", "overshoot")
+    names = ("t_settle_us", "t_start_us", "t_vc_us", "t_gl_us", "overshoot")
     rows = []
     for c in CORNERS:
         for r, _, word in RANGES:
-            for kind in ("schematic", "extracted"):
-                vals = [runs.need(kind, "wakeup", c, n, range_hi=r, temp=CORNER_TEMP[c]) for n in names]
-                rows.append([c, word, kind] + [fmt(v) for v in vals[:-1]] + [f"{vals[-1]:.3f}"])
+            for k in KINDS:
+                t = CORNER_TEMP[c]
+                v = {n: [chan(runs, k, "wakeup", c, n, ch, r, temp=t) for ch in CHANNELS] for n in names}
+                tref = runs.need(k, "wakeup", c, "t_ref_us", range_hi=r, temp=t)
+                rows.append([c, word, k, pair(*v["t_settle_us"]), pair(*v["t_start_us"]), fmt(tref),
+                             pair(*v["t_vc_us"]), pair(*v["t_gl_us"]),
+                             pair(*v["overshoot"], form=lambda x: f"{x:.3f}")])
     return table(head, rows)
 
 
@@ -220,68 +320,130 @@ def wake_temp_table(runs):
     rows = []
     for c in CORNERS:
         for r, _, word in RANGES:
-            rows.append([c, word] + [fmt(runs.need("extracted", "wakeup", c, "t_settle_us", range_hi=r, temp=t))
-                                     for t in TEMPS])
+            rows.append([c, word] + [pair(*[chan(runs, "extracted", "wakeup", c, "t_settle_us", ch, r, temp=t)
+                                            for ch in CHANNELS]) for t in TEMPS])
+    return table(head, rows)
+
+
+def warm_table(runs):
+    """Warm wake: B released while A runs at full scale in the other range."""
+    head = ["corner", "netlist", "B to 1%, low range (us)", "B to 1%, high range (us)",
+            "B overshoot, low / high (x final)", "A moved, B low / B high (% of A)"]
+    rows = []
+    for c in CORNERS:
+        for k in KINDS:
+            t = runs.all(k, "wake_warm", c, "t_warm_us", 2)
+            o = runs.all(k, "wake_warm", c, "b_overshoot", 2)
+            d = runs.all(k, "wake_warm", c, "a_dev_pct", 2)
+            rows.append([c, k, fmt(t[0]), fmt(t[1]), pair(*o, form=lambda x: f"{x:.3f}"), pair(*d)])
+    return table(head, rows)
+
+
+def xtalk_table(runs):
+    """One channel at full scale (range_hi) while the other wakes, changes range, steps and sleeps."""
+    head = ["corner", "running channel's range", "netlist", "peak deviation, A / B victim (%)",
+            "back within 1%, A / B (us)", "VBP moved (mV)", "running leg's drain moved (mV)",
+            "other leg's drain moved (mV)"]
+    rows = []
+    for c in CORNERS:
+        for r, _, word in RANGES:
+            for k in KINDS:
+                g = {n: runs.all(k, "xtalk", c, n, 2, range_hi=r)
+                     for n in ("xtalk_pct", "xtalk_settle_us", "vbp_dev_mv", "leg_run_dev_mv", "leg_other_dev_mv")}
+                rows.append([c, word, k, pair(*g["xtalk_pct"]), pair(*g["xtalk_settle_us"]),
+                             fmt(max(g["vbp_dev_mv"])), fmt(max(g["leg_run_dev_mv"])),
+                             fmt(max(g["leg_other_dev_mv"]))])
     return table(head, rows)
 
 
 def fs_spread_table(runs):
-    head = ["range", "least (uA)", "where", "greatest (uA)", "where", "tt, 27 C (uA)", "spread about tt, 27 C"]
+    head = ["range", "least (uA)", "where", "greatest (uA)", "where", "tt, 27 C (uA), A / B", "spread about tt, 27 C"]
     rows = []
     for r, _, word in RANGES:
-        pts = []
-        for c in CORNERS:
-            for t in TEMPS:
-                v = runs.need("extracted", "wakeup", c, "ifin_ua", range_hi=r, temp=t)
-                pts.append((v, f"{c}, {t} C"))
-        lo, hi = min(pts), max(pts)
-        typ = runs.need("extracted", "wakeup", "tt", "ifin_ua", range_hi=r, temp=27)
-        rows.append([word, fmt(lo[0], 4), lo[1], fmt(hi[0], 4), hi[1], fmt(typ, 4),
-                     f"{(lo[0] / typ - 1) * 100:+.0f}% / {(hi[0] / typ - 1) * 100:+.0f}%"])
+        pts = [(chan(runs, "extracted", "wakeup", c, "ifin_ua", ch, r, temp=t), f"{c}, {t} C, {ch}")
+               for c in CORNERS for t in TEMPS for ch in CHANNELS]
+        typ = [chan(runs, "extracted", "wakeup", "tt", "ifin_ua", ch, r, temp=27) for ch in CHANNELS]
+        lo, hi = least_greatest(pts)
+        ref = mean(typ)
+        rows.append([word, fmt(lo[0], 4), lo[1], fmt(hi[0], 4), hi[1], pair(*typ, form=lambda x: fmt(x, 4)),
+                     f"{(lo[0] / ref - 1) * 100:+.0f}% / {(hi[0] / ref - 1) * 100:+.0f}%"])
     return table(head, rows)
 
 
 def mismatch_table(runs):
-    head = ["corner", "range", "samples", "worst abs DNL (LSB)", "worst abs INL (LSB)",
+    head = ["corner", "range", "channel", "samples", "worst abs DNL (LSB)", "worst abs INL (LSB)",
             "full scale, mean (uA)", "full scale, sigma/mean", "I_REF, sigma/mean"]
     rows = []
     for c in CORNERS:
         for r, _, word in RANGES:
-            dnl = runs.samples("ci", "dnl", c, "dnl_lsb", range_hi=r)
-            inl = runs.samples("ci", "dnl", c, "inl_lsb", range_hi=r)
-            fs = runs.samples("ci", "dnl", c, "i31_ua", range_hi=r)
-            iref = runs.samples("ci", "dnl", c, "iref_ua", range_hi=r)
-            if not (len(dnl) == len(inl) == len(fs) == len(iref)) or len(fs) < 2:
-                raise DataError(f"dnl samples at {c}, range {r}: {len(dnl)} {len(inl)} {len(fs)} {len(iref)}")
-            rows.append([c, word, str(len(fs)), fmt(worst_abs(dnl)), fmt(worst_abs(inl)),
-                         fmt(sum(fs) / len(fs), 4), f"{sigma_over_mean(fs) * 100:.2f}%",
-                         f"{sigma_over_mean(iref) * 100:.2f}%"])
+            for ch in CHANNELS:
+                dnl = chan_samples(runs, "dnl", c, "dnl_lsb", ch, r)
+                inl = chan_samples(runs, "dnl", c, "inl_lsb", ch, r)
+                fs = chan_samples(runs, "dnl", c, "i31_ua", ch, r)
+                iref = runs.samples("ci", "dnl", c, "iref_ua", range_hi=r if ch == "A" else 1 - r)
+                rows.append([c, word, ch, str(len(fs)), fmt(worst_abs(dnl)), fmt(worst_abs(inl)),
+                             fmt(mean(fs), 4), f"{sigma_over_mean(fs) * 100:.2f}%",
+                             f"{sigma_over_mean(iref) * 100:.2f}%"])
     return table(head, rows)
+
+
+def match_table(runs):
+    """The CI run's match bench: both channels in one range, at full scale, typical corner."""
+    head = ["range", "samples", "sigma of (I_A - I_B)/mean", "mean of (I_A - I_B)/mean", "worst abs",
+            "I_A / I_B, mean (uA)", "A's gain over I_REF, sigma/mean", "B's gain over I_REF, sigma/mean",
+            "I_REF, sigma/mean"]
+    rows = []
+    for r, _, word in RANGES:
+        s = {n: runs.samples("ci", "match", "tt", n, range_hi=r)
+             for n in ("ch_match_pct", "gain_a", "gain_b", "ia_ua", "ib_ua", "iref_ua")}
+        d = s["ch_match_pct"]
+        rows.append([word, str(len(d)), f"{sigma(d):.2f}%", f"{mean(d):+.2f}%", f"{worst_abs(d):+.2f}%",
+                     pair(mean(s["ia_ua"]), mean(s["ib_ua"]), form=lambda x: fmt(x, 4)),
+                     f"{sigma_over_mean(s['gain_a']) * 100:.2f}%", f"{sigma_over_mean(s['gain_b']) * 100:.2f}%",
+                     f"{sigma_over_mean(s['iref_ua']) * 100:.2f}%"])
+    return table(head, rows)
+
+
+def cold_t1(k):
+    """The model's cold wake at code 31: time to 1% of final, us (its equation)."""
+    fin = k["off"] + 31 * k["lsb"]
+    start = k["ipd"] / fin
+    return (k["td_ns"] + k["tau_ns"] * math.log(100.0 * (1 - start))) * 1e-3
+
+
+def warm_t1(k):
+    """The model's warm wake at code 31 (from a sleeping channel's current, the offset): time to 1%, us."""
+    fin = k["off"] + 31 * k["lsb"]
+    return k["tauw_ns"] * math.log(100.0 * (1 - k["off"] / fin)) * 1e-3
 
 
 def model_table(runs, svh):
     consts = read_svh(svh)
     head = ["corner", "range", "LSB (nA)", "offset (nA)", "power-down (nA)", "dead time (ns)",
-            "time constant (ns)", "to 1%, model (us)", "to 1%, transistors (us)",
-            "agreement, worse range (% FS)"]
+            "time constant, cold (ns)", "time constant, warm (ns)", "cold wake to 1%, model / transistors (us)",
+            "warm wake to 1%, model / transistors (us)", "agreement, A / B, worse range (% FS)"]
     rows = []
     for c in CORNERS:
         if c not in consts:
             raise DataError(f"{svh} has no constants for {c}")
+        agree = runs.all("extracted", "model", c, "shipped_err_pct_fs", 2)
         for r, key, word in RANGES:
             k = consts[c][r]
-            t1 = (k["td_ns"] + k["tau_ns"] * math.log(100.0)) * 1e-3
             rows.append([c, word, fmt(k["lsb"] * 1e9, 4), fmt(k["off"] * 1e9), fmt(k["ipd"] * 1e9),
-                         fmt(k["td_ns"]), fmt(k["tau_ns"]), fmt(t1),
-                         fmt(runs.need("extracted", "model", c, f"t_wake_{key}_us")),
-                         fmt(runs.need("extracted", "model", c, "shipped_err_pct_fs"))])
+                         fmt(k["td_ns"]), fmt(k["tau_ns"]), fmt(k["tauw_ns"]),
+                         pair(cold_t1(k), runs.need("extracted", "model", c, f"t_wake_{key}_us")),
+                         pair(warm_t1(k), runs.need("extracted", "model", c, f"t_warm_{key}_us")),
+                         pair(*agree)])
     return table(head, rows)
 
 
 def read_svh(path):
     """Constants of model/viobiasdac_corners.svh: {corner: [range0 dict, range1 dict]}."""
-    with open(path) as f:
-        text = f.read()
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as e:
+        raise DataError(f"{path}: {e.strerror}")
     out = {}
     for m in re.finditer(r'"(\w+)": begin(.*?)\n\s*end', text, re.S):
         vals = [{}, {}]
@@ -309,6 +471,21 @@ def area_table(ci_root):
     return area
 
 
+def instances(text, top="viobiasdac_taps"):
+    """How many times each subcircuit is instanced in the top level's subcircuit."""
+    m = re.search(rf"^\.subckt {top}\b.*?^\.ends\b", text, re.S | re.M | re.I)
+    if not m:
+        raise DataError(f"no subcircuit {top}")
+    # join continuation lines, drop comments
+    body = re.sub(r"\n\+", " ", m.group(0))
+    count = {}
+    for ln in body.splitlines()[1:]:
+        f = ln.split()
+        if f and f[0][:1].lower() == "x" and "=" not in f[-1]:
+            count[f[-1]] = count.get(f[-1], 0) + 1
+    return count
+
+
 def device_area(paths):
     """Gate area (W x L, W over all fingers) and resistor area (w x l) of the blocks, um^2."""
     gate = res = 0.0
@@ -330,15 +507,70 @@ def device_area(paths):
     return gate, res
 
 
+def area_rows(core_area):
+    with open(os.path.join(ROOT, "spice", "viobiasdac.sp")) as f:
+        count = instances(f.read())
+    n_core = count.get("dac_core", 0)
+    if n_core < 1:
+        raise DataError("spice/viobiasdac.sp instances no dac_core")
+    gate = res = 0.0
+    for b in UNDRAWN:
+        n = count.get(b, 0)
+        if n < 1:
+            raise DataError(f"spice/viobiasdac.sp instances no {b}")
+        g, r = device_area([os.path.join(ROOT, "spice", b + ".sp")])
+        gate += n * g
+        res += n * r
+    undrawn = ", ".join(f"{b}{' x ' + str(count[b]) if count[b] > 1 else ''}" for b in UNDRAWN)
+    return table(["part", "area (um²)", "source"], [
+        [f"dac_core, drawn (bounding box), x {n_core}", f"{fmt(core_area, 4)} each, {fmt(n_core * core_area, 4)} in all",
+         "lvs figure dac_core.area_um2, CI run"],
+        [f"{undrawn}: not drawn", f"{gate:.0f} gate + {res:.0f} resistor",
+         "sum of W x L of their devices in spice/, times their instances (a lower bound, no layout)"]])
+
+
 # ---- plots ----
 
 def model_wake(k, t_us):
-    """The model's wake-up at code 31 over its final value, t_us after PD falls (its equation)."""
+    """The model's cold wake-up at code 31 over its final value, t_us after PD falls (its equation)."""
     fin = k["off"] + 31 * k["lsb"]
     x = t_us * 1e3 - k["td_ns"]
     if x <= 0:
         return k["ipd"] / fin
     return 1 - (1 - k["ipd"] / fin) * math.exp(-x / k["tau_ns"])
+
+
+def model_warm(k, t_us):
+    """The model's warm wake at code 31 over its final value: from the offset, no dead time."""
+    fin = k["off"] + 31 * k["lsb"]
+    if t_us <= 0:
+        return k["off"] / fin
+    return 1 - (1 - k["off"] / fin) * math.exp(-t_us * 1e3 / k["tauw_ns"])
+
+
+# the model bench's deck: PD_A falls at 1 us, PD_B at 5 us (model/bench.py)
+WAKES = (("cold", "i(v.xa.vim)", "v(pdas)", 0.9e-6, (4.5e-6, 4.95e-6)),
+         ("warm", "i(v.xb.vim)", "v(pdbs)", 4.9e-6, (8.5e-6, 9e-6)))
+
+
+def wake_curve(folder, which):
+    """A's cold wake or B's warm wake from a model bench run: (us after the PD edge, over final)."""
+    name, col, pd, after, final = next(w for w in WAKES if w[0] == which)
+    w = ms.read_wrdata(os.path.join(folder, "wake.txt"), [col, pd])
+    t = w["scale"]
+    vdd = max(w[pd])
+    tpd = ms.falling_edge(t, w[pd], 0.5 * vdd, after)
+    fin = ms.mean_over(t, w[col], *final)
+    if not fin > 0:
+        raise DataError(f"{folder}: {which} wake's final current is {fin:.3g} A")
+    return [(a - tpd) * 1e6 for a in t], [v / fin for v in w[col]]
+
+
+def model_codes(folder, col):
+    """Currents by code of one channel from a model bench run's code sweep."""
+    d = ms.read_wrdata(os.path.join(folder, "codes.txt"), [col, "v(d4s)", "v(d3s)", "v(d2s)", "v(d1s)", "v(d0s)"])
+    vdd = max(d["v(d4s)"])
+    return ms.codes_in_order([d[f"v(d{k}s)"] for k in (4, 3, 2, 1, 0)], d[col], vdd)
 
 
 def plots(runs, svh, outdir):
@@ -353,54 +585,48 @@ def plots(runs, svh, outdir):
     consts = read_svh(svh)
     colours = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
     process = {"tt": "tt, 1.2 V", "ss_cold": "ss, 1.08 V, wcs", "ff_hot": "ff, 1.32 V, bcs"}
+    model_dir = {c: runs.run("extracted", "model", c)["dir"] for c in CORNERS}
 
-    # wake-up
-    fig, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
-    for (r, _, word), ax in zip(RANGES, axes):
-        for c in CORNERS:
-            hit = runs.find("extracted", "model", c)
-            if not hit:
-                raise DataError(f"no model bench run at {c}")
-            w = ms.read_wrdata(os.path.join(hit[0]["dir"], f"range{r}", "wake.txt"), ["i(vim)", "v(pd)"])
-            t, i = w["scale"], w["i(vim)"]
-            vdd = max(w["v(pd)"])
-            tpd = ms.falling_edge(t, w["v(pd)"], 0.5 * vdd, 1.9e-6)
-            fin = ms.mean_over(t, i, 31.5e-6, 32e-6)
-            xs = [(a - tpd) * 1e6 for a in t]
-            ax.plot(xs, [v / fin for v in i], color=colours[c], label=f"{c} transistors")
-            model_t = [x * 0.01 for x in range(-20, 201)]
-            ax.plot(model_t, [model_wake(consts[c][r], x) for x in model_t], color=colours[c],
-                    linestyle="--", linewidth=1, label=f"{c} model")
-        ax.axhspan(0.99, 1.01, color="0.85")
-        ax.set_xlim(-0.2, 2.0)
-        ax.set_title(f"{word} range, code 31")
+    # wake-up: A's cold wake in range r is run r's; B's warm wake in range r is run 1 - r's
+    fig, axes = plt.subplots(2, 2, figsize=(8, 5.6), sharey=True)
+    for row, (which, ch, curve, span) in enumerate((("cold", "A", model_wake, 2.0), ("warm", "B", model_warm, 1.0))):
+        for (r, _, word), ax in zip(RANGES, axes[row]):
+            for c in CORNERS:
+                run = r if ch == "A" else 1 - r
+                xs, ys = wake_curve(os.path.join(model_dir[c], f"range{run}"), which)
+                ax.plot(xs, ys, color=colours[c], label=f"{c} transistors")
+                mt = [x * span / 200 for x in range(-20, 201)]
+                ax.plot(mt, [curve(consts[c][r], x) for x in mt], color=colours[c], linestyle="--",
+                        linewidth=1, label=f"{c} model")
+            ax.axhspan(0.99, 1.01, color="0.85")
+            ax.set_xlim(-0.1 * span, span)
+            ax.set_title(f"{ch}, {which} wake, {word} range, code 31", fontsize=9)
+            ax.grid(alpha=0.3)
+        axes[row][0].set_ylabel("I(IOUT) / final")
+    for ax in axes[1]:
         ax.set_xlabel("time after PD falls (us)")
-        ax.grid(alpha=0.3)
-    axes[0].set_ylabel("I(IOUT) / final")
-    axes[1].legend(fontsize=7)
+    axes[0][1].legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(os.path.join(outdir, "datasheet_wakeup.png"), dpi=90)
     plt.close(fig)
 
-    # DNL and INL
+    # DNL and INL: A in range r is run r's, B in range r is run 1 - r's
     fig, axes = plt.subplots(2, 2, figsize=(8, 5), sharex=True)
     for (r, _, word), col in zip(RANGES, (0, 1)):
         for c in CORNERS:
-            hit = runs.find("extracted", "model", c)
-            d = ms.read_wrdata(os.path.join(hit[0]["dir"], f"range{r}", "codes.txt"),
-                               ["i(vim)", "v(d4s)", "v(d3s)", "v(d2s)", "v(d1s)", "v(d0s)"])
-            vdd = max(d["v(d4s)"])
-            cur = ms.codes_in_order([d[f"v(d{k}s)"] for k in (4, 3, 2, 1, 0)], d["i(vim)"], vdd)
-            dnl, inl = ms.dnl_inl(cur)
-            axes[0][col].plot(range(1, 32), dnl, marker=".", color=colours[c], label=c)
-            axes[1][col].plot(range(32), inl, marker=".", color=colours[c], label=c)
-        axes[0][col].set_title(f"{word} range, no mismatch")
+            for ch, style in (("A", "-"), ("B", ":")):
+                run = r if ch == "A" else 1 - r
+                cur = model_codes(os.path.join(model_dir[c], f"range{run}"), f"i(v.x{ch.lower()}.vim)")
+                dnl, inl = ms.dnl_inl(cur)
+                axes[0][col].plot(range(1, 32), dnl, linestyle=style, marker=".", color=colours[c], label=f"{c} {ch}")
+                axes[1][col].plot(range(32), inl, linestyle=style, marker=".", color=colours[c], label=f"{c} {ch}")
+        axes[0][col].set_title(f"{word} range, no mismatch", fontsize=9)
         axes[1][col].set_xlabel("code")
         for ax in (axes[0][col], axes[1][col]):
             ax.grid(alpha=0.3)
     axes[0][0].set_ylabel("DNL (LSB)")
     axes[1][0].set_ylabel("INL (LSB)")
-    axes[0][1].legend(fontsize=7)
+    axes[0][1].legend(fontsize=6, ncol=2)
     fig.tight_layout()
     fig.savefig(os.path.join(outdir, "datasheet_dnl_inl.png"), dpi=90)
     plt.close(fig)
@@ -409,13 +635,14 @@ def plots(runs, svh, outdir):
     fig, axes = plt.subplots(1, 2, figsize=(8, 3.2))
     for (r, _, word), ax in zip(RANGES, axes):
         for c in CORNERS:
-            ys = [runs.need("extracted", "wakeup", c, "ifin_ua", range_hi=r, temp=t) for t in TEMPS]
-            ax.plot(TEMPS, ys, marker="o", color=colours[c], label=process[c])
-        ax.set_title(f"{word} range, code 31")
+            for ch, style in (("A", "-"), ("B", ":")):
+                ys = [chan(runs, "extracted", "wakeup", c, "ifin_ua", ch, r, temp=t) for t in TEMPS]
+                ax.plot(TEMPS, ys, marker="o", linestyle=style, color=colours[c], label=f"{process[c]}, {ch}")
+        ax.set_title(f"{word} range, code 31", fontsize=9)
         ax.set_xlabel("temperature (C)")
         ax.set_ylabel("full scale (uA)")
         ax.grid(alpha=0.3)
-    axes[0].legend(fontsize=7)
+    axes[0].legend(fontsize=6)
     fig.tight_layout()
     fig.savefig(os.path.join(outdir, "datasheet_fs_temp.png"), dpi=90)
     plt.close(fig)
@@ -469,21 +696,19 @@ def main():
         ci_from = clone_origin(args.ci)
         with open(args.doc) as f:
             doc = f.read()
-        area = area_table(args.ci)
-        blocks = [os.path.join(ROOT, "spice", b + ".sp") for b in ("bmref", "startup", "biasgen", "steer", "pdpark")]
-        gate, res = device_area(blocks)
         parts = {
             "sources": f"- characterisation: `make characterise` at {char_from}\n- CI run: {ci_from}",
             "per_corner": per_corner_table(runs),
+            "supply": supply_table(runs),
             "wakeup": wake_table(runs),
             "wakeup_temp": wake_temp_table(runs),
+            "wake_warm": warm_table(runs),
+            "xtalk": xtalk_table(runs),
             "fs_spread": fs_spread_table(runs),
             "mismatch": mismatch_table(runs),
+            "match": match_table(runs),
             "model": model_table(runs, args.svh),
-            "area": table(["part", "area (um²)", "source"], [
-                ["dac_core, drawn (bounding box)", fmt(area, 4), "lvs figure dac_core.area_um2, CI run"],
-                ["bmref, startup, biasgen, steer, pdpark: not drawn",
-                 f"{gate:.0f} gate + {res:.0f} resistor", "sum of W x L of their devices in spice/ (a lower bound, no layout)"]]),
+            "area": area_rows(area_table(args.ci)),
         }
         for name, text in parts.items():
             doc = fill(doc, name, text)

@@ -11,28 +11,91 @@ import datasheet as ds  # noqa: E402
 CASES = os.path.join(ROOT, "tests", "cases")
 
 
+@pytest.fixture
+def runs():
+    return ds.Runs(ds.load_runs(os.path.join(CASES, "datasheet_runs"), "extracted")
+                   + ds.load_runs(os.path.join(CASES, "datasheet_runs"), "ci"))
+
+
 def test_parse_point():
     assert ds.parse_point("tt") == ("tt", {}, None)
-    assert ds.parse_point("ss_cold_range_hi_1_temp_-40") == ("ss_cold", {"range_hi": 1.0, "temp": -40.0}, None)
-    assert ds.parse_point("ff_hot_range_hi_0_sample_30") == ("ff_hot", {"range_hi": 0.0}, 30)
+    assert ds.parse_point("ss_cold_range_hi_1_temp_-40") == ("ss_cold", {"range_hi": 1, "temp": -40}, None)
+    assert ds.parse_point("ff_hot_range_hi_0_sample_30") == ("ff_hot", {"range_hi": 0}, 30)
+    assert ds.parse_point("tt_agg_hi_1.0_range_hi_0") == ("tt", {"agg_hi": 1, "range_hi": 0}, None)
 
 
-@pytest.mark.parametrize("name", ["nokit_range_hi_0", "tt_range_hi_x", "tt_extra_1"])
+@pytest.mark.parametrize("name", ["nokit_range_hi_0", "tt_range_hi_x", "tt_extra_1x", "tt_range_hi_0_sample_1.5",
+                                  "tt_range_hi", "tt_range_hi__1"])
 def test_parse_point_garbled(name):
     with pytest.raises(ds.DataError):
         ds.parse_point(name)
 
 
-def test_load_runs_reads_figures_not_measures():
-    runs = ds.Runs(ds.load_runs(os.path.join(CASES, "datasheet_runs"), "extracted"))
-    assert runs.one("extracted", "wakeup", "tt", "t_settle_us", range_hi=1, temp=-40) == pytest.approx(0.46045780238)
+def test_load_runs_reads_figures_not_measures(runs):
+    assert runs.need("extracted", "wakeup", "tt", "t_settle_us", count=2, range_hi=1, temp=-40) == pytest.approx(0.46045780238)
+    assert runs.need("extracted", "wakeup", "tt", "t_settle_us", index=1, count=2, range_hi=1, temp=-40) == 0.47
+    # a measure's own line ("ifin = ... from= ... to= ...") is not a figure
     assert runs.one("extracted", "wakeup", "tt", "ifin", range_hi=1, temp=-40) is None
     assert runs.one("extracted", "wakeup", "tt", "t_settle_us", range_hi=0, temp=-40) is None
-    assert runs.samples("extracted", "dnl", "ss_cold", "i31_ua", range_hi=0) == [9.4]
-    assert runs.one("extracted", "dnl", "ss_cold", "i31_ua", index=1, sample=7, range_hi=0) == 9.5
+
+
+def test_need_counts_the_prints(runs):
+    # printed twice: asking for one print, or three, is an error
+    with pytest.raises(ds.DataError):
+        runs.need("extracted", "wakeup", "tt", "t_settle_us", range_hi=1, temp=-40)
+    with pytest.raises(ds.DataError):
+        runs.need("extracted", "wakeup", "tt", "t_settle_us", count=3, range_hi=1, temp=-40)
+    # a missing figure and a missing run
+    with pytest.raises(ds.DataError):
+        runs.need("extracted", "wakeup", "tt", "t_vc_us", count=2, range_hi=1, temp=-40)
+    with pytest.raises(ds.DataError):
+        runs.need("extracted", "wakeup", "tt", "t_settle_us", count=2, range_hi=0, temp=-40)
+    assert runs.need("extracted", "wakeup", "tt", "t_ref_us", range_hi=1, temp=-40) == 0.015
+
+
+def test_chan_takes_each_channel_from_the_run_that_put_it_in_the_range(runs):
+    # A in range r: run range_hi = r, first print; B in range r: run range_hi = 1 - r, second print
+    assert ds.chan(runs, "extracted", "gmr", "tt", "gmr_rel", "A", 0, temp=27) == 1.001
+    assert ds.chan(runs, "extracted", "gmr", "tt", "gmr_rel", "B", 0, temp=27) == 1.003
+    assert ds.chan(runs, "extracted", "gmr", "tt", "gmr_rel", "A", 1, temp=27) == 1.002
+    assert ds.chan(runs, "extracted", "gmr", "tt", "gmr_rel", "B", 1, temp=27) == 1.004
+
+
+def test_samples_in_sample_order_per_channel(runs):
+    assert runs.samples("ci", "dnl", "ss_cold", "i31_ua", index=0, count=2, range_hi=0) == [9.4, 9.6]
+    assert ds.chan_samples(runs, "dnl", "ss_cold", "i31_ua", "A", 0) == [9.4, 9.6]
+    assert ds.chan_samples(runs, "dnl", "ss_cold", "i31_ua", "B", 1) == [75.0, 76.0]
+    assert ds.chan_samples(runs, "dnl", "ss_cold", "dnl_lsb", "B", 0) == [0.31]
+    assert runs.samples("ci", "dnl", "ss_cold", "iref_ua", range_hi=0) == [0.6, 0.62]
+    # sample 10 comes after sample 2
+    assert runs.samples("ci", "match", "tt", "ch_match_pct", range_hi=0) == [1.0, -1.0, 3.0]
+    with pytest.raises(ds.DataError):
+        runs.samples("ci", "dnl", "ff_hot", "i31_ua", range_hi=0)
+
+
+def test_samples_garbled_or_missing_fail():
+    g = ds.Runs(ds.load_runs(os.path.join(CASES, "datasheet_garbled"), "ci"))
+    # sample 2's "1.2x" is no figure, so sample 2 lacks it
+    with pytest.raises(ds.DataError):
+        g.samples("ci", "match", "tt", "ch_match_pct", range_hi=0)
+    # sample 2 prints gain_a twice
+    with pytest.raises(ds.DataError):
+        g.samples("ci", "match", "tt", "gain_a", range_hi=0)
+    with pytest.raises(ds.DataError):
+        ds.match_table(g)
+
+
+def test_match_table_known_answer(runs):
+    t = ds.match_table(runs).splitlines()
+    low = [c.strip() for c in t[2].strip("|").split("|")]
+    # ch_match_pct 1, -1, 3: mean 1, sigma 2; gain_a 1.01, 0.99, 1.03; gain_b 0.99, 1.01, 0.97; I_REF 8.0, 7.9, 8.1
+    assert low == ["low", "3", "2.00%", "+1.00%", "+3.00%", "15.5 / 15.4", "1.98%", "2.02%", "1.25%"]
+    high = [c.strip() for c in t[3].strip("|").split("|")]
+    assert high[:5] == ["high", "2", "0.71%", "+0.00%", "+0.50%"]
 
 
 def test_sigma_over_mean_known_answer():
+    assert ds.sigma([1.0, 2.0, 3.0]) == pytest.approx(1.0)
     assert ds.sigma_over_mean([1.0, 2.0, 3.0]) == pytest.approx(0.5)
     assert ds.sigma_over_mean([10.0, 10.2, 9.8, 10.0]) == pytest.approx(0.016330, rel=1e-4)
 
@@ -48,17 +111,32 @@ def test_worst_abs_both_orders(values, worst):
     assert ds.worst_abs(values) == worst
 
 
+@pytest.mark.parametrize("points", [[(9.4, "ss_cold A"), (26.9, "ff_hot B"), (15.4, "tt A")],
+                                    [(15.4, "tt A"), (26.9, "ff_hot B"), (9.4, "ss_cold A")]])
+def test_least_greatest_both_orders(points):
+    assert ds.least_greatest(points) == ((9.4, "ss_cold A"), (26.9, "ff_hot B"))
+
+
+def test_fmt_refuses_a_missing_figure():
+    with pytest.raises(ds.DataError):
+        ds.fmt(None)
+    assert ds.pair(1.0, 2.5) == "1 / 2.5"
+
+
 def test_read_svh_incomplete(tmp_path):
     p = tmp_path / "c.svh"
     p.write_text('      "tt": begin\n        lsb[0] = 1e-7; off[0] = 0;\n      end\n')
     with pytest.raises(ds.DataError):
         ds.read_svh(str(p))
+    with pytest.raises(ds.DataError):
+        ds.read_svh(str(tmp_path / "none.svh"))
 
 
 def test_read_svh_committed():
     c = ds.read_svh(os.path.join(ROOT, "model", "viobiasdac_corners.svh"))
     assert set(c) == {"tt", "ss_cold", "ff_hot"}
     assert c["tt"][1]["lsb"] > 4 * c["tt"][0]["lsb"]
+    assert c["tt"][0]["tauw_ns"] > 0
 
 
 def test_fill_needs_its_markers():
@@ -68,8 +146,42 @@ def test_fill_needs_its_markers():
         ds.fill(doc, "y", "new")
 
 
+def test_datasheet_has_every_generated_place():
+    with open(os.path.join(ROOT, "docs", "datasheet.md")) as f:
+        doc = f.read()
+    for name in ("sources", "per_corner", "supply", "wakeup", "wakeup_temp", "wake_warm", "xtalk", "fs_spread",
+                 "mismatch", "match", "model", "area"):
+        ds.fill(doc, name, "x")
+
+
 def test_model_wake_curve():
     k = {"off": 0.0, "lsb": 1e-6, "ipd": 0.0, "td_ns": 50.0, "tau_ns": 100.0}
     assert ds.model_wake(k, 0.04) == 0.0
     assert ds.model_wake(k, 0.15) == pytest.approx(1 - math.exp(-1.0))
     assert ds.model_wake(k, 0.05 + 0.1 * math.log(100)) == pytest.approx(0.99)
+    assert ds.cold_t1(k) == pytest.approx(0.05 + 0.1 * math.log(100))
+
+
+def test_model_warm_curve():
+    # from the offset, a quarter of final, no dead time
+    k = {"off": 31e-6 / 3, "lsb": 1e-6, "ipd": 0.0, "tauw_ns": 40.0}
+    assert ds.model_warm(k, 0.0) == pytest.approx(0.25)
+    assert ds.model_warm(k, 0.04) == pytest.approx(1 - 0.75 * math.exp(-1.0))
+    t1 = ds.warm_t1(k)
+    assert t1 == pytest.approx(0.04 * math.log(75))
+    assert ds.model_warm(k, t1) == pytest.approx(0.99)
+
+
+def test_instances():
+    text = (".subckt other a b\nx1 a b steer\n.ends other\n"
+            ".subckt viobiasdac_taps VDD VSS\n* channel A\nxsta VDD VSS n1\n+ n2 steer\nxref VDD VSS bmref\n"
+            "xstb VDD VSS n3 n4 steer\nxr a b bn rppd w=1u l=2u\n.ends viobiasdac_taps\n")
+    assert ds.instances(text) == {"steer": 2, "bmref": 1}
+    with pytest.raises(ds.DataError):
+        ds.instances(".subckt viobiasdac a b\n.ends\n")
+
+
+def test_instances_of_the_top_level():
+    with open(os.path.join(ROOT, "spice", "viobiasdac.sp")) as f:
+        count = ds.instances(f.read())
+    assert count["dac_core"] == 2 and count["steer"] == 2 and count["bmref"] == 1

@@ -15,42 +15,50 @@ and the area.
 ## Block diagram
 
 ```
-          PD ──▶ pdpark: PD buffer (PDB); parks VBP at VDD, VBN VCAS GL GH VCL VCH at VSS
-                    │ PDB
- ┌─────────┐ VBN ┌──▼───────────┐ VBP ┌─────────────┐  IM   ┌──────────────┐ GL GH, GL4..0 GH4..0 ┌────────────────┐
- │ startup │◀────┤ bmref        ├────▶│ biasgen     ├──────▶│ steer        ├─────────────────────▶│ dac_core       │
- │ sensor, ├────▶│ MN1, MN2=4x, │     │ IM 8 uA,    │ VCAS  │ D4..D0 RANGE │      VCL VCH         │ low array 31u  ├──▶ IOUT
- │ injector│ inj │ R, MP1, MP2  │     │ IC 6 uA,    ├──────▶│ PD           ├─────────────────────▶│ high array 31u │
- └─────────┘     └──────────────┘     │ VCAS stack  │       └──────────────┘                      │ two masters    │
-                                      └─────────────┘                                             └────────────────┘
+ PD_A, PD_B ──▶ pdpark: PD_REF = PD_A AND PD_B; parks VBP at VDD and VBN at VSS while PD_REF = 1
+                    │ PD_REF
+ ┌─────────┐ VBN ┌──▼───────────┐ VBP ┌──────────────┐ IM_A ┌──────────────────┐ GL GH GL4..0 GH4..0 ┌──────────────┐
+ │ startup │◀────┤ bmref        ├────▶│ biasgen      ├─────▶│ steer A          ├───────────────────▶│ dac_core A   ├──▶ IOUT_A
+ │ sensor, ├────▶│ MN1, MN2=4x, │     │ two cascoded │      │ D4_A..D0_A       │      VCL VCH       │ 2 x 31 cells │
+ │ injector│ inj │ R, MP1, MP2  │     │ PMOS legs,   │      │ RANGE_A PD_A R_C │                    │ two masters  │
+ └─────────┘     └──────────────┘     │ 8 I_REF each │ IM_B ┌──────────────────┐                    ┌──────────────┐
+                                      │ (IM_A, IM_B) ├─────▶│ steer B          ├───────────────────▶│ dac_core B   ├──▶ IOUT_B
+                                      └──────────────┘      │ D4_B..D0_B       │                    │ 2 x 31 cells │
+                                                            │ RANGE_B PD_B R_C │                    │ two masters  │
+                                                            └──────────────────┘                    └──────────────┘
 ```
 
 - bmref (spice/bmref.sp): delta-Vov beta multiplier, MN2 = 4 x MN1 with a 10-segment rppd
-  resistor (148.7 kOhm at tt) in its source; I_REF = 0.99 uA at tt (both from the gmr bench of
-  the CI run, see Results) and, in the square law, gm(MN1) = 1/R, so the currents follow constant
-  gm (gm_tracking 0.94-1.10 over all corners and temperatures, same run).
+  resistor R in its source and a series switch on MN2's drain for power-down; in the square law
+  gm(MN1) = 1/R, so the currents follow constant gm. One reference serves both channels and runs
+  while either is awake.
 - startup (spice/startup.sp): a sensor (a weak pull-up against a replica NMOS on VBN, then logic
   gain, so its output swings to the rails) holds an injector on while VBN is below its trip. The
-  injector pulls VBP down through MP1's diode, so the biasgen legs turn on at once, and a kick of
-  about the same current lifts VBN; its peak is 18-33 x I_REF at tt, ss_cold and ff_hot (startup
-  bench, CI run) and 12-54 x at the crossings (docs/crossings.md). Once VBN passes the trip both
-  sit with their gates at a rail (under 4.4e-4 x I_REF at the end, CI run); nothing conducts in
-  power-down.
-- biasgen (spice/biasgen.sp): PMOS legs from VBP: IM (8 I_REF) for the selected master, IC
-  (6 I_REF) into a two-diode stack that makes the low-voltage cascode bias VCAS.
-- steer (spice/steer.sp, typed out by spice/gen_steer.py): input logic; IM onto GL or GH, VCAS onto
-  VCL or VCH (the unselected pair parked); each bit's source-gate line joined to its master's gate
-  line through a transmission gate, or parked.
-- pdpark (spice/pdpark.sp): the power-down buffer and the parks.
-- dac_core (spice/dac_core.sp, typed out by spice/gen_dac_core.py; drawn by layout/dac_core.py):
-  two binary-weighted arrays of 31 wide-swing cascode cells each, of equal gate area (low unit
-  1.12/9 um, high unit 3.18/3.18 um, 10.1 um² each), with masters of 16 low units and 2 high
-  units; the masters' cascodes are wider (0.6 um for 0.5 um low, 4.8 um for 4 um high), since they
-  work in triode. Every cell is its own instance.
-- viobiasdac (spice/viobiasdac.sp): the top level.
+  injector pulls VBP down through MP1's diode, so the legs turn on at once, and a kick of about
+  the same current lifts VBN. Once VBN passes the trip both sit with their gates at a rail;
+  nothing conducts in power-down.
+- biasgen (spice/biasgen.sp): one PMOS leg per channel from VBP, IM_A and IM_B (8 I_REF each),
+  each with its own cascode so that a range change on one channel does not kick VBP through its
+  leg's drain. Both legs flow whenever the reference runs, so a channel that sleeps or wakes
+  switches no leg; each leg's drain is parked while the reference sleeps.
+- steer (spice/steer.sp, typed out by spice/gen_steer.py), one per channel: input logic; IM into
+  the low or the high master (RANGE), the other master parked; each bit's source-gate line joined
+  to its master's gate line through a transmission gate, or parked. Each master makes its own
+  cascode bias: IM enters the master's cascode line VC and reaches its gate line G through a kit
+  rppd resistor R_C, so VC = G + IM x R_C and the cascode line is charged first. PD of a channel
+  parks its bit lines only: its master keeps its current while the reference runs, so its wake
+  is a code step (a warm wake).
+- pdpark (spice/pdpark.sp): PD_REF = PD_A AND PD_B and its complement; the parks of VBP and VBN.
+- dac_core (spice/dac_core.sp, typed out by spice/gen_dac_core.py; drawn by layout/dac_core.py),
+  one per channel: two binary-weighted arrays of 31 wide-swing cascode cells each, of equal gate
+  area (low unit 1.12/9 um, high unit 3.18/3.18 um, 10.1 um² each), with masters of 16 low units
+  and 2 high units; the masters' cascodes are wider (0.6 um for 0.5 um low, 4.8 um for 4 um high),
+  since they work in triode. Every cell is its own instance.
+- viobiasdac (spice/viobiasdac.sp): the top level; viobiasdac_taps is the same wiring with VBP,
+  MP2's gate and each leg's drain brought out, for the benches that break the loop or meter IM.
 
 The sizes and leg currents (in units of I_REF) in the diagram and the list are the design's own;
-no figure there is measured unless it names its run.
+no figure there is measured.
 
 ## Layout of dac_core
 
@@ -146,53 +154,71 @@ on the way, in docs/failures.md; the crossings run in docs/crossings.md.
 
 ## Pins
 
-`.subckt viobiasdac VDD VSS IOUT D4 D3 D2 D1 D0 RANGE PD`
+`.subckt viobiasdac VDD VSS IOUT_A D4_A D3_A D2_A D1_A D0_A RANGE_A PD_A IOUT_B D4_B D3_B D2_B D1_B D0_B RANGE_B PD_B`
 
 | pin | kind | meaning |
 |---|---|---|
 | VDD, VSS | supply | 1.08-1.32 V; VSS is the substrate |
-| IOUT | analog out | sinks code x LSB from the load (a diode-connected PMOS); 0.96% change from 0.7 V down to 0.35 V in the high range at ss_cold (compliance row of the CI run; limit 2%) |
-| D4..D0 | static CMOS in | code, D4 the MSB |
-| RANGE | static CMOS in | 0: LSB 0.5 uA (full scale 15.5 uA); 1: LSB 4 uA (124 uA) |
-| PD | static CMOS in | 1: power-down, every gate line parked at a rail, IOUT open; 0: on |
+| IOUT_A, IOUT_B | analog out | each sinks its channel's code x LSB from its own load (a diode-connected PMOS); compliance 0.35 V in the high range at ss_cold |
+| D4_x..D0_x | static CMOS in | channel x's code, D4 the MSB |
+| RANGE_x | static CMOS in | 0: LSB 0.5 uA (full scale 15.5 uA); 1: LSB 4 uA (124 uA) |
+| PD_x | static CMOS in | 1: channel x asleep, its code forced to 0 and its bit lines parked, IOUT_x open; 0: on. Both 1: the reference stops and every gate line is parked at a rail |
 
-Inputs out of range. PD must be driven to a rail: a floating or mid-rail PD leaves the parks and
-the power-down switch half on, so the lines are undefined. With PD = 1, every line is parked
-whatever D4..D0 and RANGE do, even floating or mid-rail, because each steering gate is a NOR with
-PD (its output is 0 with PD = 1) and the parks take their gate from PD alone; only the input
-inverters of a mid-rail pin draw current. A hand run on the first circuit, before the present start-up (a
-throwaway deck, not a bench of the project; schematic) with PD = 1 and D4..D0 and RANGE at half the supply found every gate and
-cascode line within 2 uV of VSS and VBP at VDD, with 16.9 uA at tt and 38 uA at ff_hot drawn by
-those inverters (against under 1 nA and 33 nA with rail inputs). With PD = 0 a mid-rail code or
-range pin is outside the IP's use and was not simulated: drive every pin to a rail.
+The reference runs while either PD is 0. A channel asleep beside a running one keeps its leg
+flowing into its master, so its supply current stays and its wake is a code step (a warm wake);
+a wake with both asleep before it starts the reference (a cold wake).
+
+Inputs out of range. Each PD must be driven to a rail: a floating or mid-rail PD leaves the parks
+and the power-down switch half on, so the lines are undefined. With PD_x = 1, channel x's bit
+lines are parked whatever its D4..D0 and RANGE do, even floating or mid-rail, because each
+steering gate is a NOR with PD_x (its output is 0 with PD_x = 1); only the input inverters of a
+mid-rail pin draw current. A hand run on version 1's first circuit (a throwaway deck, not a bench
+of the project; schematic) with PD = 1 and D4..D0 and RANGE at half the supply found every gate
+and cascode line within 2 uV of VSS and VBP at VDD, with 16.9 uA at tt and 38 uA at ff_hot drawn
+by those inverters (against under 1 nA and 33 nA with rail inputs); the two-channel circuit has
+not been run so. With PD_x = 0 a mid-rail code or range pin is outside the IP's use and was not
+simulated: drive every pin to a rail.
 
 ## Real-number model
 
-model/viobiasdac.sv is the IP for chip simulations: the subcircuit's signal pins, D4..D0, RANGE and
-PD as logic and IOUT as a real in amperes (the current it sinks); it has no supply pins. Compile it with its constants file beside it and choose the corner:
+model/viobiasdac.sv is the IP for chip simulations: the subcircuit's signal pins as logic and
+IOUT_A, IOUT_B as reals in amperes (the currents they sink); it has no supply pins. Compile it
+with its constants file beside it and choose the corner:
 
     iverilog -g2012 -I viobiasdac/model viobiasdac/model/viobiasdac.sv chip_tb.sv
 
-    viobiasdac #(.CORNER("ss_cold")) u_bias (.D4(c[4]), .D3(c[3]), .D2(c[2]), .D1(c[1]), .D0(c[0]),
-                                             .RANGE(rng), .PD(pd), .IOUT(i_bias));
+    viobiasdac #(.CORNER("ss_cold")) u_bias (
+      .IOUT_A(i_a), .D4_A(ca[4]), .D3_A(ca[3]), .D2_A(ca[2]), .D1_A(ca[1]), .D0_A(ca[0]), .RANGE_A(ra), .PD_A(pa),
+      .IOUT_B(i_b), .D4_B(cb[4]), .D3_B(cb[3]), .D2_B(cb[2]), .D1_B(cb[1]), .D0_B(cb[0]), .RANGE_B(rb), .PD_B(pb));
 
-- Awake and settled: IOUT = offset(RANGE) + code x LSB(RANGE). PD = 1: the power-down current at
-  once. PD falling: the power-down current for a dead time, then an exponential with the range's
-  time constant; a code or range change: the same exponential, no dead time.
+- Both channels share one reference state (running while either PD is 0) and one set of
+  constants per corner and range: LSB, offset, power-down current, and the cold and warm wakes'
+  timing.
+- Awake and settled: IOUT_x = offset(RANGE_x) + code_x x LSB(RANGE_x). PD_x = 1: the power-down
+  current at once, or the offset while the other channel keeps the reference running.
+- Cold wake (the reference starts): the power-down current for the range's dead time, then an
+  exponential with its cold time constant. A wake inside a starting reference's dead time is cold
+  too. Warm wake (the other channel running), and any code or range change while awake: an
+  exponential with the warm time constant, no dead time.
 - CORNER is "tt", "ss_cold" or "ff_hot"; any other name gives NaN and an error. STEP_NS (10 ns) is
-  how often IOUT is updated while settling.
-- An x or z on any input gives NaN on IOUT and an $error, never a number.
+  how often the outputs are updated while settling.
+- An x or z on any of a channel's inputs gives NaN on that channel's IOUT and an $error, never a
+  number; an x or z on its PD while the other channel sleeps makes the reference unknown too, and
+  both outputs NaN.
 - The constants, model/viobiasdac_corners.svh, are written by the model bench (model/bench.py, the
   `model` bench of signoff/viobiasdac.toml) from the CI run and gathered by `make model-constants`.
-  At every corner the bench fits them again from the transistors (every code, both ranges, one
-  wake-up per range), runs the model in Icarus at the same codes and prints model.err_pct_fs
-  (locked row model_agreement) and, for the committed constants, shipped_err_pct_fs (project row
-  model_shipped, so the committed file cannot go stale).
-- model/tb_viobiasdac.sv checks the model itself: every code in both ranges, power-down, the time
-  to 1%, code and range changes, a change inside the dead time, x and z on each input, an unknown
-  corner. `make model-test` runs it at each corner, requires one error per x or z it drives, and
-  applies a planted x-blind model (tests/faults/model_x_passes.patch) to a copy, which it must
-  catch.
+  At every corner the bench fits them again from the transistors (two runs, A in one range and B
+  in the other: every code of both, A's cold wake and B's warm wake), runs the model in Icarus in
+  the same runs and prints model.err_pct_fs for A and for B (locked row model_agreement) and, for
+  the committed constants, shipped_err_pct_fs (project row model_shipped, so the committed file
+  cannot go stale). It also prints what the model leaves out: the largest A - B split with no
+  mismatch (ch_split_pct) and A's peak move on B's warm wake (warm_moves_other_pct).
+- model/tb_viobiasdac.sv checks the model itself: PD_A and PD_B in every order (cold and warm
+  wakes, one asleep, both asleep, both at once), a wake and a code change inside the dead time,
+  every code of each channel in each range, range changes, each channel's inputs leaving the
+  other's output alone, x and z on each input, an unknown corner. `make model-test` runs it at
+  each corner, requires one error per x or z it drives, and applies a planted x-blind model
+  (tests/faults/model_x_passes.patch) to a copy, which it must catch.
 
 ## Commands
 
