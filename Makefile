@@ -106,9 +106,9 @@ model-test:
 	else echo "model-test: planted model_x_passes caught: $$(grep -c '^FAIL' build/model/planted/tb.log) checks failed"; fi
 
 # Every bench at every corner, on the extracted core and on its schematic, for the datasheet. Rows
-# with samples are left out: the mismatch runs are the CI run's, on the extracted core. A row run
-# outside its own corners may miss its limit here (fs_typical away from tt); a run with no figure
-# fails the target.
+# with samples are left out: the mismatch runs are the CI run's, on the extracted core; a bench with
+# only such rows runs once at each corner with its deck's own parameters. A row run outside its own
+# corners may miss its limit here (fs_typical away from tt); a run with no figure fails the target.
 CHAR_CORNERS := tt,ss_cold,ff_hot
 characterise: netlists gds
 	@rm -rf build/char && mkdir -p build/char
@@ -118,7 +118,7 @@ characterise: netlists gds
 	  for k in extracted schematic; do \
 	    echo "== $$b ($$k core)"; \
 	    flag=; [ $$k = schematic ] && flag=--schematic; \
-	    $(SIGNOFF) sim signoff/viobiasdac.toml $$b --corner $(CHAR_CORNERS) --samples 0 $$flag \
+	    $(SIGNOFF) sim signoff/viobiasdac.toml $$b --corner $(CHAR_CORNERS) --samples 0 $$flag $(JOBS) \
 	      --out build/char/$$k/$$b > build/char/$$b.$$k.log 2>&1; \
 	    cat build/char/$$b.$$k.log; \
 	    grep -q '^Not a sign-off' build/char/$$b.$$k.log || status=1; \

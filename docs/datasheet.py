@@ -214,61 +214,78 @@ def table(head, rows):
     return "\n".join(lines)
 
 
+def same_or_pair(v, form=fmt):
+    """One value, or A and B: one number where both read the same as shown, else 'A / B'."""
+    if not isinstance(v, tuple):
+        return form(v)
+    a, b = form(v[0]), form(v[1])
+    return a if a == b else f"{a} / {b}"
+
+
 def per_corner_rows():
-    """(label, get(runs, kind, corner) -> value, form) for the per-corner table."""
+    """(label, get(runs, kind, corner) -> value or (A, B), form) for the per-corner table."""
     def fig(bench, name, scale=1.0, index=0, count=1, **params):
         return lambda runs, k, c: runs.need(k, bench, c, name, index=index, count=count, **params) * scale
 
-    def by_chan(bench, name, ch, r, temp=False):
+    def figs(bench, names, scale=1.0):
+        """A and B from two named figures, each printed once."""
+        return lambda runs, k, c: tuple(runs.need(k, bench, c, n) * scale for n in names)
+
+    def twice(bench, name):
+        """A and B from one figure printed twice."""
+        return lambda runs, k, c: tuple(runs.all(k, bench, c, name, 2))
+
+    def by_chan(bench, name, r, temp=False):
         def get(runs, k, c):
             extra = {"temp": CORNER_TEMP[c]} if temp else {}
-            return chan(runs, k, bench, c, name, ch, r, **extra)
+            return tuple(chan(runs, k, bench, c, name, ch, r, **extra) for ch in CHANNELS)
         return get
 
     rows = []
     for r, key, word in RANGES:
-        for i, ch in enumerate(CHANNELS):
-            rows.append((f"full scale, {word} range, {ch} (uA)", fig("dc", f"ifs_{key}_{ch.lower()}_ua"), fmt))
+        rows.append((f"full scale, {word} range (uA)", figs("dc", [f"ifs_{key}_a_ua", f"ifs_{key}_b_ua"]), fmt))
     for r, key, word in RANGES:
-        for i, ch in enumerate(CHANNELS):
-            rows.append((f"LSB, {word} range, {ch} (nA, end points)", fig("model", f"lsb_{key}_na", index=i, count=2), fmt))
-    for i, ch in enumerate(CHANNELS):
-        rows.append((f"range ratio, {ch}", fig("dc", "range_ratio", index=i, count=2), fmt))
-    for unit, scale in (("nA", 1e3), ("LSB", 1.0)):
+        rows.append((f"LSB, {word} range (nA, end points)", twice("model", f"lsb_{key}_na"), fmt))
+    rows.append(("range ratio", twice("dc", "range_ratio"), fmt))
+    for unit, scale, tail in (("nA", 1e3, "ua"), ("LSB", 1.0, "lsb")):
         for r, key, word in RANGES:
-            for ch in CHANNELS:
-                name = f"i0_{key}_{ch.lower()}_{'ua' if unit == 'nA' else 'lsb'}"
-                rows.append((f"code-0 current, {word} range, {ch} ({unit})", fig("dc", name, scale=scale), fmt))
+            rows.append((f"code-0 current, {word} range ({unit})",
+                         figs("dc", [f"i0_{key}_a_{tail}", f"i0_{key}_b_{tail}"], scale), fmt))
     for what, name in (("DNL", "dnl_lsb"), ("INL", "inl_lsb")):
         for r, key, word in RANGES:
-            for ch in CHANNELS:
-                rows.append((f"worst abs {what}, {word} range, {ch}, no mismatch (LSB)", by_chan("dnl", name, ch, r), fmt))
-    for i, ch in enumerate(CHANNELS):
-        rows.append((f"compliance, high range, 0.7 V to 0.35 V, {ch} (%)", fig("compliance", "err_pct", index=i, count=2), fmt))
+            rows.append((f"worst abs {what}, {word} range, no mismatch (LSB)", by_chan("dnl", name, r), fmt))
     rows += [
+        ("compliance, high range, 0.7 V to 0.35 V (%)", twice("compliance", "err_pct"), fmt),
         ("I_REF (uA)", fig("loopgain", "iref_ua"), fmt),
         ("reference loop gain, peak", fig("loopgain", "lg_peak"), fmt),
         ("full-scale change 1.08-1.32 V, low range, A (%)", fig("supply_sens", "fs_delta_pct", index=0, count=2), fmt),
         ("full-scale change 1.08-1.32 V, high range, B (%)", fig("supply_sens", "fs_delta_pct", index=1, count=2), fmt),
         ("I_REF change 1.08-1.32 V (%)", fig("supply_sens", "iref_delta_pct"), fmt),
+        ("model agreement, worst of codes and ranges (% of full scale)", twice("model", "err_pct_fs"), fmt),
+        ("A - B with no mismatch, worst of codes and ranges (% of full scale, model bench)",
+         fig("model", "ch_split_pct"), fmt),
     ]
-    for i, ch in enumerate(CHANNELS):
-        rows.append((f"model agreement, worst of codes and ranges, {ch} (% of full scale)",
-                     fig("model", "err_pct_fs", index=i, count=2), fmt))
-    rows.append(("A - B with no mismatch, worst of codes and ranges (% of full scale, model bench)",
-                 fig("model", "ch_split_pct"), fmt))
     for r, key, word in RANGES:
         rows.append((f"A in the {word} range moved by B's warm wake, peak (% of A, model bench)",
                      fig("model", "warm_moves_other_pct", index=r, count=2), fmt))
     for r, key, word in RANGES:
-        for ch in CHANNELS:
-            rows.append((f"gm tracking at the corner's temperature, {word} range, {ch}",
-                         by_chan("gmr", "gmr_rel", ch, r, temp=True), fmt))
+        rows.append((f"gm tracking at the corner's temperature, {word} range", by_chan("gmr", "gmr_rel", r, temp=True),
+                     lambda v: f"{v:.3f}"))
+    rows += [
+        ("injector pulses, 10 ns supply ramp", fig("start", "inj_pulses", index=0, count=2), fmt),
+        ("injector pulses, PD release after a run and a sleep", fig("start", "inj_pulses", index=1, count=2), fmt),
+        ("10 ns supply ramp to 1%, A low, B high (us)",
+         lambda runs, k, c: tuple(runs.all(k, "start", c, "t_1pct_us", 4)[:2]), fmt),
+        ("PD release after a run and a sleep to 1%, A low, B high (us)",
+         lambda runs, k, c: tuple(runs.all(k, "start", c, "t_1pct_us", 4)[2:]), fmt),
+        ("overshoot after a run and a sleep, high range (x final)", twice("overshoot", "overshoot"),
+         lambda v: f"{v:.3f}"),
+        ("legs' drains while both sleep, highest (x VDD)", twice("overshoot", "im_sleep_rel"), fmt),
+    ]
     for r, key, word in RANGES:
         for name, what in (("ratio_fast", "10 ns"), ("ratio_slow", "100 us")):
-            for ch in CHANNELS:
-                rows.append((f"start-up, {what} supply ramp, {word} range, {ch}: I(IOUT) over the steady value",
-                             by_chan("startup", name, ch, r), lambda v: f"{v:.4f}"))
+            rows.append((f"start-up, {what} supply ramp, {word} range: I(IOUT) over the steady value",
+                         by_chan("startup", name, r), lambda v: f"{v:.4f}"))
     return rows
 
 
@@ -276,7 +293,7 @@ def per_corner_table(runs):
     head = ["figure"] + [f"{c} {k}" for c in CORNERS for k in KINDS]
     rows = []
     for label, get, form in per_corner_rows():
-        rows.append([label] + [form(get(runs, k, c)) for c in CORNERS for k in KINDS])
+        rows.append([label] + [same_or_pair(get(runs, k, c), form) for c in CORNERS for k in KINDS])
     return table(head, rows)
 
 
@@ -402,6 +419,25 @@ def match_table(runs):
                      f"{sigma_over_mean(s['gain_a']) * 100:.2f}%", f"{sigma_over_mean(s['gain_b']) * 100:.2f}%",
                      f"{sigma_over_mean(s['iref_ua']) * 100:.2f}%"])
     return table(head, rows)
+
+
+def start_samples_table(runs):
+    """The CI run's start-up and overshoot rows with mismatch samples."""
+    head = ["corner", "samples", "injector pulses, 10 ns ramp, least-most", "injector pulses, PD release, least-most",
+            "10 ns ramp to 1%, worst (us)", "PD release to 1%, worst (us)"]
+    rows = []
+    for c in ("ss_cold", "ff_hot"):
+        pulses = [runs.samples("ci", "start", c, "inj_pulses", index=i, count=2) for i in (0, 1)]
+        t1 = [runs.samples("ci", "start", c, "t_1pct_us", index=i, count=4) for i in range(4)]
+        rows.append([c, str(len(pulses[0])), f"{fmt(min(pulses[0]))}-{fmt(max(pulses[0]))}",
+                     f"{fmt(min(pulses[1]))}-{fmt(max(pulses[1]))}",
+                     fmt(max(t1[0] + t1[1])), fmt(max(t1[2] + t1[3]))])
+    head2 = ["corner", "samples", "overshoot, A / B, worst (x final)", "legs' drains while both sleep, worst (x VDD)"]
+    over = [runs.samples("ci", "overshoot", "ff_hot", "overshoot", index=i, count=2, temp=-40) for i in (0, 1)]
+    leg = [runs.samples("ci", "overshoot", "ff_hot", "im_sleep_rel", index=i, count=2, temp=-40) for i in (0, 1)]
+    rows2 = [["ff_hot, -40 C", str(len(over[0])), pair(max(over[0]), max(over[1]), form=lambda x: f"{x:.3f}"),
+              fmt(max(leg[0] + leg[1]))]]
+    return table(head, rows) + "\n\n" + table(head2, rows2)
 
 
 def cold_t1(k):
@@ -704,6 +740,7 @@ def main():
             "wakeup_temp": wake_temp_table(runs),
             "wake_warm": warm_table(runs),
             "xtalk": xtalk_table(runs),
+            "start_samples": start_samples_table(runs),
             "fs_spread": fs_spread_table(runs),
             "mismatch": mismatch_table(runs),
             "match": match_table(runs),

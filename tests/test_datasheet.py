@@ -123,6 +123,12 @@ def test_fmt_refuses_a_missing_figure():
     assert ds.pair(1.0, 2.5) == "1 / 2.5"
 
 
+@pytest.mark.parametrize("v, cell", [((15.43, 15.43), "15.4"), ((15.43, 15.48), "15.4 / 15.5"),
+                                     ((15.48, 15.43), "15.5 / 15.4"), (7.99, "7.99")])
+def test_same_or_pair(v, cell):
+    assert ds.same_or_pair(v) == cell
+
+
 def test_read_svh_incomplete(tmp_path):
     p = tmp_path / "c.svh"
     p.write_text('      "tt": begin\n        lsb[0] = 1e-7; off[0] = 0;\n      end\n')
@@ -149,7 +155,7 @@ def test_fill_needs_its_markers():
 def test_datasheet_has_every_generated_place():
     with open(os.path.join(ROOT, "docs", "datasheet.md")) as f:
         doc = f.read()
-    for name in ("sources", "per_corner", "supply", "wakeup", "wakeup_temp", "wake_warm", "xtalk", "fs_spread",
+    for name in ("sources", "per_corner", "supply", "wakeup", "wakeup_temp", "wake_warm", "xtalk", "start_samples", "fs_spread",
                  "mismatch", "match", "model", "area"):
         ds.fill(doc, name, "x")
 
@@ -185,3 +191,12 @@ def test_instances_of_the_top_level():
     with open(os.path.join(ROOT, "spice", "viobiasdac.sp")) as f:
         count = ds.instances(f.read())
     assert count["dac_core"] == 2 and count["steer"] == 2 and count["bmref"] == 1
+
+
+def test_start_samples_known_answer(runs):
+    t = [[c.strip() for c in ln.strip("|").split("|")] for ln in ds.start_samples_table(runs).splitlines()
+         if ln.startswith("| ") and not ln.startswith("| corner")]
+    # worst of A and B over the samples, wherever it lies
+    assert t[0] == ["ss_cold", "2", "1-1", "1-2", "0.95", "0.75"]
+    assert t[1] == ["ff_hot", "2", "1-1", "1-1", "0.45", "0.27"]
+    assert t[2] == ["ff_hot, -40 C", "2", "1.120 / 1.100", "0.7"]

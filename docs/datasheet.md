@@ -74,9 +74,10 @@ from the run that put it there; "A / B" in a cell gives both channels.
 ## Results per corner
 
 Figures of `make characterise` (no mismatch). Each bench runs here at all three corners, also
-where the specification holds its row at one: compliance is bounded at ss_cold (2%). The code-0
-current at ff_hot is the off cells' leakage at 105 C; the model carries it as its offset. The
-supply_sens bench has A in the low range and B in the high range.
+where the specification holds its row at one: compliance is bounded at ss_cold (2%). A cell holds
+one number where A and B read the same to the digits shown, else A / B. The code-0 current at
+ff_hot is the off cells' leakage at 105 C; the model carries it as its offset. The supply_sens and
+start benches have A in the low range and B in the high range.
 
 <!-- generated: per_corner (docs/datasheet.py) -->
 Not generated yet for version 2: `make datasheet` fills this from `make characterise` and the CI run.
@@ -127,6 +128,19 @@ B released while A runs at full scale in the other range, each corner at its own
 <!-- generated: wake_warm (docs/datasheet.py) -->
 Not generated yet for version 2: `make datasheet` fills this from `make characterise` and the CI run.
 <!-- end: wake_warm -->
+
+## Start-up under mismatch
+
+From the CI run, extracted core, 30 fixed-seed mismatch samples: the start bench (a 10 ns supply
+ramp, then a PD release of both channels after a run and a sleep; A low, B high, code 31) at
+ss_cold and ff_hot, where the start-up is slowest and fastest; and the overshoot bench (both
+channels in the high range, released after a run and a sleep) at ff_hot and -40 C, where the
+overshoot is largest. The injector must fire once an event. The same benches without mismatch,
+and the start-up ratios after 10 ns and 100 us ramps, are in the per-corner table.
+
+<!-- generated: start_samples (docs/datasheet.py) -->
+Not generated yet for version 2: `make datasheet` fills this from `make characterise` and the CI run.
+<!-- end: start_samples -->
 
 ## Crosstalk
 
