@@ -297,6 +297,16 @@ def per_corner_table(runs):
     return table(head, rows)
 
 
+def core_gain_table(runs):
+    """The CI run's dac_core configuration: full scale over the master's current, per channel."""
+    head = ["range"] + [f"{c} (A / B)" for c in CORNERS]
+    rows = []
+    for r, _, word in RANGES:
+        rows.append([word] + [pair(*[chan(runs, "ci_core", "core_gain", c, "gain_rel", ch, r) for ch in CHANNELS],
+                                   form=lambda x: f"{x:.4f}") for c in CORNERS])
+    return table(head, rows)
+
+
 def supply_table(runs):
     """Supply-pin current apart from the delivered outputs: both awake, one asleep, both asleep."""
     head = ["corner", "netlist", "both at code 31, ranges A/B low/low, low/high, high/low, high/high (uA)",
@@ -726,7 +736,8 @@ def main():
     try:
         records = (load_runs(os.path.join(args.char, "extracted"), "extracted")
                    + load_runs(os.path.join(args.char, "schematic"), "schematic")
-                   + load_runs(os.path.join(args.ci, "viobiasdac"), "ci"))
+                   + load_runs(os.path.join(args.ci, "viobiasdac"), "ci")
+                   + load_runs(os.path.join(args.ci, "dac_core"), "ci_core"))
         runs = Runs(records)
         char_from = origin(os.path.join(args.char, "origin.txt"))
         ci_from = clone_origin(args.ci)
@@ -735,6 +746,7 @@ def main():
         parts = {
             "sources": f"- characterisation: `make characterise` at {char_from}\n- CI run: {ci_from}",
             "per_corner": per_corner_table(runs),
+            "core_gain": core_gain_table(runs),
             "supply": supply_table(runs),
             "wakeup": wake_table(runs),
             "wakeup_temp": wake_temp_table(runs),

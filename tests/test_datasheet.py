@@ -155,7 +155,7 @@ def test_fill_needs_its_markers():
 def test_datasheet_has_every_generated_place():
     with open(os.path.join(ROOT, "docs", "datasheet.md")) as f:
         doc = f.read()
-    for name in ("sources", "per_corner", "supply", "wakeup", "wakeup_temp", "wake_warm", "xtalk", "start_samples", "fs_spread",
+    for name in ("sources", "per_corner", "core_gain", "supply", "wakeup", "wakeup_temp", "wake_warm", "xtalk", "start_samples", "fs_spread",
                  "mismatch", "match", "model", "area"):
         ds.fill(doc, name, "x")
 

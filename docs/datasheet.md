@@ -83,6 +83,14 @@ start benches have A in the low range and B in the high range.
 Not generated yet for version 2: `make datasheet` fills this from `make characterise` and the CI run.
 <!-- end: per_corner -->
 
+Full-scale current over the master's current, over 31/16 (low range) or 31/2 (high range), each
+channel with its core extracted: the CI run's dac_core configuration (core_gain bench; A in one
+range and B in the other). The code-0 leakage at ff_hot counts in it.
+
+<!-- generated: core_gain (docs/datasheet.py) -->
+Not generated yet for version 2: `make datasheet` fills this from `make characterise` and the CI run.
+<!-- end: core_gain -->
+
 ## Supply current
 
 Current into VDD apart from the delivered outputs, which the loads' own source carries
