@@ -707,6 +707,9 @@ def origin(path):
 def clone_origin(ci_root):
     """The commit of the clone whose build/signoff folder this is."""
     repo = os.path.dirname(os.path.dirname(os.path.abspath(ci_root)))
+    top = subprocess.run(["git", "-C", repo, "rev-parse", "--show-toplevel"], capture_output=True, text=True)
+    if top.returncode != 0 or os.path.realpath(top.stdout.strip()) != os.path.realpath(repo):
+        raise DataError(f"{repo}: not the top of a clone, so the CI run's commit is unknown")
     p = subprocess.run(["git", "-C", repo, "log", "-1", "--format=%h (%cs)"], capture_output=True, text=True)
     dirty = subprocess.run(["git", "-C", repo, "status", "--porcelain", "--untracked-files=no"],
                            capture_output=True, text=True).stdout.strip()

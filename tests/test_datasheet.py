@@ -200,3 +200,14 @@ def test_start_samples_known_answer(runs):
     assert t[0] == ["ss_cold", "2", "1-1", "1-2", "0.95", "0.75"]
     assert t[1] == ["ff_hot", "2", "1-1", "1-1", "0.45", "0.27"]
     assert t[2] == ["ff_hot, -40 C", "2", "1.120 / 1.100", "0.7"]
+
+
+def test_clone_origin_needs_the_top_of_a_clone(tmp_path):
+    # a folder inside this checkout is not a clone of its own
+    inner = tmp_path / "x" / "build" / "signoff"
+    inner.mkdir(parents=True)
+    with pytest.raises(ds.DataError):
+        ds.clone_origin(str(inner))
+    with pytest.raises(ds.DataError):
+        ds.clone_origin(os.path.join(ROOT, "tests", "build", "signoff"))
+    assert "commit" in ds.clone_origin(os.path.join(ROOT, "build", "signoff"))
