@@ -153,8 +153,8 @@ Not generated yet for version 2: `make datasheet` fills this from `make characte
 ## Crosstalk
 
 One channel (the victim) at full scale in the named range while the other wakes in the high range,
-toggles its range, steps its code 31-0-31 and sleeps; the peak deviation of the victim over all
-four events in % of its current, and the time until it is back within 1% for good. Each channel is
+toggles its range and back, steps its code 31-0-31 and sleeps; the peak deviation of the victim
+over those six events in % of its current, and the time until it is back within 1% for good. Each channel is
 the victim in turn. The nodes are the worst of both roles (`make characterise`; xtalk bench). The
 other channel waking in the low range, and the crossings, are `make xtalk`'s.
 
