@@ -51,8 +51,7 @@ meas tran itra avg i(v.xa.vim) from=7.5u to=8u
 meas tran itrb avg i(v.xb.vim) from=7.5u to=8u
 meas tran ireftr avg @n.xdut.xip.xref.xmn1.nsg13_lv_nmos[ids] from=7.5u to=8u
 set tplot = $curplot
-* code sweep; a failed point goes straight to gmin stepping
-option noopiter
+* code sweep
 dc vcode 0 31 1
 if length(i(v.xa.vim)) < 32
   echo "dnl: the code sweep stopped short of 32 points; no figure"

@@ -347,3 +347,11 @@ is near VBP's final value.
 - Fix: the legs are 3% wider (16.48 um, fingers of 2.06 um): fs_rel 0.995 at tt. The legs' gate
   bias puts their drains about 1.5 overdrives below VDD, not at V_SG, so that IM keeps the
   cascodes in saturation at ss_cold.
+
+## 33. The dnl bench's code sweep spent most of its time in gmin stepping
+- Symptom: with both channels in the deck, one dnl run took 57-72 s at ss_cold and 18 s at tt
+  (hand runs of the bench's deck, one thread); 180 of them gate CI.
+- Cause: `option noopiter` sent every point of the sweep to dynamic gmin stepping, including
+  those that converge from the point before.
+- Fix: the option is gone: 33 s at ss_cold, 15 s at tt, with the same DNL to seven digits
+  (0.0020496 and 0.0027176 LSB at ss_cold, 0.0012906 and 0.0026447 at tt).
