@@ -50,8 +50,7 @@ save i(v.xa.vim) i(v.xb.vim) v(pdas) v(pdbs) @n.xdut.xip.xref.xmn1.nsg13_lv_nmos
 * 4 us after each edge: about 4x the slowest wake and 20 of its time constants
 tran 5n 9u 0 20n
 wrdata wake.txt i(v.xa.vim) i(v.xb.vim) v(pdas) v(pdbs) @n.xdut.xip.xref.xmn1.nsg13_lv_nmos[ids]
-* code sweep; a failed point goes straight to gmin stepping
-option noopiter
+* code sweep
 dc vcode 0 31 1
 wrdata codes.txt i(v.xa.vim) i(v.xb.vim) @n.xdut.xip.xref.xmn1.nsg13_lv_nmos[ids]
 + v(d4s) v(d3s) v(d2s) v(d1s) v(d0s)
