@@ -8,7 +8,7 @@ The sizes and their reasons live here, and are copied beside each device of the 
 # Both arrays' source devices have W*L = 10 um2 (sigma(I)/I under 2% at ss, -40 C), and the high
 # unit has 8 times the low unit's W/L (W*sqrt(8), L/sqrt(8)), so both run at one current density.
 ARRAYS = {
-    "L": dict(src=("1.12u", "9u"), cas=("0.5u", "1u"), mcas=("0.6u", "1u"), master=16, gate="GL", casc="VCL",
+    "L": dict(src=("1.12u", "9u"), cas=("0.5u", "1u"), mcas=("0.63u", "1u"), master=16, gate="GL", casc="VCL",
               tag_src="low source: W/L 1/8 for gm/Id near 10; 10 um2 for matching", tag_cas="low cascode, W/L 1/2 small for a light, fast VCL",
               tag_mcas="low master cascode, triode at GL - V_X; wider for the cells' V_X", ng_cas=1),
     "H": dict(src=("3.18u", "3.18u"), cas=("4u", "1u"), mcas=("4.8u", "1u"), master=2, gate="GH", casc="VCH",

@@ -19,10 +19,14 @@ TG_WHY = "W/L 7.7: a few kOhm on"
 # Parks
 PARK = "w=0.5u l=0.13u ng=1"
 PARK_WHY = "min L leaks least in use"
-# Cascode bias: IM enters the master's cascode line and reaches its gate line through R_C, so the
-# line that must lead is charged first and V_X = IM R_C + V_GS(source) - V_GS(cascode).
-RC = {"L": "w=0.5u l=60u b=0", "H": "w=0.5u l=57u b=0"}
-RC_WHY = {"L": "R_C about 31 kOhm: IM R_C = 0.25 V at tt", "H": "R_C about 30 kOhm: IM R_C = 0.24 V at tt"}
+# Cascode bias: IM enters the master's cascode line and reaches its gate line through a wide NMOS
+# diode, so the line that must lead is charged first and VC = G + V_GS(diode). The diode runs in
+# weak inversion, so its V_GS falls with temperature as the cascodes' does (0.31 / 0.22 / 0.12 V
+# low, 0.29 / 0.19 / 0.10 V high at ss, -40 C / tt / ff, 105 C), where IM R_C of a resistor rose
+# with the constant-gm current and left the master's stack node 90-110 mV below its cells' at ff.
+DIODE = {"L": "w=120u l=0.5u ng=12", "H": "w=250u l=0.5u ng=25"}
+DIODE_WHY = {"L": "W/L 240 in weak inversion; at L 0.5 um half the gate area of L 1 um for the same V_GS",
+             "H": "W/L 500: the high master cascode is 1.2x its cells' width (low 1.26x), so VCH sits lower"}
 
 
 def inv(out, name, a, y):
@@ -42,8 +46,8 @@ def tg(out, name, x, y, en, enb, why):
     out.append(f"X{name}p {x} {enb} {y} VDD sg13_lv_pmos {TGP} $ {why}; {TG_WHY}")
 
 
-def rc(out, name, a, b, array):
-    out.append(f"X{name} {a} {b} VSS rppd {RC[array]} $ {RC_WHY[array]}")
+def diode(out, name, a, b, array):
+    out.append(f"X{name} {a} {a} {b} VSS sg13_lv_nmos {DIODE[array]} $ {DIODE_WHY[array]}")
 
 
 def park(out, name, line, gate, why):
@@ -71,8 +75,8 @@ def main():
     tg(out, "tgiml", "IM", "VCL", "SL", "SLB", "IM into the low master")
     tg(out, "tgimh", "IM", "VCH", "SH", "SHB", "IM into the high master")
     out.append("* ---- cascode bias ----")
-    rc(out, "rcl", "VCL", "GL", "L")
-    rc(out, "rch", "VCH", "GH", "H")
+    diode(out, "dcl", "VCL", "GL", "L")
+    diode(out, "dch", "VCH", "GH", "H")
     out.append("* ---- parks of the unselected master ----")
     park(out, "pkgl", "GL", "SLB", "parks GL when low is not selected")
     park(out, "pkgh", "GH", "SHB", "parks GH when high is not selected")
