@@ -355,3 +355,31 @@ is near VBP's final value.
   those that converge from the point before.
 - Fix: the option is gone: 33 s at ss_cold, 15 s at tt, with the same DNL to seven digits
   (0.0020496 and 0.0027176 LSB at ss_cold, 0.0012906 and 0.0026447 at tt).
+
+## 34. The masters' stack node fell 67-112 mV below the cells' when hot (self-biased cascode, R_C)
+- Symptom: margins bench (schematic core, A low / B high): master minus bit 4 stack node
+  -112 / -92 mV at ff_hot, -99 / -81 mV at ff_wcs_hot, -85 / -67 mV at ff_hot_lowv; core_gain at
+  ff_hot 1.038 / 1.021 (extracted); the source devices' margin at ss_cold only 12.5 / 30.4 mV.
+- Cause: the cascode bias VC = G + IM R_C follows the constant-gm current (IM R_C 0.159 V at
+  ss_cold, 0.382 V at ff_hot) while the cascode's V_GS falls with temperature; at ff_hot the
+  cells' V_X (0.43 V) sat above G (0.35 V), so no master cascode width could reach it.
+- Attempts: five pairs of R_C and master cascode width (R_C 60u to 36u; mcas 0.6u to 1.8u low,
+  4.8u to 14.4u high): each traded the cold corner's gain for the hot one's; rhigh in place of
+  rppd (-34 / -29 mV at ff_hot); a 1-I_REF cascode stack per channel (within 8.3 mV everywhere,
+  but a cold wake overshot 2.03x at ss_cold, high range: VCH charged on 1 I_REF and lagged);
+  an NMOS diode at L = 0.13 um (V_X 0.36 V at ss_cold: that length's threshold is about 0.1 V
+  higher than at 0.5 um).
+- Fix: a wide NMOS diode at L = 0.5 um in weak inversion (low 120u/0.5u, high 250u/0.5u) in
+  place of R_C, whose drop falls with temperature (0.31 V at ss_cold, 0.12 V at ff_hot, low
+  range); the low master cascode 0.63 um. Stack nodes within 6.8 mV of bit 4's at the three
+  corners and six crossings, source margin 144 / 154 mV at ss_cold, core_gain 1.0018 in the high
+  range at ff_hot (margins bench, schematic; dac_core run, extracted; commit cc953ff).
+
+## 35. With R_C the cascode line trailed the gate line on every wake
+- Symptom: a wake deck on both channels (extracted core): the selected cascode line reached 99%
+  of final 83-153 ns after the master's gate line at every corner but ff_hot, -40 C.
+- Cause: during the reference's slow final settling IM R_C moves in proportion to IM, so VC
+  settles more slowly, relative to its final value, than G in strong inversion.
+- Fix: the diode (entry 34) leads by 8-43 ns; at ff_hot, 105 C it still trails by 9.7 ns in the
+  high range (+0.2 ns low): there a weak-inversion drop of 0.1 V moves, relative to its size,
+  more than G does.
