@@ -20,11 +20,11 @@ and the area.
  ┌─────────┐ VBN ┌──▼───────────┐ VBP ┌──────────────┐ IM_A ┌──────────────────┐ GL GH GL4..0 GH4..0 ┌──────────────┐
  │ startup │◀────┤ bmref        ├────▶│ biasgen      ├─────▶│ steer A          ├───────────────────▶│ dac_core A   ├──▶ IOUT_A
  │ sensor, ├────▶│ MN1, MN2=4x, │     │ two cascoded │      │ D4_A..D0_A       │      VCL VCH       │ 2 x 31 cells │
- │ injector│ inj │ R, MP1, MP2  │     │ PMOS legs,   │      │ RANGE_A PD_A R_C │                    │ two masters  │
+ │ injector│ inj │ R, MP1, MP2  │     │ PMOS legs,   │      │ RANGE_A PD_A     │                    │ two masters  │
  └─────────┘     └──────────────┘     │ 8 I_REF each │ IM_B ┌──────────────────┐                    ┌──────────────┐
                                       │ (IM_A, IM_B) ├─────▶│ steer B          ├───────────────────▶│ dac_core B   ├──▶ IOUT_B
                                       └──────────────┘      │ D4_B..D0_B       │                    │ 2 x 31 cells │
-                                                            │ RANGE_B PD_B R_C │                    │ two masters  │
+                                                            │ RANGE_B PD_B     │                    │ two masters  │
                                                             └──────────────────┘                    └──────────────┘
 ```
 
@@ -44,16 +44,17 @@ and the area.
 - steer (spice/steer.sp, typed out by spice/gen_steer.py), one per channel: input logic; IM into
   the low or the high master (RANGE), the other master parked; each bit's source-gate line joined
   to its master's gate line through a transmission gate, or parked. Each master makes its own
-  cascode bias: IM enters the master's cascode line VC and reaches its gate line G through a kit
-  rppd resistor R_C, so VC = G + IM x R_C and the cascode line is charged first. PD of a channel
-  parks its bit lines only: its master keeps its current while the reference runs, so its wake
-  is a code step (a warm wake).
+  cascode bias: IM enters the master's cascode line VC and reaches its gate line G through a wide
+  diode-connected NMOS in weak inversion, so VC = G + V_GS(diode), which falls with temperature
+  as the cascodes' own V_GS does, and the cascode line is charged first. PD of a channel parks its
+  bit lines only: its master keeps its current while the reference runs, so its wake is a code
+  step (a warm wake).
 - pdpark (spice/pdpark.sp): PD_REF = PD_A AND PD_B and its complement; the parks of VBP and VBN.
 - dac_core (spice/dac_core.sp, typed out by spice/gen_dac_core.py; drawn by layout/dac_core.py),
   one per channel: two binary-weighted arrays of 31 wide-swing cascode cells each, of equal gate
   area (low unit 1.12/9 um, high unit 3.18/3.18 um, 10.1 um² each), with masters of 16 low units
-  and 2 high units; the masters' cascodes are wider (0.6 um for 0.5 um low, 4.8 um for 4 um high),
-  since they work in triode. Every cell is its own instance.
+  and 2 high units; the masters' cascodes are wider (0.63 um for 0.5 um low, 4.8 um for 4 um
+  high), since they work in triode. Every cell is its own instance.
 - viobiasdac (spice/viobiasdac.sp): the top level; viobiasdac_taps is the same wiring with VBP,
   MP2's gate and each leg's drain brought out, for the benches that break the loop or meter IM.
 

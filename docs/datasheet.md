@@ -12,7 +12,7 @@ with the block it biases; when both sleep the reference stops and the IP draws l
 - Per channel: a PMOS leg of 8 I_REF from the reference, which flows while the reference runs,
   into the selected range's master; two binary-weighted arrays of 31 cascoded unit cells, one per
   range, with their own masters. Each master makes its own cascode bias from its own current
-  through a kit rppd resistor. Code switches act on the source-device gates; the unselected
+  through a diode-connected NMOS in weak inversion. Code switches act on the source-device gates; the unselected
   array's cascode line is parked.
 - Cold and warm wake: releasing a channel while both slept starts the reference (a cold wake);
   releasing it while the other runs is a code step on a running master (a warm wake).
