@@ -21,9 +21,10 @@ and the area.
  │ startup │◀────┤ bmref        ├────▶│ biasgen      ├─────▶│ steer A          ├───────────────────▶│ dac_core A   ├──▶ IOUT_A
  │ sensor, ├────▶│ MN1, MN2=4x, │     │ two cascoded │      │ D4_A..D0_A       │      VCL VCH       │ 2 x 31 cells │
  │ injector│ inj │ R, MP1, MP2  │     │ PMOS legs,   │      │ RANGE_A PD_A     │                    │ two masters  │
- └─────────┘     └──────────────┘     │ 8 I_REF each │ IM_B ┌──────────────────┐                    ┌──────────────┐
-                                      │ (IM_A, IM_B) ├─────▶│ steer B          ├───────────────────▶│ dac_core B   ├──▶ IOUT_B
-                                      └──────────────┘      │ D4_B..D0_B       │                    │ 2 x 31 cells │
+ └─────────┘     └──────────────┘     │ 8 I_REF each │      └──────────────────┘                    └──────────────┘
+                                      │              │ IM_B ┌──────────────────┐ GL GH GL4..0 GH4..0 ┌──────────────┐
+                                      │              ├─────▶│ steer B          ├───────────────────▶│ dac_core B   ├──▶ IOUT_B
+                                      └──────────────┘      │ D4_B..D0_B       │      VCL VCH       │ 2 x 31 cells │
                                                             │ RANGE_B PD_B     │                    │ two masters  │
                                                             └──────────────────┘                    └──────────────┘
 ```
