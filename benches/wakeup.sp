@@ -1,52 +1,100 @@
-viobiasdac wakeup: power-down release to 1% of the final output current, full-scale code
+viobiasdac wakeup: both channels woken together after a run and a sleep, to 1% of each final output, full-scale code
 .include ../spice/viobiasdac.sp
 .param range_hi=0
 .csparam rh={range_hi}
 .csparam vsup={vdd}
 
+* one channel's pins through 1 kOhm from the bench's nodes, and its load from vddl
+.subckt chan io d4 d3 d2 d1 d0 rg pd cds rgs pds vddl rh=0
+rd4 d4 cds 1k
+rd3 d3 cds 1k
+rd2 d2 cds 1k
+rd1 d1 cds 1k
+rd0 d0 cds 1k
+rrg rg rgs 1k
+rpd pd pds 1k
+vim ld io 0
+* load: 8 um a finger, 1 finger low and 8 high
+xld ld ld vddl vddl sg13_lv_pmos w={8u+56u*rh} l=1u ng={1+7*rh}
+cld ld 0 2p
+.ends chan
+
 vdd vddn 0 {vdd}
 vld vddl 0 {vdd}
 vhi hi 0 {vdd}
-vrg rgs 0 {vdd*range_hi}
-* PD falls at 2 us
-vpd pds 0 dc 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
-rpd pd pds 1k
-rrg rg rgs 1k
-rd4 d4 hi 1k
-rd3 d3 hi 1k
-rd2 d2 hi 1k
-rd1 d1 hi 1k
-rd0 d0 hi 1k
-xdut vddn 0 io d4 d3 d2 d1 d0 rg pd viobiasdac
-vim ld io 0
-* load: 8 um a finger, 1 finger low, 8 high
-xld ld ld vddl vddl sg13_lv_pmos w={8u+56u*range_hi} l=1u ng={1+7*range_hi}
-cld ld 0 2p
+vrga rgas 0 {vdd*range_hi}
+vrgb rgbs 0 {vdd*(1-range_hi)}
+* run from 0.5 us, both asleep from 4 us, both released at 8 us
+vpd pds 0 dc 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 4u 0 4.001u {vdd} 8u {vdd} 8.001u 0)
+* every code 31; A in {range_hi}, B in the other range
+xa ioa d4a d3a d2a d1a d0a rga pda hi rgas pds vddl chan rh={range_hi}
+xb iob d4b d3b d2b d1b d0b rgb pdb hi rgbs pds vddl chan rh={1-range_hi}
+xdut vddn 0 ioa d4a d3a d2a d1a d0a rga pda iob d4b d3b d2b d1b d0b rgb pdb viobiasdac
 
 .control
-save i(vim) v(pd) v(xdut.vbp) v(xdut.vcl) v(xdut.vch) v(xdut.gl) v(xdut.gh)
-* 30 us after the edge: over 10x the expected settling
-tran 5n 32u 0 20n
+save i(v.xa.vim) i(v.xb.vim) v(pda) v(xdut.vbp) v(xdut.im_a) v(xdut.im_b)
++ v(xdut.xip.vcl_a) v(xdut.xip.vch_a) v(xdut.xip.gl_a) v(xdut.xip.gh_a)
++ v(xdut.xip.vcl_b) v(xdut.xip.vch_b) v(xdut.xip.gl_b) v(xdut.xip.gh_b)
+* 30 us after the release: over 10x the expected settling
+tran 5n 38u 0 20n
 let n = length(time)-1
 let tend = time[n]
-if tend < 31.99e-6
+if tend < 37.99e-6
   echo "wakeup: the transient stopped at $&tend s; no figure"
+  quit
+end
+let idx = vector(length(time))
+* PD pin's 50% point
+let pdn = (v(pda) lt 0.5*vsup) * (time gt 7.9e-6)
+let kp = vecmin(idx + (1 - pdn)*1e9)
+let ta = time[kp-1]
+let tb = time[kp]
+let va = v(pda)[kp-1]
+let vb = v(pda)[kp]
+let tpd = ta + (tb - ta)*(va - 0.5*vsup)/(va - vb)
+* legs' drains through the sleep, over VDD
+meas tran ima_pk max v(xdut.im_a) from=4u to=8u
+meas tran imb_pk max v(xdut.im_b) from=4u to=8u
+let im_sleep_rel = ima_pk/vsup
+print im_sleep_rel
+let im_sleep_rel = imb_pk/vsup
+print im_sleep_rel
+* VBP within 10% of its swing from VDD
+let vbp = v(xdut.vbp)
+meas tran vbfin avg v(xdut.vbp) from=37.5u to=38u
+let vbth = vbfin + 0.1*(vsup - vbfin)
+let dnr = (vbp le vbth) * (time gt tpd)
+let kr = vecmin(idx + (1 - dnr)*1e9)
+if kr > n
+  echo "wakeup: VBP never came within 10% of its swing"
 else
-  let iout = i(vim)
-  let idx = vector(length(time))
-  * PD pin's 50% point
-  let pdn = (v(pd) lt 0.5*vsup) * (time gt 1.9e-6)
-  let kp = vecmin(idx + (1 - pdn)*1e9)
-  let ta = time[kp-1]
-  let tb = time[kp]
-  let va = v(pd)[kp-1]
-  let vb = v(pd)[kp]
-  let tpd = ta + (tb - ta)*(va - 0.5*vsup)/(va - vb)
-  meas tran ifin avg i(vim) from=31.5u to=32u
+  let tr = time[kr-1] + (time[kr] - time[kr-1])*(vbp[kr-1] - vbth)/(vbp[kr-1] - vbp[kr])
+  let t_ref_us = (tr - tpd)*1e6
+  print t_ref_us
+end
+let vbp_final = vbfin
+print vbp_final
+* each channel in turn: A in {range_hi}, B in the other
+let ch = 0
+while ch < 2
+  if ch eq 0
+    let iout = i(v.xa.vim)
+    let range_hi_ch = rh
+    let vc = (1 - rh)*v(xdut.xip.vcl_a) + rh*v(xdut.xip.vch_a)
+    let vg = (1 - rh)*v(xdut.xip.gl_a) + rh*v(xdut.xip.gh_a)
+  else
+    let iout = i(v.xb.vim)
+    let range_hi_ch = 1 - rh
+    let vc = rh*v(xdut.xip.vcl_b) + (1 - rh)*v(xdut.xip.vch_b)
+    let vg = rh*v(xdut.xip.gl_b) + (1 - rh)*v(xdut.xip.gh_b)
+  end
+  let ch = ch + 1
+  meas tran ifin avg iout from=37.5u to=38u
+  meas tran irun avg iout from=3.5u to=4u
   * last exit from +-1%
   let band = 0.01*ifin
   let dev = abs(iout - ifin)
-  let out = dev gt band
+  let out = (dev gt band) * (time gt tpd)
   let ko = vecmax(out*idx)
   if ko >= n
     echo "wakeup: the output is outside 1% of final at the end of the run; no figure"
@@ -58,7 +106,7 @@ else
     let tset = t1 + (t2 - t1)*e1/(e1 - e2)
     let t_settle_us = (tset - tpd)*1e6
     print t_settle_us
-    let overshoot = vecmax(iout)/ifin
+    let overshoot = vecmax(iout*(time gt tpd))/ifin
     print overshoot
     * last rise through 10% of final output, so that an edge glitch does not count
     let lows = (iout lt 0.1*ifin) * (time gt tpd)
@@ -74,24 +122,9 @@ else
         print t_start_us
       end
     end
-    * VBP within 10% of its swing from VDD
-    let vbp = v(xdut.vbp)
-    meas tran vbfin avg v(xdut.vbp) from=31.5u to=32u
-    let vbth = vbfin + 0.1*(vsup - vbfin)
-    let dnr = (vbp le vbth) * (time gt tpd)
-    let kr = vecmin(idx + (1 - dnr)*1e9)
-    if kr > n
-      echo "wakeup: VBP never came within 10% of its swing"
-    else
-      let tr = time[kr-1] + (time[kr] - time[kr-1])*(vbp[kr-1] - vbth)/(vbp[kr-1] - vbp[kr])
-      let t_ref_us = (tr - tpd)*1e6
-      print t_ref_us
-    end
     * selected range's lines to 99%
-    let vc = (1 - rh)*v(xdut.vcl) + rh*v(xdut.vch)
-    let vg = (1 - rh)*v(xdut.gl) + rh*v(xdut.gh)
-    meas tran vcfin avg vc from=31.5u to=32u
-    meas tran vgfin avg vg from=31.5u to=32u
+    meas tran vcfin avg vc from=37.5u to=38u
+    meas tran vgfin avg vg from=37.5u to=38u
     let upc = (vc ge 0.99*vcfin) * (time gt tpd)
     let kc = vecmin(idx + (1 - upc)*1e9)
     let upg = (vg ge 0.99*vgfin) * (time gt tpd)
@@ -117,10 +150,10 @@ else
       end
     end
     let ifin_ua = ifin*1e6
+    let run_over_final = irun/ifin
     let vc_final = vcfin
     let vg_final = vgfin
-    let vbp_final = vbfin
-    print ifin_ua vc_final vg_final vbp_final
+    print range_hi_ch ifin_ua run_over_final vc_final vg_final
   end
 end
 quit
