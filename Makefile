@@ -6,6 +6,8 @@
 #   make test      what CI runs: `signoff run` on every configuration in signoff/, then the open list
 #   make crossings the short benches at the crossings of the ranges, outside CI (docs/crossings.md)
 #   make xtalk     every crosstalk event at every corner and crossing, the other channel waking in either range
+#   make wake-warm the warm wake at every corner at -40, 27 and 105 C
+#   make glitch    a 2 ns power-down glitch at ff_hot and at ss_cold, 105 C (design review RV-10)
 #   make model-test  the model's self-checking Icarus bench at each corner, and the model bench's unit tests
 #   make model-constants  model/viobiasdac_corners.svh from the last `signoff run`'s model bench
 #   make characterise  every bench at every corner, extracted and schematic core, for the datasheet
@@ -17,14 +19,14 @@ PYTHON  ?= python3
 PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := dc wakeup dnl gmr compliance supply pd startup loopgain supply_sens xtalk match model
+BENCHES := dc wakeup dnl gmr compliance supply pd startup loopgain supply_sens xtalk match start overshoot wake_warm model
 MODEL_CORNERS := tt ss_cold ff_hot
 RUN ?= build/signoff/viobiasdac
 CHAR ?= build/char
 # signoff's parallel runs for the make targets outside CI, e.g. JOBS="-j 2" on a shared machine
 JOBS ?=
 
-.PHONY: all netlists gds layout-png sim test crossings xtalk model-test model-constants characterise datasheet clean
+.PHONY: all netlists gds layout-png sim test crossings xtalk wake-warm glitch model-test model-constants characterise datasheet clean
 
 all: netlists
 
@@ -78,6 +80,15 @@ xtalk: netlists gds
 	@status=0; \
 	$(SIGNOFF) sim signoff/viobiasdac.toml xtalk --corner tt,ss_cold,ff_hot --at agg_hi=0,1 $(JOBS) --out build/xtalk/corners || status=1; \
 	$(SIGNOFF) sim crossings/crossings.toml xtalk --corner $(XCROSSINGS) $(JOBS) --out build/xtalk/crossings || status=1; \
+	exit $$status
+
+wake-warm: netlists gds
+	$(SIGNOFF) sim signoff/viobiasdac.toml wake_warm --corner tt,ss_cold,ff_hot --at temp=-40,27,105 $(JOBS) --out build/wake_warm
+
+glitch: netlists gds
+	@status=0; \
+	$(SIGNOFF) sim signoff/viobiasdac.toml start --corner ff_hot --at pdw=2e-9 --samples 0 $(JOBS) --out build/glitch/ff_hot || status=1; \
+	$(SIGNOFF) sim signoff/viobiasdac.toml start --corner ss_cold --at pdw=2e-9 --at temp=105 --samples 0 $(JOBS) --out build/glitch/ss_hot || status=1; \
 	exit $$status
 
 model-test:

@@ -383,3 +383,32 @@ is near VBP's final value.
 - Fix: the diode (entry 34) leads by 8-43 ns; at ff_hot, 105 C it still trails by 9.7 ns in the
   high range (+0.2 ns low): there a weak-inversion drop of 0.1 V moves, relative to its size,
   more than G does.
+
+## 36. The start-up lands short or fires twice on the two-channel netlist (RV-8)
+- Symptom: start deck (10 ns supply ramp, then a run, a sleep and a PD release; schematic, 30
+  samples): at ss_cold the ramp fires the injector twice in 15 of 30 samples and the outputs
+  are within 1% only after 0.68-1.43 us; at ff_hot one pulse, 0.92-1.04 us. Nominal PD releases
+  land at 0.42 (ss_cold), 0.21-0.36 (ss, 105 C) and 0.34-0.63 (ff_hot) of I_REF before the loop
+  finishes by itself.
+- Cause: the landing is a balance of injector against kick, and VBP carries two 16 um x 2 um legs.
+- Attempts, none kept: (a) a weaker kick (L 0.4 to 0.8 um): PD releases land at 0.82-0.93 of
+  I_REF, but the wake-up overshoots 1.249 at ff_hot, -40 C and 3 of 14 ss_cold samples still fire
+  twice; (b) sensors that end the pulse on VBP (against a weak NMOS chain: lands at 3x and rings;
+  against a replica of MN1: 1.8x; no kick: 2.4x; a kick mirrored from MP1: 1.9-2.5x; more
+  hysteresis on the sensor: the ff_hot ramp fires twice); (c) a latch reset by a VBN comparator
+  made of copies of MN1 and MN2 with R: the copies' 20 um² of gate give a dynamic offset while
+  VBN slews, which overshot VBN to 0.58-0.79 V and the output to 2.1-2.9x at ss_cold; (d) copies
+  of MN2's and MN1's branches on VBP for 0.5 us after each firing: they settle off the reference's
+  current (+1.1% at ss, 105 C; -3.9% at ff_hot), leave 0.78-1.12 us to 1% at ss_cold with
+  mismatch, and stopped 2 of 6 tt wakeup runs on the time step at their switch-off; (e) MP1 and
+  MN2 doubled with R halved (one pulse, 0.74 / 0.41 us ramp / PD at ss_cold) costs about 1 uA of
+  supply and changes the resistor that sets gm, and still fires four times with 1 pF more on VBP.
+- Fix: open; the start-up of version 1 stays, and start_pulses and start_time are on
+  signoff/pending with their figures.
+
+## 37. The start-up tolerates no extra capacitance on VBP
+- Symptom: start deck with a capacitor from VBP to VDD (parameter cvbp): at ss_cold 3, 4, 7 and
+  13 pulses per event at 0.25, 0.5, 1 and 2 pF; at ff_hot 0.25 pF still fires once but takes
+  1.28-1.50 us to 1%.
+- Cause: as entry 36: the injector's pulse ends on VBN's approach, which a heavier VBP delays.
+- Fix: crosstalk was treated by cascoded legs (entry 31), not by VBP decoupling.
