@@ -20,7 +20,7 @@ KINDS = ("schematic", "extracted")
 TEMPS = (-40, 27, 105)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 # a run folder's NAME_VALUE pair: the name's parts start with a letter, the value with a digit
-PARAM = re.compile(r"_([a-z][a-z0-9]*(?:_[a-z][a-z0-9]*)*)_(-?\d+(?:\.\d+)?)(?=_|$)")
+PARAM = re.compile(r"_([a-z][a-z0-9]*(?:_[a-z][a-z0-9]*)*)_(-?\d+(?:\.\d+)?(?:e[-+]?\d+)?)(?=_|$)")
 # the blocks that are not drawn yet
 UNDRAWN = ("bmref", "startup", "biasgen", "steer", "pdpark")
 
@@ -42,7 +42,7 @@ def parse_point(folder):
     params, sample = {}, None
     for m in PARAM.finditer(rest):
         if m.group(1) == "sample":
-            if "." in m.group(2) or m.group(2).startswith("-"):
+            if not m.group(2).isdigit():
                 raise DataError(f"run folder '{folder}': sample '{m.group(2)}'")
             sample = int(m.group(2))
         else:

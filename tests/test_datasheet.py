@@ -22,9 +22,10 @@ def test_parse_point():
     assert ds.parse_point("ss_cold_range_hi_1_temp_-40") == ("ss_cold", {"range_hi": 1, "temp": -40}, None)
     assert ds.parse_point("ff_hot_range_hi_0_sample_30") == ("ff_hot", {"range_hi": 0}, 30)
     assert ds.parse_point("tt_agg_hi_1.0_range_hi_0") == ("tt", {"agg_hi": 1, "range_hi": 0}, None)
+    assert ds.parse_point("ss_cold_pdw_2e-09_temp_105.0") == ("ss_cold", {"pdw": 2e-9, "temp": 105}, None)
 
 
-@pytest.mark.parametrize("name", ["nokit_range_hi_0", "tt_range_hi_x", "tt_extra_1x", "tt_range_hi_0_sample_1.5",
+@pytest.mark.parametrize("name", ["nokit_range_hi_0", "tt_range_hi_x", "tt_extra_1x", "tt_range_hi_0_sample_1.5", "tt_range_hi_0_sample_1e2",
                                   "tt_range_hi", "tt_range_hi__1"])
 def test_parse_point_garbled(name):
     with pytest.raises(ds.DataError):
