@@ -9,11 +9,11 @@ with the block it biases; when both sleep the reference stops and the IP draws l
 - Reference: a self-biased delta-Vov beta multiplier with a kit rppd resistor, so the LSB tracks
   1/R and the biased block's gm stays constant over process and temperature. It runs while either
   channel is awake.
-- Per channel: a PMOS leg of 8 I_REF from the reference, which flows while the reference runs,
-  into the selected range's master; two binary-weighted arrays of 31 cascoded unit cells, one per
-  range, with their own masters. Each master makes its own cascode bias from its own current
-  through a diode-connected NMOS in weak inversion. Code switches act on the source-device gates; the unselected
-  array's cascode line is parked.
+- Per channel: a cascoded PMOS leg of 8 I_REF from the reference, which flows while the
+  reference runs, into the selected range's master; two binary-weighted arrays of 31 cascoded
+  unit cells, one per range, with their own masters. Each master makes its own cascode bias from
+  its own current through a diode-connected NMOS in weak inversion. Code switches act on the
+  source-device gates; the unselected array's cascode line is parked.
 - Cold and warm wake: releasing a channel while both slept starts the reference (a cold wake);
   releasing it while the other runs is a code step on a running master (a warm wake).
 - Power-down: a sleeping channel parks its bit lines; with both asleep every gate line is parked
@@ -154,9 +154,9 @@ Not generated yet for version 2: `make datasheet` fills this from `make characte
 
 One channel (the victim) at full scale in the named range while the other wakes in the high range,
 toggles its range and back, steps its code 31-0-31 and sleeps; the peak deviation of the victim
-over those six events in % of its current, and the time until it is back within 1% for good. Each channel is
-the victim in turn. The nodes are the worst of both roles (`make characterise`; xtalk bench). The
-other channel waking in the low range, and the crossings, are `make xtalk`'s.
+over those six events in % of its current, and the time until it is back within 1% for good.
+Each channel is the victim in turn. The nodes are the worst of both roles (`make characterise`;
+xtalk bench). The other channel waking in the low range, and the crossings, are `make xtalk`'s.
 
 <!-- generated: xtalk (docs/datasheet.py) -->
 Not generated yet for version 2: `make datasheet` fills this from `make characterise` and the CI run.
