@@ -59,7 +59,7 @@ wiring shows in the extracted column only. No figure in this file comes from the
 says so.
 
 <!-- generated: sources (docs/datasheet.py) -->
-Not generated yet for version 2: `make datasheet` fills this from `make characterise` and the CI run.
+Not generated yet for version 2 (`make datasheet`).
 <!-- end: sources -->
 
 `make characterise` runs every bench once at each corner with `signoff sim`, on both netlists, with
@@ -80,7 +80,7 @@ ff_hot is the off cells' leakage at 105 C; the model carries it as its offset. T
 start benches have A in the low range and B in the high range.
 
 <!-- generated: per_corner (docs/datasheet.py) -->
-Not generated yet for version 2: `make datasheet` fills this from `make characterise` and the CI run.
+Not generated yet for version 2 (`make datasheet`).
 <!-- end: per_corner -->
 
 Full-scale current over the master's current, over 31/16 (low range) or 31/2 (high range), each
@@ -88,7 +88,7 @@ channel with its core extracted: the CI run's dac_core configuration (core_gain 
 range and B in the other). The code-0 leakage at ff_hot counts in it.
 
 <!-- generated: core_gain (docs/datasheet.py) -->
-Not generated yet for version 2: `make datasheet` fills this from `make characterise` and the CI run.
+Not generated yet for version 2 (`make datasheet`).
 <!-- end: core_gain -->
 
 ## Supply current
@@ -100,7 +100,7 @@ asleep while the other runs keeps its leg flowing into its master, so the supply
 falls: that is what makes its wake a warm one.
 
 <!-- generated: supply (docs/datasheet.py) -->
-Not generated yet for version 2: `make datasheet` fills this from `make characterise` and the CI run.
+Not generated yet for version 2 (`make datasheet`).
 <!-- end: supply -->
 
 ## Wake-up
@@ -113,13 +113,13 @@ is the last rise through 10% of the final current; "VBP within 10%" the referenc
 cascode and gate lines are the channel's selected range's.
 
 <!-- generated: wakeup (docs/datasheet.py) -->
-Not generated yet for version 2: `make datasheet` fills this from `make characterise` and the CI run.
+Not generated yet for version 2 (`make datasheet`).
 <!-- end: wakeup -->
 
 Time to 1% over temperature, extracted core (`make characterise`), A / B:
 
 <!-- generated: wakeup_temp (docs/datasheet.py) -->
-Not generated yet for version 2: `make datasheet` fills this from `make characterise` and the CI run.
+Not generated yet for version 2 (`make datasheet`).
 <!-- end: wakeup_temp -->
 
 ![wake-up at three corners](datasheet_wakeup.png)
@@ -134,7 +134,7 @@ B released while A runs at full scale in the other range, each corner at its own
 (`make characterise`; wake_warm bench). "A moved" is A's peak deviation after B's release.
 
 <!-- generated: wake_warm (docs/datasheet.py) -->
-Not generated yet for version 2: `make datasheet` fills this from `make characterise` and the CI run.
+Not generated yet for version 2 (`make datasheet`).
 <!-- end: wake_warm -->
 
 ## Start-up under mismatch
@@ -147,7 +147,7 @@ overshoot is largest. The injector must fire once an event. The same benches wit
 and the start-up ratios after 10 ns and 100 us ramps, are in the per-corner table.
 
 <!-- generated: start_samples (docs/datasheet.py) -->
-Not generated yet for version 2: `make datasheet` fills this from `make characterise` and the CI run.
+Not generated yet for version 2 (`make datasheet`).
 <!-- end: start_samples -->
 
 ## Crosstalk
@@ -159,7 +159,7 @@ Each channel is the victim in turn. The nodes are the worst of both roles (`make
 xtalk bench). The other channel waking in the low range, and the crossings, are `make xtalk`'s.
 
 <!-- generated: xtalk (docs/datasheet.py) -->
-Not generated yet for version 2: `make datasheet` fills this from `make characterise` and the CI run.
+Not generated yet for version 2 (`make datasheet`).
 <!-- end: xtalk -->
 
 ## Linearity and mismatch
@@ -171,7 +171,7 @@ cell's sigma(I)/I is not measured on its own, and DNL, which it sets, is the fig
 specification bounds.
 
 <!-- generated: mismatch (docs/datasheet.py) -->
-Not generated yet for version 2: `make datasheet` fills this from `make characterise` and the CI run.
+Not generated yet for version 2 (`make datasheet`).
 <!-- end: mismatch -->
 
 ![DNL and INL against code](datasheet_dnl_inl.png)
@@ -187,7 +187,7 @@ gain over I_REF (its leg, master and array) carries the rest. Sigma is the sampl
 deviation (n - 1).
 
 <!-- generated: match (docs/datasheet.py) -->
-Not generated yet for version 2: `make datasheet` fills this from `make characterise` and the CI run.
+Not generated yet for version 2 (`make datasheet`).
 <!-- end: match -->
 
 ## Spread of full-scale current
@@ -198,7 +198,7 @@ the mobility, as constant gm asks, so the full scale spreads while the biased bl
 (gm tracking above).
 
 <!-- generated: fs_spread (docs/datasheet.py) -->
-Not generated yet for version 2: `make datasheet` fills this from `make characterise` and the CI run.
+Not generated yet for version 2 (`make datasheet`).
 <!-- end: fs_spread -->
 
 ![full scale against temperature](datasheet_fs_temp.png)
@@ -206,7 +206,7 @@ Not generated yet for version 2: `make datasheet` fills this from `make characte
 ## Area
 
 <!-- generated: area (docs/datasheet.py) -->
-Not generated yet for version 2: `make datasheet` fills this from `make characterise` and the CI run.
+Not generated yet for version 2 (`make datasheet`).
 <!-- end: area -->
 
 Only dac_core is drawn. The other blocks have no layout yet, so the IP's area is not known; the
@@ -237,5 +237,5 @@ a time constant that keeps the time to 1%: the model then reaches 90% later than
 do.
 
 <!-- generated: model (docs/datasheet.py) -->
-Not generated yet for version 2: `make datasheet` fills this from `make characterise` and the CI run.
+Not generated yet for version 2 (`make datasheet`).
 <!-- end: model -->
