@@ -1,16 +1,19 @@
 # viobiasdac
 
-viobiasdac is a 5-bit, two-range bias-current DAC for IHP SG13G2 (sg13_lv MOS, 1.08-1.32 V,
--40 to 105 C). It sinks code x LSB from the diode of the analog block it biases: 0.5 uA per LSB
-(15.5 uA full scale) in the low range and 4 uA per LSB (124 uA) in the high range. It sleeps with
-the blocks it biases: in power-down every gate line is parked at a rail and the IP draws leakage
-only; when power-down is released its self-biased constant-gm reference starts by itself and the
-output settles to 1% of its final current within 3 us (0.88 us at worst in the CI run). The
-circuit is hand-written SPICE; dac_core, the two arrays and their masters, is drawn
-(layout/dac_core.py) and every row is simulated with it extracted from its layout, the other five
-blocks as schematics. A real-number SystemVerilog model (model/) carries constants taken from the
-corner runs, and docs/datasheet.md gives the figures per corner, the spread of full-scale current
-and the area.
+viobiasdac is a two-channel, 5-bit, two-range bias-current DAC for IHP SG13G2 (sg13_lv MOS,
+1.08-1.32 V, -40 to 105 C). Each channel (A, B) is coded on its own pins and sinks code x LSB from
+the diode of the analog block it biases: 0.5 uA per LSB (15.5 uA full scale) in the low range and
+4 uA per LSB (124 uA) in the high range. Both channels hang on one self-biased constant-gm
+reference, so the reference's spread drops out of the difference between their currents. The
+reference runs while either channel is awake; with both asleep every gate line is parked at a rail
+and the IP draws leakage only. A channel woken from that state starts the reference itself and
+settles to 1% within 3 us (a cold wake); a channel woken while the other runs only charges its
+own lines (a warm wake). One channel's wake, sleep, code or range change moves the other's output
+by at most 3% (the project's xtalk row). The circuit is hand-written SPICE; dac_core, the two
+arrays and their masters, is drawn (layout/dac_core.py) and instanced once per channel, and every
+row is simulated with it extracted from its layout, the other blocks as schematics. A real-number
+SystemVerilog model (model/) carries constants taken from the corner runs, and
+docs/datasheet.md gives the figures per corner and per channel.
 
 ## Block diagram
 
@@ -26,28 +29,31 @@ and the area.
 ```
 
 - bmref (spice/bmref.sp): delta-Vov beta multiplier, MN2 = 4 x MN1 with a 10-segment rppd
-  resistor (148.7 kOhm at tt) in its source; I_REF = 0.99 uA at tt (both from the gmr bench of
-  the CI run, see Results) and, in the square law, gm(MN1) = 1/R, so the currents follow constant
-  gm (gm_tracking 0.94-1.10 over all corners and temperatures, same run).
+  resistor (about 149 kOhm at tt) in its source; I_REF about 0.99 uA at tt and, in the square
+  law, gm(MN1) = 1/R, so the currents follow constant gm. Its PD is PD_REF.
 - startup (spice/startup.sp): a sensor (a weak pull-up against a replica NMOS on VBN, then logic
-  gain, so its output swings to the rails) holds an injector on while VBN is below its trip. The
-  injector pulls VBP down through MP1's diode, so the biasgen legs turn on at once, and a kick of
-  about the same current lifts VBN; its peak is 18-33 x I_REF at tt, ss_cold and ff_hot (startup
-  bench, CI run) and 12-54 x at the crossings (docs/crossings.md). Once VBN passes the trip both
-  sit with their gates at a rail (under 4.4e-4 x I_REF at the end, CI run); nothing conducts in
-  power-down.
-- biasgen (spice/biasgen.sp): PMOS legs from VBP: IM (8 I_REF) for the selected master, IC
-  (6 I_REF) into a two-diode stack that makes the low-voltage cascode bias VCAS.
-- steer (spice/steer.sp, typed out by spice/gen_steer.py): input logic; IM onto GL or GH, VCAS onto
-  VCL or VCH (the unselected pair parked); each bit's source-gate line joined to its master's gate
-  line through a transmission gate, or parked.
-- pdpark (spice/pdpark.sp): the power-down buffer and the parks.
-- dac_core (spice/dac_core.sp, typed out by spice/gen_dac_core.py; drawn by layout/dac_core.py):
-  two binary-weighted arrays of 31 wide-swing cascode cells each, of equal gate area (low unit
-  1.12/9 um, high unit 3.18/3.18 um, 10.1 um² each), with masters of 16 low units and 2 high
-  units; the masters' cascodes are wider (0.6 um for 0.5 um low, 4.8 um for 4 um high), since they
-  work in triode. Every cell is its own instance.
-- viobiasdac (spice/viobiasdac.sp): the top level.
+  gain) holds an injector on while VBN is below its trip; the injector pulls VBP down through
+  MP1's diode and a kick of about the same current lifts VBN. Nothing conducts in power-down.
+- biasgen (spice/biasgen.sp): one PMOS leg per channel from VBP (8 I_REF each, IM_A and IM_B),
+  flowing whenever the reference runs. Each leg has a PMOS cascode with a gate bias of its own
+  (I_REF/4), so that one channel's range or wake step, which drops its leg's drain by about
+  0.6 V, does not reach VBP through the leg's overlap capacitance (docs/failures.md, entry 31).
+- steer (spice/steer.sp, typed out by spice/gen_steer.py), one per channel: input logic; IM into
+  the low or the high master's cascode line (VCL or VCH), which feeds the master's gate line
+  (GL or GH) through a weak-inversion NMOS diode, so the cascode bias is the master's own and
+  falls with temperature (entry 34); the unselected master parked; each bit's source-gate line
+  joined to its master's gate line or parked. A channel's PD forces its code to 0 and nothing
+  else.
+- pdpark (spice/pdpark.sp): PD_REF = PD_A AND PD_B and its complement; parks VBP at VDD and VBN
+  at VSS while both channels sleep.
+- dac_core (spice/dac_core.sp, typed out by spice/gen_dac_core.py; drawn by layout/dac_core.py),
+  one per channel: two binary-weighted arrays of 31 wide-swing cascode cells each, of equal gate
+  area (low unit 1.12/9 um, high unit 3.18/3.18 um, 10.1 um² each), with masters of 16 low
+  units and 2 high units; the masters' cascodes are wider (0.63 um for 0.5 um low, 4.8 um for
+  4 um high) so that the master's stack node sits at the cells'. Every cell is its own instance.
+- viobiasdac (spice/viobiasdac.sp): the top level; viobiasdac_taps is the same wiring with VBP,
+  MP2's gate and each leg's drain and steer input brought out, so that the loop-gain, core-gain
+  and margins benches instance the blocks from one place.
 
 The sizes and leg currents (in units of I_REF) in the diagram and the list are the design's own;
 no figure there is measured unless it names its run.

@@ -6,6 +6,69 @@ margins bench on the schematic core at each crossing). The rows carry the specif
 for the rows that hold at every corner (wake-up, gm tracking, power-down current, range ratio,
 start-up, loop gain; compliance at the two slow, cold crossings) and the project's wake-up rows.
 
+The two-channel circuit's own records come first below (crosstalk, and the margins of the
+masters' new cascode bias); the tables after them are version 1's (`make crossings` on commit
+4bc22c8), not yet rerun on two channels.
+
+## Crosstalk (two channels)
+
+Run: `make xtalk JOBS="-j 2"` on commit b5110ff (the circuit of the masters' diode cascode bias
+and the cascoded legs), 2026-12-25: the xtalk bench at tt, ss_cold and ff_hot and at the six
+crossings, the running channel in each range (range_hi) and the other waking in each range
+(agg_hi), both roles in every run; dac_core extracted, the other blocks schematic. Each run's
+events: the other channel wakes, toggles its range twice, steps its code 31-0-31 and sleeps.
+Figures are the worst over the events and both roles; the leg drains are the mirrors' drains
+(behind the cascodes), the other IM is the other channel's leg output.
+
+| point | running low: peak (%) | running high: peak (%) | back within 1% (us) | VBP (mV) | running leg's drain (mV) | other leg's drain (mV) | other IM (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.65 | 0.13 | 0 | 0.91 | 3.4 | 74 | 0.60 |
+| ss_cold | 0.38 | 0.29 | 0 | 1.26 | 3.6 | 98 | 0.72 |
+| ff_hot | 0.35 | 0.05 | 0 | 0.74 | 3.3 | 58 | 0.48 |
+| ss_cold_hiv | 0.86 | 0.27 | 0 | 1.12 | 2.7 | 89 | 0.74 |
+| ff_hot_lowv | 0.36 | 0.07 | 0 | 1.71 | 6.0 | 100 | 0.49 |
+| ss_bcs_cold | 0.37 | 0.30 | 0 | 1.48 | 5.3 | 117 | 0.75 |
+| ff_wcs_hot | 0.46 | 0.07 | 0 | 0.54 | 2.1 | 44 | 0.42 |
+| sf | 0.48 | 0.17 | 0 | 1.04 | 3.3 | 85 | 0.65 |
+| fs | 0.65 | 0.10 | 0 | 0.75 | 3.3 | 60 | 0.54 |
+
+- Every point meets the xtalk row (3%) and its 1% stretch; the peaks are the range events, a
+  nanosecond-wide spike; the running channel never leaves 1% for longer than a time step.
+- The node that moves is the other channel's IM (0.4-0.75 V when it lands on a parked master);
+  the cascodes hold its mirror's drain to 44-117 mV and VBP to 0.5-1.7 mV. Before the cascodes
+  (one uncascoded leg per channel, R_C bias, tt, running channel low) the same bench gave 5.6%
+  with VBP moving 6.4 mV (docs/failures.md, entry 31).
+- Whether the other channel wakes in the low or the high range changes no figure by more than
+  0.01 point.
+
+## Margins of the two-channel masters
+
+Run: the margins bench on the schematic core, commit cc953ff (`signoff sim
+signoff/viobiasdac.toml margins --schematic` at tt, ss_cold and ff_hot, `signoff sim
+crossings/crossings.toml margins --schematic` at the crossings); channel A in the low range, B in
+the high. The budget: the master's stack node within 10 mV of bit 4's everywhere, the source
+devices' V_DS - V_DSsat >= 50 mV at ss_cold. In brackets, the same bench with the first bias
+(VC = G + IM R_C, commit 5e19d41).
+
+| point | master - bit 4 stack node, low (mV) | high (mV) |
+|---|---|---|
+| tt | -0.6 (-4.0) | -0.6 (-1.8) |
+| ss_cold | +4.5 (+3.6) | +3.6 (+4.4) |
+| ff_hot | -3.1 (-112.5) | -1.4 (-92.1) |
+| ss_cold_hiv | -1.8 (-1.7) | -3.8 (-1.9) |
+| ff_hot_lowv | +3.3 (-84.9) | +5.6 (-67.3) |
+| ss_bcs_cold | +6.8 (+5.4) | +5.9 (+6.4) |
+| ff_wcs_hot | -6.8 (-98.9) | -5.1 (-80.9) |
+| sf | +0.4 (-1.9) | -0.6 (-0.8) |
+| fs | -1.7 (-7.8) | -0.6 (-3.8) |
+
+- Source margins at ss_cold: cells 143.6 / 153.6 mV, masters 148.1 / 157.2 mV (12.5 / 30.4 mV
+  with R_C). The diode's drop VC - G: low 0.311 / 0.216 / 0.123 V, high 0.295 / 0.195 / 0.097 V
+  at ss_cold / tt / ff_hot.
+- range_ratio (dc bench, extracted core): 7.793 at ff_wcs_hot and 7.806 at ff_hot_lowv.
+
+## Version 1 at the crossings
+
 Run: `make crossings` on commit 4bc22c8, 2026-12-25; verdict SIGNOFF PASS, 11 of 11 rows met,
 6 min 17 s for the spec check on 8 cores. dac_core is the extracted layout (parasitics "c"); the
 other blocks are schematics (signoff's table says "met on the schematic" whenever any block is a
@@ -20,7 +83,7 @@ schematic). The margins bench is schematic throughout, since it probes devices i
 | sf | sf | 1.2 V | 27 C | typical |
 | fs | fs | 1.2 V | 27 C | typical |
 
-## Figures that a row judges (low range / high range where the bench runs both)
+### Figures that a row judges (low range / high range where the bench runs both)
 
 | crossing | wakeup t_settle_us (<= 3) | overshoot (<= 1.2) | vc_lead_us (>= 0) | t_ref_us (<= 0.25) | gmr_rel (0.85-1.15) | range_ratio (7.76-8.24) | ratio_fast, ratio_slow (0.99-1.01) | lg_peak (<= 0.9) | ipd_na (<= 300) | compliance err_pct (<= 2) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -35,7 +98,7 @@ Start-up rows: ratio_fast and ratio_slow are 1.000 in both ranges at every cross
 current is the four cases (codes 0 and 31, both ranges); its limit is the specification's at
 ff/105 C/1.32 V, held here at every crossing.
 
-## Other figures of the same run
+### Other figures of the same run
 
 | crossing | full scale low / high (uA) | code 0 low / high (uA; in LSB) | I_REF (uA) | injector peak (x I_REF; ramp, PD release) | injector at the end (x I_REF) |
 |---|---|---|---|---|---|
@@ -57,7 +120,7 @@ Margins bench (schematic core), V_DS - V_DSsat of the kit model in mV at full sc
 | sf | 99 / 109 | -35 / -33 | 102 / 112 | 252 / 245 | 0.274 / 0.284 | 0.097 / 0.098 |
 | fs | 67 / 70 | -39 / -31 | 72 / 72 | 237 / 239 | 0.240 / 0.243 | 0.092 / 0.099 |
 
-## Failures, and what became of them
+### Failures, and what became of them
 - The startup bench stopped at ff_hot_lowv in the high range on ngspice's 'timestep too small'
   (0.23 us into the run) with its step limit of 100 ns, so startup_fast and startup_slow had no
   figure there (first `make crossings`, commit 129f822).
