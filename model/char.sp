@@ -6,7 +6,6 @@ viobiasdac model characterisation: a cold wake of A, a warm wake of B, then ever
 .include @NETLIST@
 @TOP@
 .param range_hi=@RANGE@
-.option klu
 
 * one channel's pins through 1 kOhm from the bench's nodes, and its load from vddl
 .subckt chan io d4 d3 d2 d1 d0 rg pd d4s d3s d2s d1s d0s rgs pds vddl rh=0

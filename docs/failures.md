@@ -412,3 +412,12 @@ is near VBP's final value.
   1.28-1.50 us to 1%.
 - Cause: as entry 36: the injector's pulse ends on VBN's approach, which a heavier VBP delays.
 - Fix: crosstalk was treated by cascoded legs (entry 31), not by VBP decoupling.
+
+## 38. The model bench's transient rang at 9 MHz on the schematic core
+- Symptom: model bench at tt on the schematic core (a helper's characterisation run): channel A's
+  output wobbled at about 9 MHz, 0.19% peak to peak before B's warm wake and 1.3% after, and the
+  run took over 12 minutes against 26 s on the extracted core, which stayed flat.
+- Cause: the deck's `.option klu`: the same deck without it (hand run, schematic, tt) is flat
+  within 0.0006% after the warm wake and finishes in under two minutes; with it, it crawled at
+  sub-nanosecond steps. A numerical artefact, not the circuit.
+- Fix: the model deck runs without KLU.
