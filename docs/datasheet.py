@@ -29,6 +29,10 @@ class DataError(Exception):
     pass
 
 
+# ngspice's words for a transient it gave up; such a run prints no figure and is reported as stopped
+STOPPED = "tran simulation(s) aborted"
+
+
 # ---- reading runs ----
 
 def parse_point(folder):
@@ -74,9 +78,10 @@ def load_runs(root, kind):
             continue
         corner, params, sample = parse_point(parts[-1])
         with open(os.path.join(dirpath, log), errors="replace") as f:
-            figs = parse_figures(f.read())
+            text = f.read()
         out.append({"kind": kind, "bench": parts[-2], "corner": corner, "params": params,
-                    "sample": sample, "figs": figs, "dir": dirpath})
+                    "sample": sample, "figs": parse_figures(text), "dir": dirpath,
+                    "stopped": STOPPED in text})
     return out
 
 
@@ -120,9 +125,10 @@ class Runs:
         """One printed figure of a run that prints it count times; anything else is an error."""
         return self.all(kind, bench, corner, name, count, **params)[index]
 
-    def samples(self, kind, bench, corner, name, index=0, count=1, **params):
+    def samples(self, kind, bench, corner, name, index=0, count=1, stopped=None, **params):
         """The figure of every mismatch sample at a point, in sample order. Every sample run must
-        print it count times."""
+        print it count times; where a list is given for stopped, a run that ngspice aborted and
+        that printed nothing is left out and its sample number added to that list."""
         want = {k: float(v) for k, v in params.items()}
         recs = sorted((r for r in self.records
                        if r["kind"] == kind and r["bench"] == bench and r["corner"] == corner
@@ -132,6 +138,10 @@ class Runs:
         out = []
         for r in recs:
             vals = r["figs"].get(name, [])
+            if stopped is not None and r.get("stopped") and not vals:
+                if r["sample"] not in stopped:
+                    stopped.append(r["sample"])
+                continue
             if len(vals) != count:
                 raise DataError(f"{bench}.{name} at {corner} {params}, sample {r['sample']}: printed"
                                 f" {len(vals)} times, not {count}")
@@ -433,13 +443,18 @@ def match_table(runs):
 
 def start_samples_table(runs):
     """The CI run's start-up and overshoot rows with mismatch samples."""
-    head = ["corner", "samples", "injector pulses, 10 ns ramp, least-most", "injector pulses, PD release, least-most",
+    head = ["corner", "samples with figures", "runs stopped by ngspice (sample)",
+            "injector pulses, 10 ns ramp, least-most", "injector pulses, PD release, least-most",
             "10 ns ramp to 1%, worst (us)", "PD release to 1%, worst (us)"]
     rows = []
     for c in ("ss_cold", "ff_hot"):
-        pulses = [runs.samples("ci", "start", c, "inj_pulses", index=i, count=2) for i in (0, 1)]
-        t1 = [runs.samples("ci", "start", c, "t_1pct_us", index=i, count=4) for i in range(4)]
-        rows.append([c, str(len(pulses[0])), f"{fmt(min(pulses[0]))}-{fmt(max(pulses[0]))}",
+        stopped = []
+        pulses = [runs.samples("ci", "start", c, "inj_pulses", index=i, count=2, stopped=stopped) for i in (0, 1)]
+        t1 = [runs.samples("ci", "start", c, "t_1pct_us", index=i, count=4, stopped=stopped) for i in range(4)]
+        if not pulses[0]:
+            raise DataError(f"start at {c}: every sample run stopped")
+        rows.append([c, str(len(pulses[0])), ", ".join(str(n) for n in sorted(stopped)) or "none",
+                     f"{fmt(min(pulses[0]))}-{fmt(max(pulses[0]))}",
                      f"{fmt(min(pulses[1]))}-{fmt(max(pulses[1]))}",
                      fmt(max(t1[0] + t1[1])), fmt(max(t1[2] + t1[3]))])
     head2 = ["corner", "samples", "overshoot, A / B, worst (x final)", "legs' drains while both sleep, worst (x VDD)"]

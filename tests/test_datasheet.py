@@ -86,6 +86,13 @@ def test_samples_garbled_or_missing_fail():
         ds.match_table(g)
 
 
+def test_start_samples_silent_run_fails():
+    # a sample run that printed nothing and was not stopped by ngspice is an error, not a stop
+    g = ds.Runs(ds.load_runs(os.path.join(CASES, "datasheet_garbled"), "ci"))
+    with pytest.raises(ds.DataError):
+        ds.start_samples_table(g)
+
+
 def test_match_table_known_answer(runs):
     t = ds.match_table(runs).splitlines()
     low = [c.strip() for c in t[2].strip("|").split("|")]
@@ -198,8 +205,9 @@ def test_start_samples_known_answer(runs):
     t = [[c.strip() for c in ln.strip("|").split("|")] for ln in ds.start_samples_table(runs).splitlines()
          if ln.startswith("| ") and not ln.startswith("| corner")]
     # worst of A and B over the samples, wherever it lies
-    assert t[0] == ["ss_cold", "2", "1-1", "1-2", "0.95", "0.75"]
-    assert t[1] == ["ff_hot", "2", "1-1", "1-1", "0.45", "0.27"]
+    # ss_cold's sample 3 stopped on the time step: named, not counted
+    assert t[0] == ["ss_cold", "2", "3", "1-1", "1-2", "0.95", "0.75"]
+    assert t[1] == ["ff_hot", "2", "none", "1-1", "1-1", "0.45", "0.27"]
     assert t[2] == ["ff_hot, -40 C", "2", "1.120 / 1.100", "0.7"]
 
 

@@ -233,6 +233,11 @@ with its constants file beside it and choose the corner:
 - `make crossings`: outside CI, the short benches at six crossings of the ranges
   (crossings/crossings.toml), then the margins bench on the schematic core at each; recorded in
   docs/crossings.md.
+- `make xtalk`: outside CI, the xtalk bench at the three corners and the six crossings, the other
+  channel waking in either range (CI runs it waking in the high range); recorded in
+  docs/crossings.md. `make wake-warm`: the warm wake at every corner at -40, 27 and 105 C.
+  `make glitch`: a 2 ns power-down glitch at ff_hot and at ss_cold, 105 C. `JOBS="-j 2"` limits
+  signoff's parallel runs for these and `make characterise`.
 - `make model-test` (part of `make test`): the unit tests of the model bench's and the datasheet's
   measurement code (pytest, tests/), then the model's self-checking bench at each corner.
 - `make model-constants`: model/viobiasdac_corners.svh from the last `signoff run`'s model bench.
