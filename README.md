@@ -85,74 +85,84 @@ spice/gen_dac_core.py, so a wiring slip in the generator reaches the schematic a
   schematic name as a Metal1 label (x<cell>), so a bench can probe it on the extracted core
   (v(xcore.xlm0)); device probes (@n...) are renumbered by extraction and need the schematic.
 
-Figures of the CI run's `signoff run signoff/dac_core.toml` (verdict SIGNOFF OPEN, its one open
-row listed in signoff/pending) and of the layout script's own print (`make gds`, same run):
+Figures of the CI run's `signoff run signoff/dac_core.toml` (commit 10347e0; verdict SIGNOFF OPEN,
+its one open row listed in signoff/pending) and of the layout script's own print (`make gds`, same run):
 
 | figure | value | source |
 |---|---|---|
 | area (bounding box) | 4355 um² (120.5 x 36.1 um; budget 5,000) | lvs figure dac_core.area_um2 |
-| DRC, kit deck, one thread | no violation (6 s) | drc |
+| DRC, kit deck, one thread | no violation (5 s) | drc |
 | LVS | 160 devices and 16 ports match (1 s) | lvs |
-| wiring capacitance | 590.2 fF | pex figure dac_core.wiring_fF |
+| wiring capacitance | 589.4 fF | pex figure dac_core.wiring_fF |
 | centroid offset from the array's centre | 0.000 um for the masters and bits 1-4; bit 0: 0.93 um (low), 4.22 um (high) | layout script |
 | farthest N+ point from a substrate tie (LU.b, 20 um) | 16.68 um | layout script |
 | least spacing beside wide lines | Metal2: 0.300 um beside the 0.5 um VSS buses (rule 0.24); no Metal3 line over 0.39 um; no Metal1 line over 0.3 um with a neighbour over a run above 1 um; no line over 10 um | layout script |
-| core_gain, I(IOUT, code 31) / I(IM) over 31/16 or 31/2 (project row, 0.99-1.01) | low / high range: 1.0018 / 1.0008 at tt, 0.9997 / 0.9992 at ss_cold, 1.0253 / 1.0024 at ff_hot | spec, extracted core |
+| core_gain, I(IOUT, code 31) / I(IM) over 31/16 or 31/2 (project row, 0.99-1.01), both instances | low / high range: 1.0008 / 1.0002 at tt, 0.9984 / 0.9982 at ss_cold, 1.0224 / 1.0018 at ff_hot | spec, extracted core |
 | fault msb_drain_open (one MSB cell's drain strap off IOUT) | caught by lvs | faults |
 
-core_gain misses at ff_hot in the low range alone: 2.5 points of its 2.53% are the code-0 leakage
+core_gain misses at ff_hot in the low range alone (1.0224 on both channels): the code-0 leakage
 at 105 C, which a full-scale gain over the master counts (signoff/pending; docs/review.md, RV-3;
-docs/failures.md, entries 7, 12 and 20).
+docs/failures.md, entries 7, 12, 20 and 34). The core is drawn once; the top level instances it
+per channel, and the rest of the IP (bmref, startup, biasgen, steer, pdpark) is not drawn yet.
 
 ## Results
 
 Every figure below is from the `signoff run signoff/viobiasdac.toml` that `make test` made in
-`bash .ci/run` on a fresh clone of commit e54a263, with an empty HOME ("the CI run" in this file;
-docs/review.md and docs/failures.md name their own runs). Every row ran with dac_core extracted from its layout (wiring capacitance) and the
-other five blocks as schematics with junction areas; signoff's own table says "met on the
-schematic" for such runs, since not every block is drawn. Its verdict is SIGNOFF PASS: every
-gating row is met, model_agreement included; the stretch row wakeup_1us is met and fs_supply
-missed, gating nothing. The dac_core configuration's verdict is SIGNOFF OPEN, with core_gain on
-signoff/pending (Layout of dac_core, above). Corners: tt (tt, 1.2 V, 27 C), ss_cold
-(ss, 1.08 V, -40 C, wcs passives), ff_hot (ff, 1.32 V, 105 C, bcs passives); the wakeup and
-gm-tracking rows run each corner at -40, 27 and 105 C. The same rows at six crossings of the
-ranges are in docs/crossings.md (all met).
+`bash .ci/run` on a fresh clone of commit 10347e0, with an empty HOME ("the CI run" in this file;
+docs/review.md and docs/failures.md name their own runs). Every row ran with dac_core extracted
+from its layout (wiring capacitance) and the other blocks as schematics; signoff's table says "met
+on the schematic" for such runs, since not every block is drawn. Each bench prints its figure for
+both outputs in one run (A in the row's range, B in the other, or both alike), so every row below
+holds on both channels. Corners: tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives),
+ff_hot (ff, 1.32 V, 105 C, bcs passives); the wakeup and gm-tracking rows run each corner at -40,
+27 and 105 C.
+
+Verdicts: viobiasdac SIGNOFF OPEN, with three project rows on signoff/pending (cascode_lead,
+start_pulses, start_time); every row of the specification's locked list is met. dac_core SIGNOFF
+OPEN, with core_gain on signoff/pending. Only SIGNOFF PASS is signed off: version 2 is not.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
-| wakeup (to 1%, full scale) | <= 3 us | 0.877 us | ss_cold, low range, 105 C | met |
-| wakeup_1us (stretch) | <= 1 us | 0.877 us | ss_cold, low range, 105 C | met (stretch, gates nothing) |
-| dnl (30 samples, both ranges) | <= 0.5 LSB | 0.268 LSB | ss_cold, low range, sample 25 | met |
-| gm_tracking | 0.85-1.15 | 1.098 (least 0.943) | ff_hot, low range, 105 C | met |
-| compliance (high range) | <= 2 % | 0.964 % | ss_cold | met |
-| supply_current | <= 20 uA | 15.98 uA | tt | met |
-| pd_current | <= 300 nA | 43.3 nA | ff_hot | met |
-| model_agreement | <= 2 % | 0.158 % (least 0.043) | ff_hot | met |
-| fs_supply (stretch) | <= 3 % | 8.04 % | ss_cold | missed (stretch, gates nothing) |
-| fs_typical | 0.97-1.03 | 0.9946 | tt, high range (15.44 uA, 123.3 uA) | met |
-| range_ratio | 7.76-8.24 | 7.819 | ff_hot | met |
-| startup_fast (10 ns ramp) | 0.99-1.01 | 1.000 | all | met |
-| startup_slow (100 us ramp) | 0.99-1.01 | 1.000 | all | met |
-| ref_loop (peak loop gain) | <= 0.9 | 0.615 | ff_hot | met |
-| gmr_typical (project) | 0.995-1.005 | 1.000 | tt | met |
-| dnl_typical (project, tt, no mismatch) | <= 0.5 LSB | 0.0026 LSB | tt, high range | met |
-| wakeup_overshoot (project) | <= 1.2 x final | 1.062 | ff_hot, high range, -40 C | met |
-| cascode_lead (project) | >= 0 us | 0.016 us | ff_hot, high range, -40 C | met |
-| ref_start (project) | <= 0.25 us | 0.136 us | ss_cold, high range, 105 C | met |
-| model_shipped (project: the committed constants) | <= 2 % | 0.158 % | ff_hot | met |
+| wakeup (both channels woken together from a run and a sleep) | <= 3 us | 1.027 us | ss_cold, high range, 105 C | met |
+| wakeup_1us (stretch) | <= 1 us | 1.027 us | ss_cold, 105 C, both ranges | missed (stretch, gates nothing) |
+| dnl (30 samples, both ranges, both channels) | <= 0.5 LSB | 0.321 LSB | ss_cold, low range, sample 28 | met |
+| gm_tracking | 0.85-1.15 | 1.102 (least 0.931) | ff_hot, 105 C | met |
+| compliance (high range, both outputs) | <= 2 % | 0.641 % | ss_cold | met |
+| supply_current (both at full scale, four range pairs, and code 0) | <= 20 uA | 18.57 uA | tt | met |
+| pd_current (both asleep) | <= 300 nA | 69.2 nA | ff_hot | met |
+| model_agreement (each channel) | <= 2 % | 0.199 % (least 0.043) | ff_hot | met |
+| fs_supply (stretch) | <= 3 % | 7.17 % | ss_cold | missed (stretch, gates nothing) |
+| fs_typical | 0.97-1.03 | 0.9943-0.9948 | tt | met |
+| range_ratio | 7.76-8.24 | 7.839 | ff_hot | met |
+| startup_fast, startup_slow | 0.99-1.01 | 1.000 | all | met |
+| ref_loop | <= 0.9 | 0.615 | ff_hot | met |
+| gmr_typical (project) | 0.995-1.005 | 0.9994 | tt | met |
+| dnl_typical (project) | <= 0.5 LSB | 0.0027 LSB | tt | met |
+| wakeup_overshoot (project) | <= 1.2 x final | 1.068 | ff_hot, high range, -40 C | met |
+| cascode_lead (project) | >= 0 us | -0.010 us | ff_hot, high range, 105 C | missed (signoff/pending) |
+| ref_start (project) | <= 0.25 us | 0.158 us | ss_cold, 105 C | met |
+| model_shipped (project) | <= 2 % | 0.199 % | ff_hot | met |
+| xtalk (project) | <= 3 % | 0.653 % | tt, running channel low | met |
+| xtalk_1pct (project, stretch) | <= 1 % | 0.653 % | tt | met |
+| xtalk_settle (project) | <= 0.2 us | 0 | all | met |
+| ch_match (project, 30 samples, tt) | sigma <= 2 % | 1.36 % (low 1.02 %) | high range | met |
+| ch_match_1pct (project, stretch) | sigma <= 1 % | 1.36 % | both ranges | missed (stretch) |
+| ch_gain_a, ch_gain_b (project, stretch; I_x / I_REF) | sigma/mean <= 2 % | 1.59 %, 1.53 % | tt | met (stretch) |
+| overshoot_samples (project, 30 samples) | <= 1.2 x final | 1.124 | ff_hot, -40 C, sample 4 | met |
+| legs_parked (project, 30 samples) | <= 1 x VDD | 0.432 | ff_hot, -40 C | met |
+| start_pulses (project, 30 samples) | 1 a start-up | 2 on the supply ramp in 14 of 29 samples; sample 23 stopped | ss_cold | missed, not measured (signoff/pending) |
+| start_time (project, 30 samples) | <= 1 us | 1.36 us (ss_cold), 1.04 us (ff_hot) | both | missed, not measured (signoff/pending) |
+| wake_warm (project) | <= 1 us | 0.303 us (least 0.213) | ss_cold | met |
 
-Other figures of the same run: full scale 9.40 / 75.1 uA at ss_cold and 26.9 / 210.6 uA at ff_hot
-(the current follows constant gm away from typical); code-0 current 0.68 uA (0.78 LSB) in the low
-range and 0.97 uA (0.14 LSB) in the high range at ff_hot, 13 and 21 nA at tt (dc bench); t_ref_us
-0.002-0.136 us and t_start_us 0.030-0.116 us over every corner and temperature (wakeup bench);
-planted faults: bit3_on_gl2 caught by dnl_typical (16.0 LSB), ref_segment_missing by fs_typical
-(1.18) and, as ref_segment_missing_model, by model_shipped (15.2-16.2% at the three corners: the
-committed constants no longer fit). The model's constants and its agreement per corner and range
-are in docs/datasheet.md.
+Planted faults, all caught in the same run: bit3_on_gl2 by dnl_typical (16.0 LSB), ref_segment_missing
+by fs_typical (1.183) and, as ref_segment_missing_model, by model_shipped (15.6-16.2 %),
+b_range_from_a (B's steer on RANGE_A) by fs_typical (7.79 and 0.125 on B); in dac_core's run
+msb_drain_open by LVS; model_x_passes by the model's Icarus bench (120 checks failed).
 
-What is not built yet, and every row not met, is in signoff/pending, which `make test` prints.
-The design review's findings and what shows each fixed are in docs/review.md; design failures met
-on the way, in docs/failures.md; the crossings run in docs/crossings.md.
+Crosstalk over every event at every corner and crossing, and the masters' margins, are in
+docs/crossings.md (`make xtalk`: 0.05-0.86 %). What is not met is in signoff/pending, which `make
+test` prints. The design review's findings and what shows each fixed are in docs/review.md;
+design failures met on the way, in docs/failures.md.
 
 ## Pins
 
@@ -208,7 +218,9 @@ with its constants file beside it and choose the corner:
   number; an x or z on its PD while the other channel sleeps makes the reference unknown too, and
   both outputs NaN.
 - The constants, model/viobiasdac_corners.svh, are written by the model bench (model/bench.py, the
-  `model` bench of signoff/viobiasdac.toml) from the CI run and gathered by `make model-constants`.
+  `model` bench of signoff/viobiasdac.toml) and gathered by `make model-constants` from a
+  `signoff run`, or by `python3 model/gather.py --sim DIR model/viobiasdac_corners.svh`, which runs
+  the bench at the three corners itself; the committed file is the latter's, on commit 4d94567.
   At every corner the bench fits them again from the transistors (two runs, A in one range and B
   in the other: every code of both, A's cold wake and B's warm wake), runs the model in Icarus in
   the same runs and prints model.err_pct_fs for A and for B (locked row model_agreement) and, for
@@ -253,33 +265,28 @@ SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 ## CI time
 
-From the CI run (`bash .ci/run` on a fresh clone of e54a263, empty HOME, 8 cores; runs of one
-check go in parallel, so seconds are each run's own wall time under that load, from its deck's
-and log's times, or for the model bench from its folder's first and last files; run-seconds are
-their sum). The whole run took 14.5 min (make test 870 s), inside the 30 min aim.
+From the CI run (`bash .ci/run` on a fresh clone of 10347e0, empty HOME, 8 cores): make test
+1706 s (28.4 min), inside the 30 min aim; the spec check of viobiasdac.toml 1601 s and its four
+planted faults 85 s; model-test and dac_core's configuration under a minute. Runs go in parallel,
+so each run's seconds are its own wall time under that load (from its deck's and log's times;
+the model bench's from its folder's files).
 
-| row (bench) | runs | seconds a run (mean) | run-seconds |
+| bench (rows) | runs | seconds a run (mean) | run-seconds |
 |---|---|---|---|
-| model-test: unit tests, tb_viobiasdac at three corners, the planted x-blind model (wall; not timed in the CI run: 1.3 s by hand) | | | 1.3 |
-| dac_core.toml: DRC, LVS, pex, core_gain (6 runs), fault msb_drain_open | | | about 25 (wall) |
-| wakeup, wakeup_1us, wakeup_overshoot, cascode_lead, ref_start (wakeup) | 18 | 13.4 | 242 |
-| dnl (dnl), and dnl_typical | 182 | 24.2 (tt 16, ss_cold 44, ff_hot 13) | 4401 |
-| gm_tracking, gmr_typical (gmr) | 20 | 4.9 | 98 |
-| compliance (compliance) | 1 | 5.6 | 6 |
-| supply_current (supply) | 1 | 23 | 23 |
-| pd_current (pd) | 1 | 5.8 | 6 |
-| fs_typical, range_ratio (dc) | 3 | 24 | 73 |
-| startup_fast, startup_slow (startup) | 6 | 114 | 687 |
-| ref_loop (loopgain) | 3 | 13 | 38 |
-| fs_supply (supply_sens) | 3 | 29 | 87 |
-| model_agreement, model_shipped (model) | 3 | 66 (tt 50, ss_cold 110, ff_hot 37) | 197 |
-| spec check of viobiasdac.toml in all (wall) | | | 753 |
-| faults bit3_on_gl2 (dnl_typical, 2 runs), ref_segment_missing (fs_typical, 1 run), ref_segment_missing_model (model_shipped, 3 runs) (wall) | | | 101 |
-| `make test` in all (wall) | | | 870 |
+| dnl (dnl, dnl_typical) | 182 | 31.4 | 5710 |
+| start (start_pulses, start_time) | 60 | 60.2 | 3615 |
+| startup (startup_fast, startup_slow) | 6 | 159 | 956 |
+| wakeup (wakeup, wakeup_1us, wakeup_overshoot, cascode_lead, ref_start) | 18 | 29.6 | 533 |
+| overshoot (overshoot_samples, legs_parked) | 30 | 15.0 | 451 |
+| match (ch_match and its stretch rows) | 60 | 5.5 | 328 |
+| xtalk (xtalk, xtalk_1pct, xtalk_settle) | 6 | 47.2 | 283 |
+| gmr (gm_tracking, gmr_typical) | 20 | 8.3 | 165 |
+| model (model_agreement, model_shipped) | 3 | 51 | 153 |
+| wake_warm | 3 | 46.8 | 140 |
+| dc, supply, supply_sens, loopgain, pd, compliance | 12 | | 301 |
 
-The startup bench is the slowest deck a run: it limits its step to 20 ns (docs/failures.md, entry
-24). At ss_cold the dnl code sweep still needs gmin stepping at almost every code (entry 23), and
-so does the model bench's, which is why its ss_cold run takes longest.
+The dnl code sweep lost half its time at ss_cold without `noopiter` (docs/failures.md, entry 33);
+the start deck's 2 ns step makes it the second largest.
 
 ## Layout of the repository
 

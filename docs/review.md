@@ -1,12 +1,39 @@
 # viobiasdac: review table
 
 Each finding of the project's design review, what the circuit does about it, and the run that
-shows it holds, or "open" with the reason. Unless a line names another run, figures are from the
-CI run: `bash .ci/run` on a fresh clone of commit a13a948 (its `make test`, `signoff run` on
+shows it holds, or "open" with the reason. The two-channel plan's findings (DR2) and RV-6 to RV-10
+come first; their figures, unless a line names another run, are from version 2's CI run: `bash
+.ci/run` on a fresh clone of commit 10347e0 (make test 28.4 min), dac_core extracted, the other
+blocks schematics. The tables after them are version 1's; unless a line names another run, their
+figures are from its CI run: `bash .ci/run` on a fresh clone of commit a13a948 (its `make test`, `signoff run` on
 signoff/viobiasdac.toml and signoff/dac_core.toml), with dac_core extracted from its layout and the
 other blocks as schematics. Corners: tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs
 passives), ff_hot (ff, 1.32 V, 105 C, bcs passives); the wakeup and gmr rows also run each corner
 at -40, 27 and 105 C. Crossings: docs/crossings.md (`make crossings` on commit 4bc22c8).
+
+## Design review of the two-channel plan
+
+Runs named in a line are `signoff sim` (not a sign-off) on the commit it names; "CI run" is
+version 2's, named at the top of this file.
+
+| id | finding | what was changed | run or figure that shows it | state |
+|---|---|---|---|---|
+| DR2-1 | a second channel on the same VBP and VCAS: B's wake or range step pulled A down by up to 99.9% | no node shared between the channels but VBP: each master makes its own cascode bias from its own current (the IC leg and VCAS are gone); both legs flow while the reference runs; a sleeping channel parks its bit lines only; each leg cascoded with its own gate bias (docs/failures.md, entry 31) | xtalk row (running channel at full scale in each range; the other wakes, toggles its range twice, steps 31-0-31, sleeps; both roles): CI run 0.05-0.65% at the three corners, both ranges, both roles, back within 1% at once (xtalk_settle 0); `make xtalk` on commit b5110ff, three corners and six crossings, the other waking in either range: 0.05-0.86%, never out of 1% for longer than a time step (docs/crossings.md) | held |
+| DR2-2 | channel match: each channel's own errors add, sigma about 1.25% low, 1.74% high | none beyond the plan's sizes | ch_match row, 30 samples at tt (CI run): sigma 1.02% (low range), 1.36% (high) of (I_A - I_B) / mean; the stretch 1% missed in both ranges; each channel's gain over I_REF, sigma/mean 1.36-1.59% (A), 1.48-1.53% (B) | held (2%); the 1% stretch missed |
+| DR2-3 | the self-biased cascode at ff/105 C: IM R_C rises x1.55 hot while G falls, the master's stack node falls below the cells' | a wide NMOS diode in weak inversion (low 120u/0.5u, high 250u/0.5u) in place of R_C, whose drop falls with temperature; low master cascode 0.63 um (entry 34) | margins bench, schematic, commit cc953ff: master minus bit 4 stack node within -6.8 to +6.8 mV at the three corners and six crossings (R_C: down to -112.5 mV at ff_hot); source margin at ss_cold 144 / 154 mV (R_C: 12.5 / 30.4 mV); core_gain at ff_hot 1.0018 high range (signoff run signoff/dac_core.toml, extracted; R_C 1.021); range_ratio CI run 7.839 at ff_hot (least), 7.793 at ff_wcs_hot and 7.806 at ff_hot_lowv (dc bench, extracted) | held; the cascode line's lead on the gate line fails at ff_hot, 105 C, high range (cascode_lead, signoff/pending, entry 35) |
+| DR2-4 | warm wake: a sleeping channel's bit lines at VSS take G down on a wake | none: the plan's circuit | wake_warm row (B wakes at full scale in each range while A runs), CI run: 0.213-0.303 us, worst at ss_cold (limit 1 us); the model bench's warm wakes 0.19-0.30 us; the cold wake with both channels, CI run: 0.233-1.027 us, worst at ss_cold, 105 C | held; 3-4x faster than the plan's 0.75 us, so the model's warm wake has its own time constant per range (tauw) rather than the cold one without its dead time: with the cold one the model's warm wake read 0.81 us against the transistors' 0.22-0.30 us (model bench, a helper's first runs); model_agreement 0.043-0.199% on both channels |
+| DR2-5 | xtalk at ss_cold, 3.2% in the trial, from VBP and the waking leg's drain | the node that moves is printed by the xtalk bench: the other channel's IM (0.4-0.75 V), its mirror's drain behind the cascode (44-117 mV), VBP (0.5-1.7 mV); cascoded legs rather than VBP decoupling, which the start-up does not tolerate (entry 37) | `make xtalk` (above); ref_start and ref_loop after the change, CI run: ref_start 0.158 us at worst (ss_cold, 105 C), ref_loop 0.593-0.615 | held |
+| DR2-6 | CI time with the two-channel top | dnl's code sweep without noopiter (half the time at ss_cold, entry 33); the full xtalk set and the warm wake at every temperature are make targets; CI runs one xtalk deck per corner and range and one wake_warm run per corner | CI run: make test 1706 s (28.4 min), with 60 start and 30 overshoot sample runs and 60 match runs added; the dnl bench 182 runs of 31.4 s on average on 8 cores | held (under 30 min) |
+
+## Review of the version 1 circuit, continued
+
+| id | finding | what was changed | run or figure that shows it | state |
+|---|---|---|---|---|
+| RV-6 | the startup bench's 20 ns step stopped on 'timestep too small' at the firing in 10 of 50 samples | a short start-up deck (start: a 10 ns supply ramp, then a run, a sleep and a PD release) with a 2 ns step limit that holds through the firing, with 30 samples at ss_cold and ff_hot | start bench in the CI run: 120 runs, 59 of 60 ran through the firing; ss_cold sample 23 still stopped on 'timestep too small' at 0.28 us, at the firing | open: one sample in 60 still stops (signoff/pending, start_pulses and start_time not measured) |
+| RV-7 | IM floated in power-down and was kicked above VDD; the wakeup bench released from a state never run | both legs' drains parked (biasgen); the wakeup bench runs, sleeps 4 us, then releases both channels; overshoot deck with 30 samples at ff_hot, -40 C, high range | overshoot_samples row, CI run: 1.124 at worst (sample 4) (limit 1.2); legs_parked: IM at most 0.432 of VDD while asleep | held |
+| RV-8 | 8 of 50 samples land short on the first injector pulse at ss/-40 C | none kept: five start-up designs tried (entry 36) | start_pulses and start_time rows, CI run: at ss_cold the supply ramp fires twice in 14 of 29 samples (every PD release once), up to 1.36 us to 1%; at ff_hot once everywhere, up to 1.04 us (limit 1 us) | open (signoff/pending) |
+| RV-9 | the wake-up tail at ss_cold/105 C is the reference loop's own settling | none asked | wakeup CI run, ss_cold, 105 C: 1.022-1.027 us (both ranges); the wakeup_1us stretch missed at ss_cold, 105 C (1.027 us) | recorded |
+| RV-10 | a 2 ns PD glitch: the sensor does not fire and the loop regrows by itself | none asked; `make glitch` records it | start deck with pdw = 2 ns (schematic; a helper's run on the two-channel netlist before the cascoded legs and the diode bias): 0 pulses, within 1% 1.009-1.013 us after the glitch at ff_hot, 1.097-1.101 us at ss_cold, 105 C | recorded, outside CI |
 
 ## Design review of the plan
 
@@ -50,7 +77,28 @@ The CI run on the extracted core gives 0.786 / 0.877 / 0.775 / 0.862 us for the 
 - bmref does not use PD, startup does not use PDB, biasgen does not use PD or PDB: the ports stay
   so that every bias block takes the same control pair.
 
-## Budgets of the architecture not met (no locked row fails on them)
+## Budgets of the two-channel plan not met
+- Warm wake goal 0.5 us: met (0.213-0.303 us); cold wake at ss/-40 C within 1 us: 0.85-0.86 us
+  (wakeup, CI run), but 1.022-1.027 us at ss_cold, 105 C (the wakeup_1us stretch, RV-9).
+- Channel match 1% (stretch): 1.02% low, 1.36% high (ch_match_1pct).
+- Instance-to-instance full-scale spread 2%: not treated (a later step; docs/datasheet.md gives
+  the dnl bench's full-scale sigma/mean per corner).
+- Off-cell leakage at code 0, ff/105 C, 0.2 LSB: 0.80 LSB in the low range (RV-3, core_gain on
+  signoff/pending).
+- Start-up: one injector pulse an event (RV-8) and the start deck's 1 us: missed at ss_cold
+  (signoff/pending).
+- Supply current 18.5 uA at tt: 18.57 uA (limit 20), the legs' cascode gate bias adding 0.5 uA.
+
+## Departures from the two-channel plan
+- Each leg is cascoded, with a gate bias of its own (I_REF/4 a leg): the plan had plain legs and
+  named VBP decoupling or a cascoded leg for DR2-5; the start-up tolerates no extra VBP
+  capacitance (docs/failures.md, entry 37).
+- The masters' cascode bias is a weak-inversion NMOS diode, not R_C (DR2-3).
+- The model's warm wake has its own time constant (DR2-4).
+- bmref, startup, biasgen and pdpark keep the port pair PD, PDN (PD_REF and its complement,
+  nets pdr and pdr_n in the top level); biasgen takes VBN for its cascodes' gate bias.
+
+## Budgets of version 1's architecture not met (no locked row fails on them)
 - IC is 6 I_REF against a budget of 2-3 uA, and the supply current 15.98 uA at tt against 14 uA
   (limit 20): IC doubled so that VCH leads GH with the fast start-up (RV-1).
 - Code-0 current in the low range at ff_hot, 0.78 LSB against 0.2 LSB (DR-4, RV-3).
