@@ -33,7 +33,7 @@ version 2's, named at the top of this file.
 | RV-7 | IM floated in power-down and was kicked above VDD; the wakeup bench released from a state never run | both legs' drains parked (biasgen); the wakeup bench runs, sleeps 4 us, then releases both channels; overshoot deck with 30 samples at ff_hot, -40 C, high range | overshoot_samples row, CI run: 1.124 at worst (sample 4) (limit 1.2); legs_parked: IM at most 0.432 of VDD while asleep | held |
 | RV-8 | 8 of 50 samples land short on the first injector pulse at ss/-40 C | none kept: five start-up designs tried (entry 36) | start_pulses and start_time rows, CI run: at ss_cold the supply ramp fires twice in 14 of 29 samples (every PD release once), up to 1.36 us to 1%; at ff_hot once everywhere, up to 1.04 us (limit 1 us) | open (signoff/pending) |
 | RV-9 | the wake-up tail at ss_cold/105 C is the reference loop's own settling | none asked | wakeup CI run, ss_cold, 105 C: 1.022-1.027 us (both ranges); the wakeup_1us stretch missed at ss_cold, 105 C (1.027 us) | recorded |
-| RV-10 | a 2 ns PD glitch: the sensor does not fire and the loop regrows by itself | none asked; `make glitch` records it | start deck with pdw = 2 ns (schematic; a helper's run on the two-channel netlist before the cascoded legs and the diode bias): 0 pulses, within 1% 1.009-1.013 us after the glitch at ff_hot, 1.097-1.101 us at ss_cold, 105 C | recorded, outside CI |
+| RV-10 | a 2 ns PD glitch: the sensor does not fire and the loop regrows by itself | none asked; `make glitch` records it | `make glitch` on commit d00aea4 (the circuit of the CI run; start deck with pdw = 2 ns, extracted core, no mismatch): 0 injector pulses on the glitch; both outputs within 1% 1.068-1.070 us after it at ff_hot, 1.183-1.187 us at ss_cold, 105 C (within the 3 us wake-up) | recorded, outside CI |
 
 ## Design review of the plan
 
