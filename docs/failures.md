@@ -421,3 +421,47 @@ is near VBP's final value.
   within 0.0006% after the warm wake and finishes in under two minutes; with it, it crawled at
   sub-nanosecond steps. A numerical artefact, not the circuit.
 - Fix: the model deck runs without KLU.
+
+## 39. The model's warm wake, taken as the cold one without its dead time, was 3-4x too slow
+- Symptom: the model bench's first runs (tt and ss_cold): the model's warm wake reached 1% at
+  0.81-0.82 us, the transistors at 0.22-0.30 us.
+- Cause: the cold time constant (about 130-175 ns) is the reference's own settling; in a warm
+  wake the reference is settled and only the channel's lines charge.
+- Fix: a warm time constant per range (tauw), fitted to B's warm wake; code and range steps while
+  awake use it too.
+
+## 40. The model's Icarus bench passed a model that recomputed both channels on every input
+- Symptom: a throwaway model that restarted both channels' exponentials on any pin change
+  passed the first version of tb_viobiasdac.
+- Cause: restarting an exponential from its present value changes nothing unless the time
+  constant changes.
+- Fix: a check that moves B's pins during A's cold rise (warm and cold constants differ there).
+
+## 41. Icarus would not elaborate a ternary between two string literals
+- Symptom: "Data types bool and string of ternary do not match" in the model.
+- Fix: an if/else.
+
+## 42. A longer step limit made the model bench slower
+- Symptom: at ff_hot a 50 ns step limit took 12,162 iterations and 104 s, against 4,115 and
+  45 s at 20 ns.
+- Fix: the deck keeps 20 ns.
+
+## 43. The datasheet generator read a figure by its first print
+- Symptom: reading the generator: with a channel's print missing, the other channel's value
+  would have stood in its place.
+- Fix: every figure is read with the number of times its bench prints it; any other count stops
+  the generator. A start-up sample that ngspice stopped is named in its table, not skipped.
+
+## 44. A nanosecond spike on IOUT at a warm wake (open)
+- Symptom: model bench at tt, extracted core: for about 1 ns at PD_B's release, B's output swings
+  from -5.2 to +12.2 uA in the low range (0.8x its final) and to +15.5 uA in the high range.
+  Whether a peak-based figure (overshoot) sees it depends on the time step.
+- Cause: not found; most likely the bit lines' gate charge through the cascodes as EN switches.
+- Fix: none yet; no row judges a spike this short.
+
+## 45. A sweep with ideal cascode-bias sources understated the low range's gain
+- Symptom: sizing the masters' bias with ideal sources in place of R_C, the low range's gain read
+  about 1.3 points low at ff_wcs_hot.
+- Cause: with a source in the parked master too, the two parks pulled GH to about -D/2, which cut
+  the leakage the real circuit has.
+- Fix: gains taken only from the real circuit (dc, core_gain benches).
