@@ -465,3 +465,13 @@ is near VBP's final value.
 - Cause: with a source in the parked master too, the two parks pulled GH to about -D/2, which cut
   the leakage the real circuit has.
 - Fix: gains taken only from the real circuit (dc, core_gain benches).
+
+## 46. One start-up sample in 60 still stops on the time step (RV-6)
+- Symptom: CI run of 10347e0, start bench, ss_cold sample 23: 'timestep too small' at 0.28 us,
+  node VBN, at the injector's firing, although the deck limits the step to 2 ns; start_pulses and
+  start_time are not measured there.
+- Cause: the firing needs a finer step than 2 ns in that sample; a gmin of 1e-11 does not help
+  (hand run of that sample's deck).
+- Fix: not applied. A hand run of the same deck with the step limited to 1 ns runs through (2
+  injector pulses on the ramp, 0.80-0.95 us to 1%); it came after the CI run and would cost about
+  a minute a start run, so it is the start deck's next change, with the start-up's (entry 36).

@@ -29,7 +29,7 @@ version 2's, named at the top of this file.
 
 | id | finding | what was changed | run or figure that shows it | state |
 |---|---|---|---|---|
-| RV-6 | the startup bench's 20 ns step stopped on 'timestep too small' at the firing in 10 of 50 samples | a short start-up deck (start: a 10 ns supply ramp, then a run, a sleep and a PD release) with a 2 ns step limit that holds through the firing, with 30 samples at ss_cold and ff_hot | start bench in the CI run: 120 runs, 59 of 60 ran through the firing; ss_cold sample 23 still stopped on 'timestep too small' at 0.28 us, at the firing | open: one sample in 60 still stops (signoff/pending, start_pulses and start_time not measured) |
+| RV-6 | the startup bench's 20 ns step stopped on 'timestep too small' at the firing in 10 of 50 samples | a short start-up deck (start: a 10 ns supply ramp, then a run, a sleep and a PD release) with a 2 ns step limit that holds through the firing, with 30 samples at ss_cold and ff_hot | start bench in the CI run: 120 runs, 59 of 60 ran through the firing; ss_cold sample 23 still stopped on 'timestep too small' at 0.28 us, at the firing | open: one sample in 60 still stops (signoff/pending, start_pulses and start_time not measured); a hand run of that sample with a 1 ns step runs through (docs/failures.md, entry 46) |
 | RV-7 | IM floated in power-down and was kicked above VDD; the wakeup bench released from a state never run | both legs' drains parked (biasgen); the wakeup bench runs, sleeps 4 us, then releases both channels; overshoot deck with 30 samples at ff_hot, -40 C, high range | overshoot_samples row, CI run: 1.124 at worst (sample 4) (limit 1.2); legs_parked: IM at most 0.432 of VDD while asleep | held |
 | RV-8 | 8 of 50 samples land short on the first injector pulse at ss/-40 C | none kept: five start-up designs tried (entry 36) | start_pulses and start_time rows, CI run: at ss_cold the supply ramp fires twice in 14 of 29 samples (every PD release once), up to 1.36 us to 1%; at ff_hot once everywhere, up to 1.04 us (limit 1 us) | open (signoff/pending) |
 | RV-9 | the wake-up tail at ss_cold/105 C is the reference loop's own settling | none asked | wakeup CI run, ss_cold, 105 C: 1.022-1.027 us (both ranges); the wakeup_1us stretch missed at ss_cold, 105 C (1.027 us) | recorded |
