@@ -195,35 +195,14 @@ def dnl_inl(currents):
     return dnl, inl
 
 
-def worst_error(model, trans):
-    """Largest |model - transistors| over codes and ranges, in % of that range's full scale.
-
-    model, trans: per range, currents indexed by code. Returns (percent, range, code)."""
-    best = None
-    for r, (m, s) in enumerate(zip(model, trans)):
-        if len(m) != CODES or len(s) != CODES:
-            raise MeasureError(f"range {r}: {len(m)} model and {len(s)} transistor codes")
-        fs = s[-1]
-        if not fs > 0:
-            raise MeasureError(f"range {r}: full scale {fs:.3g} A is not positive")
-        for c in range(CODES):
-            e = abs(m[c] - s[c]) / fs * 100
-            if best is None or e > best[0]:
-                best = (e, r, c)
-    if best is None:
-        raise MeasureError("no ranges to compare")
-    return best
-
-
-def split_pct(a, b):
-    """Largest |a - b| over codes and ranges, in % of that range's mean full scale.
-
-    a, b: two channels' currents per range, indexed by code. Returns (percent, range, code)."""
+def _worst_difference(a, b, full_scale, what):
+    """Largest |a - b| over codes and ranges, in % of full_scale(a_range, b_range).
+    Returns (percent, range, code)."""
     best = None
     for r, (x, y) in enumerate(zip(a, b)):
         if len(x) != CODES or len(y) != CODES:
-            raise MeasureError(f"range {r}: {len(x)} and {len(y)} codes")
-        fs = (x[-1] + y[-1]) / 2
+            raise MeasureError(f"range {r}: {len(x)} {what[0]} and {len(y)} {what[1]} codes")
+        fs = full_scale(x, y)
         if not fs > 0:
             raise MeasureError(f"range {r}: full scale {fs:.3g} A is not positive")
         for c in range(CODES):
@@ -233,6 +212,20 @@ def split_pct(a, b):
     if best is None:
         raise MeasureError("no ranges to compare")
     return best
+
+
+def worst_error(model, trans):
+    """Largest |model - transistors| over codes and ranges, in % of that range's full scale.
+
+    model, trans: per range, currents indexed by code. Returns (percent, range, code)."""
+    return _worst_difference(model, trans, lambda m, s: s[-1], ("model", "transistor"))
+
+
+def split_pct(a, b):
+    """Largest |a - b| over codes and ranges, in % of that range's mean full scale.
+
+    a, b: two channels' currents per range, indexed by code. Returns (percent, range, code)."""
+    return _worst_difference(a, b, lambda x, y: (x[-1] + y[-1]) / 2, ("A", "B"))
 
 
 def shared_constants(fits, cold, warm):
