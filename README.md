@@ -33,15 +33,16 @@ docs/datasheet.md gives the figures per corner and per channel.
 ```
 
 - bmref (spice/bmref.sp): delta-Vov beta multiplier, MN2 = 4 x MN1 with a 10-segment rppd
-  resistor (about 149 kOhm at tt) in its source; I_REF about 0.99 uA at tt and, in the square
-  law, gm(MN1) = 1/R, so the currents follow constant gm. Its PD is PD_REF.
+  resistor (148.7 kOhm at tt) in its source; I_REF 0.989 uA at tt (both from the gmr bench of
+  the CI run, extracted core) and, in the square law, gm(MN1) = 1/R, so the currents follow
+  constant gm. Its PD is PD_REF.
 - startup (spice/startup.sp): a sensor (a weak pull-up against a replica NMOS on VBN, then logic
   gain) holds an injector on while VBN is below its trip; the injector pulls VBP down through
   MP1's diode and a kick of about the same current lifts VBN. Nothing conducts in power-down.
 - biasgen (spice/biasgen.sp): one PMOS leg per channel from VBP (8 I_REF each, IM_A and IM_B),
   flowing whenever the reference runs. Each leg has a PMOS cascode with a gate bias of its own
   (I_REF/4), so that one channel's range or wake step, which drops its leg's drain by about
-  0.6 V, does not reach VBP through the leg's overlap capacitance (docs/failures.md, entry 31).
+  0.6 V (xtalk bench, docs/failures.md, entry 31), does not reach VBP through the leg's overlap capacitance (docs/failures.md, entry 31).
 - steer (spice/steer.sp, typed out by spice/gen_steer.py), one per channel: input logic; IM into
   the low or the high master's cascode line (VCL or VCH), which feeds the master's gate line
   (GL or GH) through a weak-inversion NMOS diode, so the cascode bias is the master's own and
