@@ -42,8 +42,8 @@ docs/datasheet.md gives the figures per corner and per channel.
 - biasgen (spice/biasgen.sp): one PMOS leg per channel from VBP (8 I_REF each, IM_A and IM_B),
   flowing whenever the reference runs. Each leg has a PMOS cascode with a gate bias of its own
   (I_REF/4), so that one channel's range or wake step, which drops its leg's drain by about
-  0.6 V, does not reach VBP through the leg's overlap capacitance (xtalk bench, schematic core
-  but for dac_core, docs/failures.md, entry 31).
+  0.6 V, does not reach VBP through the leg's overlap capacitance (xtalk bench, dac_core extracted,
+  docs/failures.md, entry 31).
 - steer (spice/steer.sp, typed out by spice/gen_steer.py), one per channel: input logic; IM into
   the low or the high master's cascode line (VCL or VCH), which feeds the master's gate line
   (GL or GH) through a weak-inversion NMOS diode, so the cascode bias is the master's own and
