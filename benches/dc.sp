@@ -1,20 +1,7 @@
 viobiasdac dc: full scale and code 0 of each channel in each range, steady state after a power-down release
 .include ../spice/viobiasdac.sp
 
-* one channel's pins through 1 kOhm from the bench's nodes, and its load from vddl
-.subckt chan io d4 d3 d2 d1 d0 rg pd cds rgs pds vddl rh=0
-rd4 d4 cds 1k
-rd3 d3 cds 1k
-rd2 d2 cds 1k
-rd1 d1 cds 1k
-rd0 d0 cds 1k
-rrg rg rgs 1k
-rpd pd pds 1k
-vim ld io 0
-* load: 8 um a finger, 1 finger low and 8 high
-xld ld ld vddl vddl sg13_lv_pmos w={8u+56u*rh} l=1u ng={1+7*rh}
-cld ld 0 2p
-.ends chan
+.include chan.sp
 
 * supplies: IP, loads, input levels
 vdd vddn 0 {vdd}
@@ -26,12 +13,12 @@ vpd pds 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 vcd cds 0 dc 0 pwl(0 {vdd} 16u {vdd} 16.001u 0)
 
 * copy 1: A low, B high
-xa1 ioa1 d4a1 d3a1 d2a1 d1a1 d0a1 rga1 pda1 cds lo pds vddl chan rh=0
-xb1 iob1 d4b1 d3b1 d2b1 d1b1 d0b1 rgb1 pdb1 cds hi pds vddl chan rh=1
+xa1 ioa1 d4a1 d3a1 d2a1 d1a1 d0a1 rga1 pda1 cds cds cds cds cds lo pds vddl chan rh=0
+xb1 iob1 d4b1 d3b1 d2b1 d1b1 d0b1 rgb1 pdb1 cds cds cds cds cds hi pds vddl chan rh=1
 xip1 vddn 0 ioa1 d4a1 d3a1 d2a1 d1a1 d0a1 rga1 pda1 iob1 d4b1 d3b1 d2b1 d1b1 d0b1 rgb1 pdb1 viobiasdac
 * copy 2: A high, B low
-xa2 ioa2 d4a2 d3a2 d2a2 d1a2 d0a2 rga2 pda2 cds hi pds vddl chan rh=1
-xb2 iob2 d4b2 d3b2 d2b2 d1b2 d0b2 rgb2 pdb2 cds lo pds vddl chan rh=0
+xa2 ioa2 d4a2 d3a2 d2a2 d1a2 d0a2 rga2 pda2 cds cds cds cds cds hi pds vddl chan rh=1
+xb2 iob2 d4b2 d3b2 d2b2 d1b2 d0b2 rgb2 pdb2 cds cds cds cds cds lo pds vddl chan rh=0
 xip2 vddn 0 ioa2 d4a2 d3a2 d2a2 d1a2 d0a2 rga2 pda2 iob2 d4b2 d3b2 d2b2 d1b2 d0b2 rgb2 pdb2 viobiasdac
 
 .control

@@ -21,19 +21,7 @@ bd2 d2s 0 v={vdd}*abs(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8) - floor(
 bd1 d1s 0 v={vdd}*abs(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4) - floor((v(code)+0.5)/4) + 2*floor((v(code)+0.5)/8))
 bd0 d0s 0 v={vdd}*abs(floor(v(code)+0.5) - 2*floor((v(code)+0.5)/2) - floor((v(code)+0.5)/2) + 2*floor((v(code)+0.5)/4))
 * both channels on the same code: A in the bench's range, B in the other
-.subckt chan io d4 d3 d2 d1 d0 rg pd d4s d3s d2s d1s d0s rgs pds vddl rh=0
-rpd pd pds 1k
-rrg rg rgs 1k
-rd4 d4 d4s 1k
-rd3 d3 d3s 1k
-rd2 d2 d2s 1k
-rd1 d1 d1s 1k
-rd0 d0 d0s 1k
-vim ld io 0
-* load: 8 um a finger, 1 finger low and 8 high
-xld ld ld vddl vddl sg13_lv_pmos w={8u+56u*rh} l=1u ng={1+7*rh}
-cld ld 0 2p
-.ends chan
+.include chan.sp
 vrgb rgsb 0 {vdd*(1-range_hi)}
 xa ioa d4a d3a d2a d1a d0a rga pda d4s d3s d2s d1s d0s rgs pds vddl chan rh={range_hi}
 xb iob d4b d3b d2b d1b d0b rgb pdb d4s d3s d2s d1s d0s rgsb pds vddl chan rh={1-range_hi}

@@ -2,30 +2,17 @@ viobiasdac gmr: constant-gm tracking, load gm at full scale times the reference 
 * gmr_rel = gm(load) * R(reference) over the same product at tt, 27 C, 1.2 V, from an operating
 * point that must carry the settled transient's currents within 0.1%.
 * Typical products: gmr_abs of this bench's own tt, 27 C run with the extracted core
-* (`signoff sim signoff/viobiasdac.toml gmr --corner tt`, 2026-12-25: gm 131.400 uS and
-* 1050.43 uS, R 148.667 kOhm). They go stale with any resize; the row gmr_typical catches that.
-.param gmr_tt_lo=19.534813454
-.param gmr_tt_hi=156.16348707
+* (`signoff sim signoff/viobiasdac.toml gmr --corner tt`, 2026-12-26: gm 131.97 uS and
+* 1055.4 uS, R 118.20 kOhm). They go stale with any resize; the row gmr_typical catches that.
+.param gmr_tt_lo=15.59797082
+.param gmr_tt_hi=124.74723523
 .include ../spice/viobiasdac.sp
 .param range_hi=0
 .csparam rh={range_hi}
 .csparam gtlo={gmr_tt_lo}
 .csparam gthi={gmr_tt_hi}
 
-* one channel's pins through 1 kOhm from the bench's nodes, and its load from vddl
-.subckt chan io d4 d3 d2 d1 d0 rg pd cds rgs pds vddl rh=0
-rd4 d4 cds 1k
-rd3 d3 cds 1k
-rd2 d2 cds 1k
-rd1 d1 cds 1k
-rd0 d0 cds 1k
-rrg rg rgs 1k
-rpd pd pds 1k
-vim ld io 0
-* load: the range's diode-connected PMOS, 8 um per finger, 1 finger low and 8 high
-xld ld ld vddl vddl sg13_lv_pmos w={8u+56u*rh} l=1u ng={1+7*rh}
-cld ld 0 2p
-.ends chan
+.include chan.sp
 
 vdd vddn 0 {vdd}
 vld vddl 0 {vdd}
@@ -34,12 +21,13 @@ vrga rgsa 0 {vdd*range_hi}
 vrgb rgsb 0 {vdd*(1-range_hi)}
 vpd pds 0 dc 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
 * A in the bench's range, B in the other, both at code 31
-xa ioa d4a d3a d2a d1a d0a rga pda hi rgsa pds vddl chan rh={range_hi}
-xb iob d4b d3b d2b d1b d0b rgb pdb hi rgsb pds vddl chan rh={1-range_hi}
+xa ioa d4a d3a d2a d1a d0a rga pda hi hi hi hi hi rgsa pds vddl chan rh={range_hi}
+xb iob d4b d3b d2b d1b d0b rgb pdb hi hi hi hi hi rgsb pds vddl chan rh={1-range_hi}
 xdut vddn 0 ioa d4a d3a d2a d1a d0a rga pda iob d4b d3b d2b d1b d0b rgb pdb viobiasdac
 
 .control
 save i(v.xa.vim) i(v.xb.vim) @n.xdut.xip.xref.xmn1.nsg13_lv_nmos[ids] @n.xdut.xip.xref.xmn2.nsg13_lv_nmos[ids]
++ @n.xdut.xip.xref.xmnc.nsg13_lv_nmos[ids]
 + v(xdut.xip.xref.s2) @n.xa.xld.nsg13_lv_pmos[gm] @n.xb.xld.nsg13_lv_pmos[gm]
 tran 20n 12u 0 50n
 let tend = time[length(time)-1]
@@ -68,7 +56,8 @@ else
   if errr > 1e-3
     echo "gmr: the operating point's I_REF differs from the transient's by more than 0.1%; no figure"
   else
-    let rref = v(xdut.xip.xref.s2)/@n.xdut.xip.xref.xmn2.nsg13_lv_nmos[ids]
+    * R carries MN2's current and the start-up's copy finger's
+    let rref = v(xdut.xip.xref.s2)/(@n.xdut.xip.xref.xmn2.nsg13_lv_nmos[ids] + @n.xdut.xip.xref.xmnc.nsg13_lv_nmos[ids])
     let r_kohm = rref*1e-3
     let iref_ua = irefop*1e6
     print r_kohm iref_ua

@@ -3,20 +3,7 @@ viobiasdac loopgain: the beta multiplier's loop gain, broken at MP2's gate
 .include ../spice/viobiasdac.sp
 .param range_hi=0
 
-* one channel's pins through 1 kOhm from the bench's nodes, and its load from vddl
-.subckt chan io d4 d3 d2 d1 d0 rg pd cds rgs pds vddl rh=0
-rd4 d4 cds 1k
-rd3 d3 cds 1k
-rd2 d2 cds 1k
-rd1 d1 cds 1k
-rd0 d0 cds 1k
-rrg rg rgs 1k
-rpd pd pds 1k
-vim ld io 0
-* load: 8 um a finger, 1 finger low and 8 high
-xld ld ld vddl vddl sg13_lv_pmos w={8u+56u*rh} l=1u ng={1+7*rh}
-cld ld 0 2p
-.ends chan
+.include chan.sp
 
 vdd vddn 0 {vdd}
 vld vddl 0 {vdd}
@@ -26,15 +13,15 @@ vrga rgas 0 {vdd*range_hi}
 vrgb rgbs 0 {vdd*(1-range_hi)}
 * the intact copy, woken by PD falling at 0.5 us; A in {range_hi}, B in the other, every code 31
 vpd pds 0 dc 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
-xa ioa d4a d3a d2a d1a d0a rga pda hi rgas pds vddl chan rh={range_hi}
-xb iob d4b d3b d2b d1b d0b rgb pdb hi rgbs pds vddl chan rh={1-range_hi}
+xa ioa d4a d3a d2a d1a d0a rga pda hi hi hi hi hi rgas pds vddl chan rh={range_hi}
+xb iob d4b d3b d2b d1b d0b rgb pdb hi hi hi hi hi rgbs pds vddl chan rh={1-range_hi}
 xdut vddn 0 ioa d4a d3a d2a d1a d0a rga pda iob d4b d3b d2b d1b d0b rgb pdb viobiasdac
 
 * the broken copy: the IP's own wiring with VBPM its own node, PD held low
-xab ioab d4ab d3ab d2ab d1ab d0ab rgab pdab hi rgas lo vddl chan rh={range_hi}
-xbb iobb d4bb d3bb d2bb d1bb d0bb rgbb pdbb hi rgbs lo vddl chan rh={1-range_hi}
+xab ioab d4ab d3ab d2ab d1ab d0ab rgab pdab hi hi hi hi hi rgas lo vddl chan rh={range_hi}
+xbb iobb d4bb d3bb d2bb d1bb d0bb rgbb pdbb hi hi hi hi hi rgbs lo vddl chan rh={1-range_hi}
 xbrk vddn 0 ioab d4ab d3ab d2ab d1ab d0ab rgab pdab iobb d4bb d3bb d2bb d1bb d0bb rgbb pdbb
-+ vbp vbpm im_a im_a im_b im_b viobiasdac_taps
++ vbp vbpm vbp vbnb im_a im_a im_b im_b viobiasdac_taps
 * the break: DC through L, AC through C
 * Set to 1 GH and 1 F only after the transient: such values stall its time step, and neither moves
 * the operating point.

@@ -2,20 +2,7 @@ viobiasdac margins: stack nodes and saturation margins at full scale, and the co
 * Probes devices inside dac_core by their schematic names: run with --schematic.
 .include ../spice/viobiasdac.sp
 
-* one channel's pins through 1 kOhm from the bench's nodes, and its load from vddl
-.subckt chan io d4 d3 d2 d1 d0 rg pd cds rgs pds vddl rh=0
-rd4 d4 cds 1k
-rd3 d3 cds 1k
-rd2 d2 cds 1k
-rd1 d1 cds 1k
-rd0 d0 cds 1k
-rrg rg rgs 1k
-rpd pd pds 1k
-vim ld io 0
-* load: 8 um a finger, 1 finger low and 8 high
-xld ld ld vddl vddl sg13_lv_pmos w={8u+56u*rh} l=1u ng={1+7*rh}
-cld ld 0 2p
-.ends chan
+.include chan.sp
 
 vdd vddn 0 {vdd}
 vld vddl 0 {vdd}
@@ -26,10 +13,10 @@ vcd cds 0 {vdd}
 vpd pds 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 
 * A low, B high; a meter in each leg
-xa ioa d4a d3a d2a d1a d0a rga pda cds lo pds vddl chan rh=0
-xb iob d4b d3b d2b d1b d0b rgb pdb cds hi pds vddl chan rh=1
+xa ioa d4a d3a d2a d1a d0a rga pda cds cds cds cds cds lo pds vddl chan rh=0
+xb iob d4b d3b d2b d1b d0b rgb pdb cds cds cds cds cds hi pds vddl chan rh=1
 xip vddn 0 ioa d4a d3a d2a d1a d0a rga pda iob d4b d3b d2b d1b d0b rgb pdb
-+ vbp vbp lega ima legb imb viobiasdac_taps
++ vbp vbp vbp vbn lega ima legb imb viobiasdac_taps
 vmta lega ima 0
 vmtb legb imb 0
 

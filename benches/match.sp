@@ -2,28 +2,15 @@ viobiasdac match: the two channels' full-scale currents against each other, both
 .include ../spice/viobiasdac.sp
 .param range_hi=0
 
-* one channel's pins through 1 kOhm from the bench's nodes, and its load from vddl
-.subckt chan io d4 d3 d2 d1 d0 rg pd cds rgs pds vddl rh=0
-rd4 d4 cds 1k
-rd3 d3 cds 1k
-rd2 d2 cds 1k
-rd1 d1 cds 1k
-rd0 d0 cds 1k
-rrg rg rgs 1k
-rpd pd pds 1k
-vim ld io 0
-* load: 8 um a finger, 1 finger low and 8 high
-xld ld ld vddl vddl sg13_lv_pmos w={8u+56u*rh} l=1u ng={1+7*rh}
-cld ld 0 2p
-.ends chan
+.include chan.sp
 
 vdd vddn 0 {vdd}
 vld vddl 0 {vdd}
 vhi hi 0 {vdd}
 vrg rgs 0 {vdd*range_hi}
 vpd pds 0 dc 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
-xa ioa d4a d3a d2a d1a d0a rga pda hi rgs pds vddl chan rh={range_hi}
-xb iob d4b d3b d2b d1b d0b rgb pdb hi rgs pds vddl chan rh={range_hi}
+xa ioa d4a d3a d2a d1a d0a rga pda hi hi hi hi hi rgs pds vddl chan rh={range_hi}
+xb iob d4b d3b d2b d1b d0b rgb pdb hi hi hi hi hi rgs pds vddl chan rh={range_hi}
 xdut vddn 0 ioa d4a d3a d2a d1a d0a rga pda iob d4b d3b d2b d1b d0b rgb pdb viobiasdac
 
 .control

@@ -2,20 +2,7 @@ viobiasdac overshoot: both channels in the high range woken after a run and a sl
 .include ../spice/viobiasdac.sp
 .csparam vsup={vdd}
 
-* one channel's pins through 1 kOhm from the bench's nodes, and its load from vddl
-.subckt chan io d4 d3 d2 d1 d0 rg pd cds rgs pds vddl rh=0
-rd4 d4 cds 1k
-rd3 d3 cds 1k
-rd2 d2 cds 1k
-rd1 d1 cds 1k
-rd0 d0 cds 1k
-rrg rg rgs 1k
-rpd pd pds 1k
-vim ld io 0
-* load: 8 um a finger, 1 finger low and 8 high
-xld ld ld vddl vddl sg13_lv_pmos w={8u+56u*rh} l=1u ng={1+7*rh}
-cld ld 0 2p
-.ends chan
+.include chan.sp
 
 vdd vddn 0 {vdd}
 vld vddl 0 {vdd}
@@ -23,8 +10,8 @@ vhi hi 0 {vdd}
 * run from 0.2 us, both asleep from 3 us, both released at 5 us
 vpd pds 0 dc 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0 3u 0 3.001u {vdd} 5u {vdd} 5.001u 0)
 * every code 31, both high
-xa ioa d4a d3a d2a d1a d0a rga pda hi hi pds vddl chan rh=1
-xb iob d4b d3b d2b d1b d0b rgb pdb hi hi pds vddl chan rh=1
+xa ioa d4a d3a d2a d1a d0a rga pda hi hi hi hi hi hi pds vddl chan rh=1
+xb iob d4b d3b d2b d1b d0b rgb pdb hi hi hi hi hi hi pds vddl chan rh=1
 xdut vddn 0 ioa d4a d3a d2a d1a d0a rga pda iob d4b d3b d2b d1b d0b rgb pdb viobiasdac
 
 .control

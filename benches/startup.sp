@@ -2,20 +2,7 @@ viobiasdac startup: full scale after a supply ramp, against full scale after a p
 .include ../spice/viobiasdac.sp
 .param range_hi=0
 
-* one channel's pins through 1 kOhm from the bench's nodes, and its load from vddl
-.subckt chan io d4 d3 d2 d1 d0 rg pd cds rgs pds vddl rh=0
-rd4 d4 cds 1k
-rd3 d3 cds 1k
-rd2 d2 cds 1k
-rd1 d1 cds 1k
-rd0 d0 cds 1k
-rrg rg rgs 1k
-rpd pd pds 1k
-vim ld io 0
-* load: 8 um a finger, 1 finger low and 8 high
-xld ld ld vddl vddl sg13_lv_pmos w={8u+56u*rh} l=1u ng={1+7*rh}
-cld ld 0 2p
-.ends chan
+.include chan.sp
 
 * copy f: 10 ns ramp at 0.1 us; both asleep 12-17 us
 * High pins follow the copy's own ramping supply, so none sits above it.
@@ -24,8 +11,8 @@ vpdf pdfs 0 pwl(0 0 12u 0 12.001u {vdd} 17u {vdd} 17.001u 0)
 erngaf rgafs 0 vddf 0 {range_hi}
 erngbf rgbfs 0 vddf 0 {1-range_hi}
 * every code 31; A in {range_hi}, B in the other
-xaf ioaf d4af d3af d2af d1af d0af rgaf pdaf vddf rgafs pdfs vddf chan rh={range_hi}
-xbf iobf d4bf d3bf d2bf d1bf d0bf rgbf pdbf vddf rgbfs pdfs vddf chan rh={1-range_hi}
+xaf ioaf d4af d3af d2af d1af d0af rgaf pdaf vddf vddf vddf vddf vddf rgafs pdfs vddf chan rh={range_hi}
+xbf iobf d4bf d3bf d2bf d1bf d0bf rgbf pdbf vddf vddf vddf vddf vddf rgbfs pdfs vddf chan rh={1-range_hi}
 xf vddf 0 ioaf d4af d3af d2af d1af d0af rgaf pdaf iobf d4bf d3bf d2bf d1bf d0bf rgbf pdbf viobiasdac
 
 * copy s: 100 us ramp from 0.1 us; both asleep 112-117 us
@@ -33,8 +20,8 @@ vdds vdds 0 pwl(0 0 0.1u 0 100.1u {vdd})
 vpds pdss 0 pwl(0 0 112u 0 112.001u {vdd} 117u {vdd} 117.001u 0)
 erngas rgass 0 vdds 0 {range_hi}
 erngbs rgbss 0 vdds 0 {1-range_hi}
-xas ioas d4as d3as d2as d1as d0as rgas pdas vdds rgass pdss vdds chan rh={range_hi}
-xbs iobs d4bs d3bs d2bs d1bs d0bs rgbs pdbs vdds rgbss pdss vdds chan rh={1-range_hi}
+xas ioas d4as d3as d2as d1as d0as rgas pdas vdds vdds vdds vdds vdds rgass pdss vdds chan rh={range_hi}
+xbs iobs d4bs d3bs d2bs d1bs d0bs rgbs pdbs vdds vdds vdds vdds vdds rgbss pdss vdds chan rh={1-range_hi}
 xs vdds 0 ioas d4as d3as d2as d1as d0as rgas pdas iobs d4bs d3bs d2bs d1bs d0bs rgbs pdbs viobiasdac
 
 .control

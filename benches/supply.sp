@@ -1,20 +1,7 @@
 viobiasdac supply: supply-pin current apart from the delivered outputs, both channels at full scale in every range pair
 .include ../spice/viobiasdac.sp
 
-* one channel's pins through 1 kOhm from the bench's nodes, and its load from vddl
-.subckt chan io d4 d3 d2 d1 d0 rg pd cds rgs pds vddl rh=0
-rd4 d4 cds 1k
-rd3 d3 cds 1k
-rd2 d2 cds 1k
-rd1 d1 cds 1k
-rd0 d0 cds 1k
-rrg rg rgs 1k
-rpd pd pds 1k
-vim ld io 0
-* load: 8 um a finger, 1 finger low and 8 high
-xld ld ld vddl vddl sg13_lv_pmos w={8u+56u*rh} l=1u ng={1+7*rh}
-cld ld 0 2p
-.ends chan
+.include chan.sp
 
 * supplies: one per copy, loads, input levels
 vdd1 vdd1 0 {vdd}
@@ -29,25 +16,25 @@ vlo lo 0 0
 vpd pds 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 
 * copies 1-4: both at code 31, ranges A/B low/low, low/high, high/low, high/high
-xa1 ioa1 d4a1 d3a1 d2a1 d1a1 d0a1 rga1 pda1 hi lo pds vddl chan rh=0
-xb1 iob1 d4b1 d3b1 d2b1 d1b1 d0b1 rgb1 pdb1 hi lo pds vddl chan rh=0
+xa1 ioa1 d4a1 d3a1 d2a1 d1a1 d0a1 rga1 pda1 hi hi hi hi hi lo pds vddl chan rh=0
+xb1 iob1 d4b1 d3b1 d2b1 d1b1 d0b1 rgb1 pdb1 hi hi hi hi hi lo pds vddl chan rh=0
 xip1 vdd1 0 ioa1 d4a1 d3a1 d2a1 d1a1 d0a1 rga1 pda1 iob1 d4b1 d3b1 d2b1 d1b1 d0b1 rgb1 pdb1 viobiasdac
-xa2 ioa2 d4a2 d3a2 d2a2 d1a2 d0a2 rga2 pda2 hi lo pds vddl chan rh=0
-xb2 iob2 d4b2 d3b2 d2b2 d1b2 d0b2 rgb2 pdb2 hi hi pds vddl chan rh=1
+xa2 ioa2 d4a2 d3a2 d2a2 d1a2 d0a2 rga2 pda2 hi hi hi hi hi lo pds vddl chan rh=0
+xb2 iob2 d4b2 d3b2 d2b2 d1b2 d0b2 rgb2 pdb2 hi hi hi hi hi hi pds vddl chan rh=1
 xip2 vdd2 0 ioa2 d4a2 d3a2 d2a2 d1a2 d0a2 rga2 pda2 iob2 d4b2 d3b2 d2b2 d1b2 d0b2 rgb2 pdb2 viobiasdac
-xa3 ioa3 d4a3 d3a3 d2a3 d1a3 d0a3 rga3 pda3 hi hi pds vddl chan rh=1
-xb3 iob3 d4b3 d3b3 d2b3 d1b3 d0b3 rgb3 pdb3 hi lo pds vddl chan rh=0
+xa3 ioa3 d4a3 d3a3 d2a3 d1a3 d0a3 rga3 pda3 hi hi hi hi hi hi pds vddl chan rh=1
+xb3 iob3 d4b3 d3b3 d2b3 d1b3 d0b3 rgb3 pdb3 hi hi hi hi hi lo pds vddl chan rh=0
 xip3 vdd3 0 ioa3 d4a3 d3a3 d2a3 d1a3 d0a3 rga3 pda3 iob3 d4b3 d3b3 d2b3 d1b3 d0b3 rgb3 pdb3 viobiasdac
-xa4 ioa4 d4a4 d3a4 d2a4 d1a4 d0a4 rga4 pda4 hi hi pds vddl chan rh=1
-xb4 iob4 d4b4 d3b4 d2b4 d1b4 d0b4 rgb4 pdb4 hi hi pds vddl chan rh=1
+xa4 ioa4 d4a4 d3a4 d2a4 d1a4 d0a4 rga4 pda4 hi hi hi hi hi hi pds vddl chan rh=1
+xb4 iob4 d4b4 d3b4 d2b4 d1b4 d0b4 rgb4 pdb4 hi hi hi hi hi hi pds vddl chan rh=1
 xip4 vdd4 0 ioa4 d4a4 d3a4 d2a4 d1a4 d0a4 rga4 pda4 iob4 d4b4 d3b4 d2b4 d1b4 d0b4 rgb4 pdb4 viobiasdac
 * copy 5: both at code 0, A low, B high
-xa5 ioa5 d4a5 d3a5 d2a5 d1a5 d0a5 rga5 pda5 lo lo pds vddl chan rh=0
-xb5 iob5 d4b5 d3b5 d2b5 d1b5 d0b5 rgb5 pdb5 lo hi pds vddl chan rh=1
+xa5 ioa5 d4a5 d3a5 d2a5 d1a5 d0a5 rga5 pda5 lo lo lo lo lo lo pds vddl chan rh=0
+xb5 iob5 d4b5 d3b5 d2b5 d1b5 d0b5 rgb5 pdb5 lo lo lo lo lo hi pds vddl chan rh=1
 xip5 vdd5 0 ioa5 d4a5 d3a5 d2a5 d1a5 d0a5 rga5 pda5 iob5 d4b5 d3b5 d2b5 d1b5 d0b5 rgb5 pdb5 viobiasdac
 * copy 6: A at code 31 in the high range, B asleep
-xa6 ioa6 d4a6 d3a6 d2a6 d1a6 d0a6 rga6 pda6 hi hi pds vddl chan rh=1
-xb6 iob6 d4b6 d3b6 d2b6 d1b6 d0b6 rgb6 pdb6 hi lo hi vddl chan rh=0
+xa6 ioa6 d4a6 d3a6 d2a6 d1a6 d0a6 rga6 pda6 hi hi hi hi hi hi pds vddl chan rh=1
+xb6 iob6 d4b6 d3b6 d2b6 d1b6 d0b6 rgb6 pdb6 hi hi hi hi hi lo hi vddl chan rh=0
 xip6 vdd6 0 ioa6 d4a6 d3a6 d2a6 d1a6 d0a6 rga6 pda6 iob6 d4b6 d3b6 d2b6 d1b6 d0b6 rgb6 pdb6 viobiasdac
 
 .control

@@ -2,20 +2,7 @@ viobiasdac supply_sens: full-scale change from a 1.08 V to a 1.32 V supply, both
 * The bench sets its own supplies; process and temperature are the corner's.
 .include ../spice/viobiasdac.sp
 
-* one channel's pins through 1 kOhm from the bench's nodes, and its load from vddl
-.subckt chan io d4 d3 d2 d1 d0 rg pd cds rgs pds vddl rh=0
-rd4 d4 cds 1k
-rd3 d3 cds 1k
-rd2 d2 cds 1k
-rd1 d1 cds 1k
-rd0 d0 cds 1k
-rrg rg rgs 1k
-rpd pd pds 1k
-vim ld io 0
-* load: 8 um a finger, 1 finger low and 8 high
-xld ld ld vddl vddl sg13_lv_pmos w={8u+56u*rh} l=1u ng={1+7*rh}
-cld ld 0 2p
-.ends chan
+.include chan.sp
 
 * supplies, also loads and input highs
 vsl vsl 0 1.08
@@ -28,11 +15,11 @@ vs1 vsl vdd1 0
 vs2 vsh vdd2 0
 
 * copy 1 at 1.08 V, copy 2 at 1.32 V: A low, B high, both at code 31
-xa1 ioa1 d4a1 d3a1 d2a1 d1a1 d0a1 rga1 pda1 vsl lo pdls vsl chan rh=0
-xb1 iob1 d4b1 d3b1 d2b1 d1b1 d0b1 rgb1 pdb1 vsl vsl pdls vsl chan rh=1
+xa1 ioa1 d4a1 d3a1 d2a1 d1a1 d0a1 rga1 pda1 vsl vsl vsl vsl vsl lo pdls vsl chan rh=0
+xb1 iob1 d4b1 d3b1 d2b1 d1b1 d0b1 rgb1 pdb1 vsl vsl vsl vsl vsl vsl pdls vsl chan rh=1
 xip1 vdd1 0 ioa1 d4a1 d3a1 d2a1 d1a1 d0a1 rga1 pda1 iob1 d4b1 d3b1 d2b1 d1b1 d0b1 rgb1 pdb1 viobiasdac
-xa2 ioa2 d4a2 d3a2 d2a2 d1a2 d0a2 rga2 pda2 vsh lo pdhs vsh chan rh=0
-xb2 iob2 d4b2 d3b2 d2b2 d1b2 d0b2 rgb2 pdb2 vsh vsh pdhs vsh chan rh=1
+xa2 ioa2 d4a2 d3a2 d2a2 d1a2 d0a2 rga2 pda2 vsh vsh vsh vsh vsh lo pdhs vsh chan rh=0
+xb2 iob2 d4b2 d3b2 d2b2 d1b2 d0b2 rgb2 pdb2 vsh vsh vsh vsh vsh vsh pdhs vsh chan rh=1
 xip2 vdd2 0 ioa2 d4a2 d3a2 d2a2 d1a2 d0a2 rga2 pda2 iob2 d4b2 d3b2 d2b2 d1b2 d0b2 rgb2 pdb2 viobiasdac
 
 .control

@@ -2,20 +2,7 @@ viobiasdac wake_warm: B woken at full scale while A runs at full scale, to 1% of
 .include ../spice/viobiasdac.sp
 .csparam vsup={vdd}
 
-* one channel's pins through 1 kOhm from the bench's nodes, and its load from vddl
-.subckt chan io d4 d3 d2 d1 d0 rg pd cds rgs pds vddl rh=0
-rd4 d4 cds 1k
-rd3 d3 cds 1k
-rd2 d2 cds 1k
-rd1 d1 cds 1k
-rd0 d0 cds 1k
-rrg rg rgs 1k
-rpd pd pds 1k
-vim ld io 0
-* load: 8 um a finger, 1 finger low and 8 high
-xld ld ld vddl vddl sg13_lv_pmos w={8u+56u*rh} l=1u ng={1+7*rh}
-cld ld 0 2p
-.ends chan
+.include chan.sp
 
 vdd vddn 0 {vdd}
 vld vddl 0 {vdd}
@@ -25,16 +12,16 @@ vlo lo 0 0
 vpa pas 0 dc 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
 vpb pbs 0 dc 0 pwl(0 {vdd} 6u {vdd} 6.001u 0)
 * copy 1: A high, B low
-xa1 ioa1 d4a1 d3a1 d2a1 d1a1 d0a1 rga1 pda1 hi hi pas vddl chan rh=1
-xb1 iob1 d4b1 d3b1 d2b1 d1b1 d0b1 rgb1 pdb1 hi lo pbs vddl chan rh=0
+xa1 ioa1 d4a1 d3a1 d2a1 d1a1 d0a1 rga1 pda1 hi hi hi hi hi hi pas vddl chan rh=1
+xb1 iob1 d4b1 d3b1 d2b1 d1b1 d0b1 rgb1 pdb1 hi hi hi hi hi lo pbs vddl chan rh=0
 xip1 vddn 0 ioa1 d4a1 d3a1 d2a1 d1a1 d0a1 rga1 pda1 iob1 d4b1 d3b1 d2b1 d1b1 d0b1 rgb1 pdb1 viobiasdac
 * copy 2: A low, B high
-xa2 ioa2 d4a2 d3a2 d2a2 d1a2 d0a2 rga2 pda2 hi lo pas vddl chan rh=0
-xb2 iob2 d4b2 d3b2 d2b2 d1b2 d0b2 rgb2 pdb2 hi hi pbs vddl chan rh=1
+xa2 ioa2 d4a2 d3a2 d2a2 d1a2 d0a2 rga2 pda2 hi hi hi hi hi lo pas vddl chan rh=0
+xb2 iob2 d4b2 d3b2 d2b2 d1b2 d0b2 rgb2 pdb2 hi hi hi hi hi hi pbs vddl chan rh=1
 xip2 vddn 0 ioa2 d4a2 d3a2 d2a2 d1a2 d0a2 rga2 pda2 iob2 d4b2 d3b2 d2b2 d1b2 d0b2 rgb2 pdb2 viobiasdac
 
 .control
-save i(v.xb1.vim) i(v.xb2.vim) i(v.xa1.vim) i(v.xa2.vim) v(pdb1)
+save i(v.xb1.vim) i(v.xb2.vim) i(v.xa1.vim) i(v.xa2.vim) v(pdb1) v(xb1.ld) v(xb2.ld)
 tran 5n 12u 0 10n
 let n = length(time)-1
 let tend = time[n]
@@ -53,13 +40,16 @@ while c < 2
   if c eq 0
     let ib = i(v.xb1.vim)
     let ia = i(v.xa1.vim)
+    let ld = v(xb1.ld)
   else
     let ib = i(v.xb2.vim)
     let ia = i(v.xa2.vim)
+    let ld = v(xb2.ld)
   end
   let c = c + 1
   meas tran ifin avg ib from=11.5u to=12u
   meas tran iafin avg ia from=11.5u to=12u
+  meas tran ldfin avg ld from=11.5u to=12u
   let band = 0.01*ifin
   let dev = abs(ib - ifin)
   let out = (dev gt band) * (time gt tpd)
@@ -77,6 +67,17 @@ while c < 2
     let ib_ua = ifin*1e6
     print b_overshoot a_dev_pct ib_ua
   end
+  * B's load gate: largest deviation from its final value after PD_B's edge
+  let after = time gt tpd
+  let ld_dev_mv = 1e3*vecmax(abs(ld - ldfin)*after)
+  * B's spike and its load's gate step, first 3.5 ns after the edge
+  * The bit lines' gate charge drops GL or GH, and with it VCL or VCH, which pulls IOUT through
+  * the core's wiring; at ff_hot the settle proper starts 4-5 ns after the edge.
+  let spike = after * (time lt tpd + 3.5e-9)
+  let ib_spike_ua = 1e6*vecmax(ib*spike)
+  let ld0 = vecmax(ld*(time lt tpd)*(time gt tpd - 10e-9))
+  let ld_spike_mv = 1e3*(ld0 - vecmin(ld*spike + ld0*(1 - spike)))
+  print ld_dev_mv ib_spike_ua ld_spike_mv
 end
 quit
 .endc

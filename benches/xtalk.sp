@@ -4,20 +4,7 @@ viobiasdac xtalk: one channel at full scale while the other wakes, changes range
 .param agg_hi=1
 .csparam vsup={vdd}
 
-* one channel's pins through 1 kOhm from the bench's nodes, and its load from vddl
-.subckt chan io d4 d3 d2 d1 d0 rg pd cds rgs pds vddl rh=0
-rd4 d4 cds 1k
-rd3 d3 cds 1k
-rd2 d2 cds 1k
-rd1 d1 cds 1k
-rd0 d0 cds 1k
-rrg rg rgs 1k
-rpd pd pds 1k
-vim ld io 0
-* load: 8 um a finger, 1 finger low and 8 high
-xld ld ld vddl vddl sg13_lv_pmos w={8u+56u*rh} l=1u ng={1+7*rh}
-cld ld 0 2p
-.ends chan
+.include chan.sp
 
 vdd vddn 0 {vdd}
 vld vddl 0 {vdd}
@@ -31,12 +18,12 @@ vra rga 0 dc 0 pwl(0 {vdd*agg_hi} 7u {vdd*agg_hi} 7.001u {vdd*(1-agg_hi)} 10u {v
 vca cda 0 dc 0 pwl(0 {vdd} 13u {vdd} 13.001u 0 16u 0 16.001u {vdd})
 
 * copy 1: A runs, B is the aggressor
-xa1 ioa1 d4a1 d3a1 d2a1 d1a1 d0a1 rga1 pda1 hi rgv pdv vddl chan rh={range_hi}
-xb1 iob1 d4b1 d3b1 d2b1 d1b1 d0b1 rgb1 pdb1 cda rga pda vddl chan rh=1
+xa1 ioa1 d4a1 d3a1 d2a1 d1a1 d0a1 rga1 pda1 hi hi hi hi hi rgv pdv vddl chan rh={range_hi}
+xb1 iob1 d4b1 d3b1 d2b1 d1b1 d0b1 rgb1 pdb1 cda cda cda cda cda rga pda vddl chan rh=1
 xip1 vddn 0 ioa1 d4a1 d3a1 d2a1 d1a1 d0a1 rga1 pda1 iob1 d4b1 d3b1 d2b1 d1b1 d0b1 rgb1 pdb1 viobiasdac
 * copy 2: B runs, A is the aggressor
-xa2 ioa2 d4a2 d3a2 d2a2 d1a2 d0a2 rga2 pda2 cda rga pda vddl chan rh=1
-xb2 iob2 d4b2 d3b2 d2b2 d1b2 d0b2 rgb2 pdb2 hi rgv pdv vddl chan rh={range_hi}
+xa2 ioa2 d4a2 d3a2 d2a2 d1a2 d0a2 rga2 pda2 cda cda cda cda cda rga pda vddl chan rh=1
+xb2 iob2 d4b2 d3b2 d2b2 d1b2 d0b2 rgb2 pdb2 hi hi hi hi hi rgv pdv vddl chan rh={range_hi}
 xip2 vddn 0 ioa2 d4a2 d3a2 d2a2 d1a2 d0a2 rga2 pda2 iob2 d4b2 d3b2 d2b2 d1b2 d0b2 rgb2 pdb2 viobiasdac
 
 .control

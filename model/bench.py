@@ -65,7 +65,7 @@ def characterise(run_dir, top):
         os.makedirs(folder, exist_ok=True)
         spiceinit(folder)
         deck = (template.replace("@HEADER@", env("SIGNOFF_HEADER")).replace("@NETLIST@", env("SIGNOFF_NETLIST"))
-                .replace("@TOP@", top).replace("@RANGE@", str(r)))
+                .replace("@TOP@", top).replace("@ROOT@", ROOT).replace("@RANGE@", str(r)))
         with open(os.path.join(folder, "char.sp"), "w") as f:
             f.write(deck)
         folders.append(folder)
