@@ -3,8 +3,8 @@
 * leg on VBP. PDN is not used; the port stays so that every bias block takes the same control pair.
 .subckt biasgen VDD VSS VBP VBN IM_A IM_B PD PDN
 * legs from VBP
-Xmpa la VBP VDD VDD sg13_lv_pmos w=16.48u l=2u ng=8 $ 8 units of MP1 (2u/2u), 3% wider: its drain sits 0.16 V below MP1's, and channel-length modulation takes 3%
-Xmpb lb VBP VDD VDD sg13_lv_pmos w=16.48u l=2u ng=8 $ as Xmpa
+Xmpa la VBP VDD VDD sg13_lv_pmos w=11.52u l=1.4u ng=8 $ 8 units of MP1, 3% wider: its drain sits 0.16 V below MP1's, and channel-length modulation takes 3%
+Xmpb lb VBP VDD VDD sg13_lv_pmos w=11.52u l=1.4u ng=8 $ as Xmpa
 * leg cascodes
 * A range change drops a leg's drain by about 0.6 V within 2 ns (IM lands on a parked line); through
 * the leg's gate-drain overlap that moved VBP by 6 mV and the other channel by 5.6% at tt. Each
@@ -17,6 +17,12 @@ Xmda vca vca VDD VDD sg13_lv_pmos w=0.15u l=8.7u ng=1 $ W/L 1/58 at 0.25 uA: the
 Xmsa vca VBN VSS VSS sg13_lv_nmos w=0.15u l=9.6u ng=1 $ MN1's density at W/L 1/64: I_REF/4
 Xmdb vcb vcb VDD VDD sg13_lv_pmos w=0.15u l=8.7u ng=1 $ as Xmda
 Xmsb vcb VBN VSS VSS sg13_lv_nmos w=0.15u l=9.6u ng=1 $ as Xmsa
+* wire loads
+* Estimates from the README's floorplan (Metal2 at 0.2 fF/um); they go when biasgen is drawn.
+cwla la VSS 5f $ estimate: 25 um, across the interdigitated legs
+cwlb lb VSS 5f $ estimate: 25 um, as la
+cwca vca VSS 2f $ estimate: 10 um, bias diode to cascode gate
+cwcb vcb VSS 2f $ estimate: 10 um, as vca
 * drain parks
 * With the reference asleep both steers open their IM gates, and a leg's drain would float and
 * be kicked above VDD when pdpark parks VBP.
