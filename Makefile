@@ -8,6 +8,7 @@
 #   make xtalk     every crosstalk event at every corner and crossing, the other channel waking in either range
 #   make wake-warm the warm wake at every corner at -40, 27 and 105 C
 #   make glitch    a 2 ns power-down glitch at ff_hot and at ss_cold, 105 C (design review RV-10)
+#   make start-load  the start deck at ss_cold with the extra VBP load to VDD, and both sides with 10 samples
 #   make model-test  the model's self-checking Icarus bench at each corner, and the model bench's unit tests
 #   make model-constants  model/viobiasdac_corners.svh from the last `signoff run`'s model bench
 #   make characterise  every bench at every corner, extracted and schematic core, for the datasheet
@@ -26,7 +27,7 @@ CHAR ?= build/char
 # signoff's parallel runs for the make targets outside CI, e.g. JOBS="-j 2" on a shared machine
 JOBS ?=
 
-.PHONY: all netlists gds layout-png sim test crossings xtalk wake-warm glitch model-test model-constants characterise datasheet clean
+.PHONY: all netlists gds layout-png sim test crossings xtalk wake-warm glitch start-load model-test model-constants characterise datasheet clean
 
 all: netlists
 
@@ -89,6 +90,14 @@ glitch: netlists gds
 	@status=0; \
 	$(SIGNOFF) sim signoff/viobiasdac.toml start --corner ff_hot --at pdw=2e-9 --samples 0 $(JOBS) --out build/glitch/ff_hot || status=1; \
 	$(SIGNOFF) sim signoff/viobiasdac.toml start --corner ss_cold --at pdw=2e-9 --at temp=105 --samples 0 $(JOBS) --out build/glitch/ss_hot || status=1; \
+	exit $$status
+
+# CI runs the VSS-side case once (start_load rows); here the VDD side, and both with mismatch.
+start-load: netlists gds
+	@status=0; \
+	$(SIGNOFF) sim signoff/viobiasdac.toml start --corner ss_cold --at cvbp=1p --at cvbn=0.2p --samples 0 $(JOBS) --out build/start_load/vdd || status=1; \
+	$(SIGNOFF) sim signoff/viobiasdac.toml start --corner ss_cold --at cvbp=1p --at cvbn=0.2p --samples 10 $(JOBS) --out build/start_load/vdd_samples || status=1; \
+	$(SIGNOFF) sim signoff/viobiasdac.toml start --corner ss_cold --at cvbps=1p --at cvbn=0.2p --samples 10 $(JOBS) --out build/start_load/vss_samples || status=1; \
 	exit $$status
 
 model-test:
