@@ -284,6 +284,11 @@ def per_corner_rows():
     rows += [
         ("injector pulses, 10 ns supply ramp", fig("start", "inj_pulses", index=0, count=2), fmt),
         ("injector pulses, PD release after a run and a sleep", fig("start", "inj_pulses", index=1, count=2), fmt),
+        ("landing, 10 ns supply ramp (I_REF when the pulse ends, x final)", fig("start", "landing", index=0, count=2),
+         fmt),
+        ("landing, PD release (x final)", fig("start", "landing", index=1, count=2), fmt),
+        ("fall-back after the pulse, ramp / release (% of I_REF)",
+         lambda runs, k, c: tuple(runs.all(k, "start", c, "fallback_pct", 2)), fmt),
         ("10 ns supply ramp to 1%, A low, B high (us)",
          lambda runs, k, c: tuple(runs.all(k, "start", c, "t_1pct_us", 4)[:2]), fmt),
         ("PD release after a run and a sleep to 1%, A low, B high (us)",
@@ -445,18 +450,26 @@ def start_samples_table(runs):
     """The CI run's start-up and overshoot rows with mismatch samples."""
     head = ["corner", "samples with figures", "runs stopped by ngspice (sample)",
             "injector pulses, 10 ns ramp, least-most", "injector pulses, PD release, least-most",
-            "10 ns ramp to 1%, worst (us)", "PD release to 1%, worst (us)"]
+            "landing, least, ramp / release (x final)", "fall-back, worst (% of I_REF)",
+            "injector once landed, worst (% of I_REF)", "10 ns ramp to 1%, worst (us)", "PD release to 1%, worst (us)"]
     rows = []
     for c in ("ss_cold", "ff_hot"):
         stopped = []
-        pulses = [runs.samples("ci", "start", c, "inj_pulses", index=i, count=2, stopped=stopped) for i in (0, 1)]
-        t1 = [runs.samples("ci", "start", c, "t_1pct_us", index=i, count=4, stopped=stopped) for i in range(4)]
+
+        def each(name, count):
+            return [runs.samples("ci", "start", c, name, index=i, count=count, stopped=stopped) for i in range(count)]
+        pulses = each("inj_pulses", 2)
+        landing = each("landing", 2)
+        fallback = each("fallback_pct", 2)
+        inj_off = each("inj_off_pct", 2)
+        t1 = each("t_1pct_us", 4)
         if not pulses[0]:
             raise DataError(f"start at {c}: every sample run stopped")
         rows.append([c, str(len(pulses[0])), ", ".join(str(n) for n in sorted(stopped)) or "none",
                      f"{fmt(min(pulses[0]))}-{fmt(max(pulses[0]))}",
                      f"{fmt(min(pulses[1]))}-{fmt(max(pulses[1]))}",
-                     fmt(max(t1[0] + t1[1])), fmt(max(t1[2] + t1[3]))])
+                     pair(min(landing[0]), min(landing[1])), fmt(max(fallback[0] + fallback[1])),
+                     fmt(max(inj_off[0] + inj_off[1])), fmt(max(t1[0] + t1[1])), fmt(max(t1[2] + t1[3]))])
     head2 = ["corner", "samples", "overshoot, A / B, worst (x final)", "legs' drains while both sleep, worst (x VDD)"]
     over = [runs.samples("ci", "overshoot", "ff_hot", "overshoot", index=i, count=2, temp=-40) for i in (0, 1)]
     leg = [runs.samples("ci", "overshoot", "ff_hot", "im_sleep_rel", index=i, count=2, temp=-40) for i in (0, 1)]

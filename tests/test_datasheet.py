@@ -206,8 +206,9 @@ def test_start_samples_known_answer(runs):
          if ln.startswith("| ") and not ln.startswith("| corner")]
     # worst of A and B over the samples, wherever it lies
     # ss_cold's sample 3 stopped on the time step: named, not counted
-    assert t[0] == ["ss_cold", "2", "3", "1-1", "1-2", "0.95", "0.75"]
-    assert t[1] == ["ff_hot", "2", "none", "1-1", "1-1", "0.45", "0.27"]
+    # landing least per event, fall-back and injector worst over both events
+    assert t[0] == ["ss_cold", "2", "3", "1-1", "1-2", "0.55 / 0.71", "3.1", "0.004", "0.95", "0.75"]
+    assert t[1] == ["ff_hot", "2", "none", "1-1", "1-1", "0.75 / 0.85", "0.2", "0.03", "0.45", "0.27"]
     assert t[2] == ["ff_hot, -40 C", "2", "1.120 / 1.100", "0.7"]
 
 
