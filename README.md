@@ -22,8 +22,9 @@ docs/datasheet.md gives the figures per corner and per channel.
                     │ PD_REF
  ┌─────────┐ VBN ┌──▼───────────┐ VBP ┌──────────────┐ IM_A ┌──────────────────┐ GL GH GL4..0 GH4..0 ┌──────────────┐
  │ startup │◀────┤ bmref        ├────▶│ biasgen      ├─────▶│ steer A          ├───────────────────▶│ dac_core A   ├──▶ IOUT_A
- │ sensor, ├────▶│ MN1, MN2=4x, │     │ two cascoded │      │ D4_A..D0_A       │      VCL VCH       │ 2 x 31 cells │
- │ injector│ inj │ R, MP1, MP2  │     │ PMOS legs,   │      │ RANGE_A PD_A     │                    │ two masters  │
+ │ balance ├────▶│ MN1, MN2=4x, │     │ two cascoded │      │ D4_A..D0_A       │      VCL VCH       │ 2 x 31 cells │
+ │ sensor, │◀ISU─┤ copy finger, │     │ PMOS legs,   │      │ RANGE_A PD_A     │                    │ two masters  │
+ │ injector│ inj │ R, MP1, MP2  │     │              │      │                  │                    │              │
  └─────────┘     └──────────────┘     │ 8 I_REF each │      └──────────────────┘                    └──────────────┘
                                       │              │ IM_B ┌──────────────────┐ GL GH GL4..0 GH4..0 ┌──────────────┐
                                       │              ├─────▶│ steer B          ├───────────────────▶│ dac_core B   ├──▶ IOUT_B
@@ -32,13 +33,20 @@ docs/datasheet.md gives the figures per corner and per channel.
                                                             └──────────────────┘                    └──────────────┘
 ```
 
-- bmref (spice/bmref.sp): delta-Vov beta multiplier, MN2 = 4 x MN1 with a 10-segment rppd
-  resistor (148.7 kOhm at tt) in its source; I_REF 0.989 uA at tt (both from the gmr bench of
-  the CI run, extracted core) and, in the square law, gm(MN1) = 1/R, so the currents follow
-  constant gm. Its PD is PD_REF.
-- startup (spice/startup.sp): a sensor (a weak pull-up against a replica NMOS on VBN, then logic
-  gain) holds an injector on while VBN is below its trip; the injector pulls VBP down through
-  MP1's diode and a kick of about the same current lifts VBN. Nothing conducts in power-down.
+- bmref (spice/bmref.sp): delta-Vov beta multiplier, MN2 = 4 x MN1 (L 4 um) with a 10-segment
+  rppd resistor (about 118 kOhm at tt) in its source, and one more finger of MN2's geometry on
+  MN2's source, the start-up's copy finger, whose drain goes to the start-up: it carries a quarter
+  of what MN2 demands from VBP at any current. In the square law gm(MN1) = 1/R, so the currents
+  follow constant gm. MP1, MP2 and the legs are 1.4 um squares, half the gate of version 2, so
+  that the loop's own settling is twice as fast. Its PD is PD_REF.
+- startup (spice/startup.sp): a balance sensor, not a level detector: the copy finger (what the
+  NMOS pair demands) against a PMOS copy of MP1 (what the PMOS side supplies), both at node ISU;
+  while the pair demands more than about 1.1-1.2 x what MP1 gives, a diode takes the excess and
+  mirrors it 6 x into an injector that pulls VBP down through MP1's diode, and 0.5 x into VBN.
+  The injection fades as the loop nears its point and stops below it, so the loop finishes by
+  itself and its current only rises. The ratio I_n / I_p is 4 at zero current and 1 at the
+  point for a strong- or a weak-inversion pair alike. A seed lifts VBN from zero until MP1
+  conducts. Nothing conducts in power-down.
 - biasgen (spice/biasgen.sp): one PMOS leg per channel from VBP (8 I_REF each, IM_A and IM_B),
   flowing whenever the reference runs. Each leg has a PMOS cascode with a gate bias of its own
   (I_REF/4), so that one channel's range or wake step, which drops its leg's drain by about
@@ -63,6 +71,53 @@ docs/datasheet.md gives the figures per corner and per channel.
 
 The sizes and leg currents (in units of I_REF) in the diagram and the list are the design's own;
 no figure there is measured unless it names its run.
+
+## Floorplan and wire loads
+
+Only dac_core is drawn; the other blocks are schematics. So that the start-up and every row see
+the wiring the drawn IP will add, the top level (spice/viobiasdac.sp) and biasgen carry estimated
+wire loads: plain capacitors to VSS, each marked "estimate", sized from the floorplan below. They
+stay until the blocks and the top are drawn and extracted.
+
+```
+ y (um)
+ 86 ┌──────────────────────────────┬──────────┐
+    │ dac_core A (120.5 x 36.1)    │ steer A  │
+ 50 ├──────────────────────────────┴──────────┤
+    │ reference strip: bmref, biasgen,        │
+    │ startup, pdpark (160.5 x 14)            │
+ 36 ├──────────────────────────────┬──────────┤
+    │ dac_core B (120.5 x 36.1)    │ steer B  │
+  0 └──────────────────────────────┴──────────┘
+    0                            120.5      160.5 x (um)
+```
+
+- Whole IP about 160.5 x 86 um (13,800 um²); each steer 40 x 36 um beside its core, its range
+  slice next to the reference strip; the masters' lines leave the steer down the core's side to
+  the core's Metal2 buses.
+- Metal: 0.2 um Metal2 at 0.2 fF/um, the kit's extraction figures for Metal2 over substrate
+  (0.018 fF/um² and 0.035 fF/um a side, about 0.07 fF/um for a 0.2 um line) plus a neighbour at
+  0.3 um on either side.
+
+| net | route | length (um) | load (fF) |
+|---|---|---|---|
+| VBP | MP1, MP2, the legs, the start-up and the VBP park, along the reference strip | 60 | 12 |
+| VBN | MN1, MN2, the legs' cascode biases, the start-up and the VBN park | 60 | 12 |
+| PD_REF (pdr) | pdpark to bmref, startup, biasgen and both steers' range slices | 110 | 22 |
+| PD_REF complement (pdr_n) | pdpark to bmref, startup, biasgen | 60 | 12 |
+| IM_A, IM_B | a leg to its steer's range slice | 25 each | 5 each |
+| PD_A, PD_B | pin to its steer's five bit slices and to pdpark | 100 each | 20 each |
+| GL, GH (each channel) | across the five bit slices and down the core's side | 60 each | 12 each |
+| VCL, VCH (each channel) | range slice to the core's lower bus | 20 each | 4 each |
+| GL4..GL0, GH4..GH0 (each channel) | a bit slice to the core's bus | 25 each | 5 each |
+| ISU | bmref's copy finger to the start-up's sensor | 20 | 4 |
+| bmref s2 (inside) | MN2's and the copy finger's sources to the resistor | 15 | 3 |
+| biasgen la, lb (inside) | across the interdigitated legs | 25 each | 5 each |
+| biasgen vca, vcb (inside) | bias diode to cascode gate | 10 each | 2 each |
+
+The lines inside the core are in its extraction (589 fF of wiring). The start deck adds 1 pF more
+on VBP (to VDD, and apart to VSS) and 0.2 pF on VBN as a margin over these estimates
+(start_load rows, `make start-load`).
 
 ## Layout of dac_core
 

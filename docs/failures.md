@@ -414,7 +414,7 @@ is near VBP's final value.
 - Fix: crosstalk was treated by cascoded legs (entry 31), not by VBP decoupling.
 
 ## 38. The model bench's transient rang at 9 MHz on the schematic core
-- Symptom: model bench at tt on the schematic core (a helper's characterisation run): channel A's
+- Symptom: model bench at tt on the schematic core (a characterisation run): channel A's
   output wobbled at about 9 MHz, 0.19% peak to peak before B's warm wake and 1.3% after, and the
   run took over 12 minutes against 26 s on the extracted core, which stayed flat.
 - Cause: the deck's `.option klu`: the same deck without it (hand run, schematic, tt) is flat
@@ -452,12 +452,38 @@ is near VBP's final value.
 - Fix: every figure is read with the number of times its bench prints it; any other count stops
   the generator. A start-up sample that ngspice stopped is named in its table, not skipped.
 
-## 44. A nanosecond spike on IOUT at a warm wake (open)
-- Symptom: model bench at tt, extracted core: for about 1 ns at PD_B's release, B's output swings
-  from -5.2 to +12.2 uA in the low range (0.8x its final) and to +15.5 uA in the high range.
-  Whether a peak-based figure (overshoot) sees it depends on the time step.
-- Cause: not found; most likely the bit lines' gate charge through the cascodes as EN switches.
-- Fix: none yet; no row judges a spike this short.
+## 44. A nanosecond spike on IOUT at a warm wake
+- Symptom: for 2-3 ns after PD_B's release, before the settle proper, B sinks a pulse of 7.8 uA (low
+  range, 0.51 of its final) and 23.7 uA (high range, 0.19) at tt, after a dip of -0.4 uA; B's output
+  never passes its final value. The first record (-5.2 to +12.2 uA low, +15.5 uA high, model bench
+  at tt) is not reproduced: the model bench's deck rerun at tt on the circuits of commits 10347e0
+  and d32d477 gives -0.3 / +7.8 uA (low) and -0.4 / +23.8 uA (high), as the runs below.
+- Cause: charge sharing, coupled into IOUT by the cascode line. The 31 units' bit lines, parked at
+  VSS while B sleeps, take their gate charge from GL (or GH) as the transmission gates close: GL
+  falls from 0.352 to 0.199 V within 2 ns (GH 0.363 to 0.169 V), and the cascode line follows it
+  through its diode, VCL 0.568 to 0.411 V (VCH 0.558 to 0.369 V), most of it in the same 2 ns. That
+  drop pulls IOUT through the core's capacitance to the cascode line and so out of the load. Meters
+  in each branch of IOUT (charge in the first 5 ns, tt): low range 6.1 fC net, of which 7.8 fC
+  through the VCL-IOUT wiring (50 fF extracted), 1.1 fC through the 31 low cascodes (their
+  gate-drain overlap), -2.0 fC from the rising bit lines (GL4-IOUT 9.8 fF) and -0.5 fC elsewhere;
+  high range 13.1 fC, of which 10.3 fC through the 62 high cascodes, 5.0 fC through the VCH-IOUT
+  wiring (27 fF) and -1.8 fC from the GH lines. The dip before it is ENB's overshoot and EN's rise
+  lifting GL and VCL by 1 mV through the gates' overlap. The load's gate steps 3.0 mV (low) and 6.0
+  mV (high) with the pulse, in the direction it then settles.
+- Runs: hand runs of the wake_warm deck of commit d32d477 at tt (extracted core; copied from
+  `signoff sim`, tran as the bench's with a 10 ps step forced from 5.995 to 6.035 us; one copy with
+  zero-volt meters in the core's IOUT branches: low cascodes, high cascodes, wiring to VCL, VCH, the
+  GL and GH lines, the rest); the model bench's deck (model/char.sp, both ranges, tran only) at tt
+  by hand on both commits.
+- Fix: none needed; the pulse moves the load's gate 3-7 mV towards its final value, and no row
+  judges it. wake_warm now prints ld_dev_mv, ib_spike_ua and ld_spike_mv (`signoff sim` of commit
+  4d90e50 at each corner, extracted core, B low / high): 351 / 400 mV, 7.8 / 23.7 uA, 2.9 / 5.8 mV
+  at tt; 386 / 421 mV, 7.8 / 21.7 uA, 3.3 / 6.0 mV at ss_cold; 331 / 406 mV, 9.6 / 27.4 uA, 3.3 /
+  6.7 mV at ff_hot. ld_dev_mv is the whole swing from the sleeping level to the final one: the
+  load's gate does not overshoot. The cheapest cut, if one is wanted, is in dac_core's layout (a VSS
+  track between the IOUT and VC tracks would remove the wiring part: 7.8 of the low range's 6.1 fC
+  net, 5.0 of the high range's 13.1 fC);
+  a slower enable would lower the peak but not the charge. Neither was simulated.
 
 ## 45. A sweep with ideal cascode-bias sources understated the low range's gain
 - Symptom: sizing the masters' bias with ideal sources in place of R_C, the low range's gain read
@@ -475,3 +501,134 @@ is near VBP's final value.
 - Fix: not applied. A hand run of the same deck with the step limited to 1 ns runs through (2
   injector pulses on the ramp, 0.80-0.95 us to 1%); it came after the CI run and would cost about
   a minute a start run, so it is the start deck's next change, with the start-up's (entry 36).
+
+## 47. The low range's code-0 current at ff_hot is the off devices' own channel current (RV-3)
+- Symptom: core_gain at ff_hot, low range, 1.0224 on the extracted core (the CI run of 10347e0; the
+  same in `signoff sim signoff/dac_core.toml core_gain --corner ff_hot` on commit 521f3f2, whose
+  circuit is d32d477's): IOUT_A 27135 nA against 31/16 x IM_A = 26542 nA, 594 nA (2.24%) over.
+- Run: one hand run of that case's deck (range_hi = 0, extracted core from `signoff extract
+  signoff/dac_core.toml`, ff, 1.32 V, 105 C, bcs passives) with a second copy of the IP: A in the low
+  range at code 0, IOUT_A held by a VCVS at copy 1's IOUT_A (0.7475 V, the bench's voltage at code
+  31). The PSP103 operating-point outputs of every array device (ids, idedge, iavl, ijd, ijs, igidl,
+  igisl, igd, igs, igb; ide, ise to check the sum, within 1e-5 nA) at 8 us. Current into each
+  terminal, nA, the 31 cells of each array summed:
+
+  | devices | terminal | channel (subthreshold) | junction | GIDL / GISL | gate tunnelling | total |
+  |---|---|---|---|---|---|---|
+  | unselected high array, 62 cascode fingers (V_GS -49.8 mV) | IOUT | 521.525 | 0.016 | < 1e-9 | 0.125 (into VCH) | 521.667 |
+  | same | stack nodes | -521.525 | 0.002 | < 1e-9 | 0.001 | -521.521 |
+  | 31 high source devices (V_GS 0, V_DS 49.8 mV) | stack nodes | 521.518 | 0.002 | < 1e-9 | 0.002 | 521.521 |
+  | low array, 31 cascodes (VCL 0.483 V, on) | IOUT | 135.360 | 0.003 | < 1e-9 | 0.001 | 135.364 |
+  | 31 low source devices, off (V_GS 0, V_DS 0.444 V) | stack nodes | 135.344 | 0.004 | < 1e-9 | 0.010 | 135.358 |
+  | IOUT, all | | 656.885 | 0.019 | < 1e-9 | 0.126 | 657.031 (meter 657.031) |
+
+  Avalanche is under 1e-7 nA everywhere; the model's edge transistors are off (swedge 0). At code 31
+  (copy 1, the row itself) the unselected high array carries the same 521.70 nA: 1.97% of the 2.24%;
+  the other 72 nA (0.27%) is the low array's own gain against its master.
+- Cause: the devices' own subthreshold current at V_GS = 0, about 33-35 nA a square at ff, 105 C.
+  Single devices at the same voltages (a hand op deck of kit devices alone, ff_hot, the extracted
+  sizes, not a bench of the project): one high cell with both gates at VSS, 16.83 nA and its stack
+  node at 49.8 mV; its 3.18/3.18 um source device alone, 16.82 nA at V_DS 49.8 mV and 32.9 nA at
+  0.7475 V; the cascode pair alone at V_GS 0, 72.2 nA; the 1.12/9 um low unit alone at 0.444 V, 4.37
+  nA. The stack halves the source device's current and no more: the cascode (four squares) carries
+  it at V_GS = -50 mV, so its stack node stays at 1.5 kT/q. Junctions, GIDL and gate tunnelling
+  together are 0.15 nA of 657.
+- Fix: none applied; core_gain stays on signoff/pending with this split. What the single-device
+  runs show:
+  - No change in steer or pdpark cuts it (entry 7); a longer high cascode of the same W/L (2 x
+    4u/2u) leaks more, 18.7 nA a cell (stack node 64 mV); the 31 cells' sources on one off footer
+    (40u/1u) cut it only to 307 nA (-41%), and the master would need the same footer.
+  - Lifting the unselected high cells' stack nodes cuts it (the same deck, the node held by an ideal
+    source): held at 0.2 / 0.3 / 1.32 V, a cell gives IOUT 0.20 / 0.015 / 0.005 nA (against 16.8),
+    and the lift supplies 24 / 26 / 40 nA a cell from VDD (1.2 uA a channel at ff_hot with a switch
+    to VDD). That is one small PMOS per high cell from VDD to its stack node, on while the low range
+    is selected (off in power-down): 31 devices in dac_core and its layout, an off PMOS's leakage
+    onto each stack node in the high range, and more supply current in the low range. Estimated from
+    the cell: core_gain about 1.003 at ff_hot, low range. Not simulated on the core.
+  - The low array's 135 nA at code 0 (not in core_gain) is its off source devices' own 4.37 nA each;
+    a lift per bit, switched with the bit, should act alike (not run).
+- Conclusion: the leakage is the devices' own. 99.98% of the 657 nA is channel current of devices
+  at V_GS = 0 (16.8 nA a high cell, which is its 3.18/3.18 um source device alone at V_DS = 50 mV;
+  4.37 nA a low unit), with 0.02 nA of junction, 0.13 nA of gate tunnelling and no GIDL to speak of;
+  the kit's ff off current at 105 C, about 33 nA a square, sets it, and the stack gains a factor of
+  two only. Nothing in steer or pdpark cures it. In dac_core, lifting the unselected high cells'
+  stack nodes (a PMOS a cell, on in the low range) would take 1.97 of core_gain's 2.24 points off at
+  a cost of about 1.2 uA of supply a channel at ff_hot; until then the model carries the offset per
+  range.
+
+## 48. Start-up candidate A: a proportional balance sensor with a seed into it (not kept)
+- Design: bmref gets one more finger of MN2's geometry on MN2's source (the copy finger, a quarter
+  of MN2's current, R shortened for its share); a PMOS copy of MP1 (MP1 / 3.6) against it at node
+  ISU, whose diode takes the finger's excess over the copy; that excess mirrored 4 x into a
+  stacked injector on VBP and 0.5 x into VBN; a switched seed (about 0.5-1 uA) into VBN and a
+  quarter of it into ISU until MP1 carries a quarter of the seed. No logic.
+- Figures (start bench, commit 47896f6 on a side branch, extracted core, 10 samples a corner): one
+  pulse in all 40 events, 0.43-0.75 us to 1%, injector once landed 0.03-0.09% of I_REF at ff_hot;
+  fall-back up to 23.4% at ss_cold (landing up to 1.23) and landing down to 0.450 at ff_hot on the
+  ramp; 0 pulses and 1.80-2.07 us with the extra VBP load at ss_cold; ref_start 0.290 us at ss_cold,
+  105 C (wakeup bench).
+- Cause: the seed, a fixed current (0.8 x I_REF at ss_cold, 0.35 x at ff_hot), raised the stop point
+  while it lasted and ended late at ss_cold; at ff_hot VBN (27 um² of gate, charged by MP2 alone)
+  lagged VBP, so the finger read the NMOS side's demand low and the injection stopped early.
+- Kept: the copy finger, the balance sensor, the stacked injector and the seed's switch (entry 50).
+
+## 49. Start-up candidate B: a latched decision on the balance, two injection phases (not kept)
+- Design: the same copy finger against PMOS copies of MP1 in bmref, an inverter and a latch with
+  hysteresis (a second PMOS copy joined once landed); a strong phase of about 2 uA into VBP ended
+  when a wide copy of MP1 outran a fixed sink, then a weak phase of 0.2-0.5 I_REF held until the
+  decision said landed; VBN kicked while a copy of MN1 did not conduct.
+- Figures (start bench, commit a9b0934 on a side branch, extracted core, 10 samples a corner): at
+  ss_cold 2-3 pulses a ramp, landing 0.73-1.15, fall-back up to 14.8% (up to 46% in a variant with
+  mirrored weak and sink currents); at ff_hot 0-8 pulses, landing 0.005-0.47; 1.72-1.92 us with
+  each extra load; several benches stopped on 'timestep too small' where a least-L switch opened
+  above a long limiter.
+- Cause: the decision trips early where VBN lags (worst at ff_hot) and late where the comparator,
+  fed by 10-20 nA of difference, is slow (ss_cold); over 30 samples the trip point I_n / I_p at
+  the operating point spread with sigma 0.067 at ss_cold (1.02-1.28) and 0.036 at ff_hot, so a
+  3-sigma margin puts the static landing near 0.6 before any delay.
+
+## 50. Start-up C (kept): the balance sensor alone, injector gain 6, a quarter of VBN's gate
+- Design: candidate A without the seed's share into the sensor (the seed only lifts VBN until MP1
+  conducts), the excess mirrored 6 x into the injector, a PMOS copy of 5 um² (1.2u/4.2u), and MN1,
+  MN2 and the copy finger at L 4 um and half the width (the same W/L), so that VBN carries a
+  quarter of the gate it had at L 8 um and keeps up with VBP.
+- Sweep (hand runs of the start deck on the case decks of entry 48's 10-sample runs, start-up and
+  bmref swapped; four ss_cold and four ff_hot samples chosen for the worst landings and
+  fall-backs; landing / fall-back over both events):
+  | variant | ss_cold landing | ss_cold fall-back | ff_hot landing |
+  |---|---|---|---|
+  | A without the seed in the sensor, gain 4, L 8 | 0.49-0.87 | 0.1% | 0.03-0.51 |
+  | same, gain 8 | 0.66-1.05 | 6.4% | 0.06-0.59 |
+  | same, gain 12 | 0.78-1.20 | 20.1% | 0.09-0.65 |
+  | gain 8, L 4 | 0.70-1.22 | 21.8% | 0.53-0.88 |
+  | gain 8, L 4, copy 1.2u/4.6u | 0.72-1.30 | 29.9% | 0.64-1.00 |
+  | gain 4, L 4, copy 1.2u/4.2u | 0.46-0.93 | 1.6% | 0.43-0.72 |
+  | gain 6, L 4, copy 1.2u/4.2u (kept) | 0.57-1.08 | 9.8% | 0.498-0.82 |
+  | gain 6, L 4, copy finger alone at L 8 | 0.96-1.15 | 16.2% | 0.27-0.64 |
+  Every gain that lands the ff_hot samples at half of I_REF overshoots in one ss_cold sample
+  (sample 7), whose copies put the trip near I_n / I_p = 1.03; the spread between samples at one
+  corner (0.57 to 1.08) is the copies' mismatch (entry 49) and the sensor's 10-20 ns delay.
+- Figures of the kept circuit: see the README's results (CI run) and signoff/pending.
+- Fix: open for the fall-back in the samples whose copies trip late; the landing window [0.5, 1]
+  holds the copies' 3-sigma spread only with copies several times larger than MP1 itself.
+
+## 51. A start-up that leads with VBN and lets VBP follow (not kept)
+- Design (hand runs, as entry 50): a kick into VBN while a copy of MN1 carried less than the copy
+  finger over 1.2 (the NMOS side's balance alone), and an injector on VBP while MP1's copy carried
+  less than 0.8 of a copy of MN1 (VBP following VBN).
+- Figures: with the VBP follower at a gain of 0.5 the injector barely fired (10-100 nA: no pulse
+  counted) and the ramps overshot 1.14-1.22 from the VBN seed; at a gain of 4 the reference
+  overshot 1.2-1.96 x at ss_cold and ff_hot.
+- Cause: the follower holds VBP to VBN, and nothing bounds VBN by the reference's own current once
+  MP2 charges it too: the follower adds loop gain above the operating point.
+
+## 52. The extra VBP load: the loop's own tail and a start from above
+- Symptom: every candidate missed 1.5 us with 1 pF more on VBP (entries 48-50: 1.56-2.07 us at
+  ss_cold and ff_hot); with the capacitor to VSS the ramp needs no injector at all (0 pulses).
+- Cause: with 1 pF more the loop's tail constant is 240-400 ns (tau_ns of the start deck), so a
+  landing at 0.6 still needs about 3.5 tau; with the capacitor to VSS, VBP stays near VSS while the
+  supply ramps, the loop starts by itself at about 17 x I_REF and settles from above, which no
+  injector shortens.
+- Fix: open (signoff/pending, start_load rows). Reaching 1.5 us needs a landing near 0.85 within
+  0.3 us, which the copies' mismatch rules out (entry 49), or a smaller tail constant (more gm on
+  VBP for the same gate, or less wiring on VBP when it is drawn).

@@ -55,7 +55,7 @@ version 2's, named at the top of this file.
 |---|---|---|---|---|
 | RV-1 | start-up weak at ss, 1.08 V: VBN stalls at 0.22-0.34 V for 0.35-0.45 us, the injector peaks at 2.4-4.0 x I_REF | sensor: weak pull-up against a replica NMOS on VBN, then logic gain (rail-to-rail output); injector that pulls VBP down through MP1's diode; a kick into VBN; IC = 6 I_REF (docs/failures.md, entries 14-19, 24) | wakeup bench prints t_ref_us and t_start_us; project row ref_start (t_ref_us <= 0.25 us) at every corner, -40/27/105 C, both ranges: 0.002-0.136 us; wakeup at ss_cold 0.78-0.88 us; startup bench: injector peak 31.7-32.8 x I_REF at ss_cold, 26.6-26.7 at tt, 18.1-18.2 at ff_hot, 12.0-54.2 at the crossings, 4.4e-4 x I_REF at the end at worst (ff_hot); start-up rows 1.000 everywhere. Before and after, wakeup at ss_cold (same bench, `signoff sim`, schematic, below) | held |
 | RV-2 | CI time with the layout added | the bit-swap fault aims at the two-run project row dnl_typical (tt, both ranges, no samples); the dnl bench's code sweep (DR-8) | CI run: make test 14.3 min with DRC, LVS and extraction in it (33.2 min before); bit3_on_gl2 caught by dnl_typical (16.0 LSB against 0.0026), the fault check 27 s | held |
-| RV-3 | code 0 at ff, 105 C, 1.32 V, low range: 653 nA | the dc bench prints the code-0 current per range; the margins bench (schematic) splits it | dc bench, CI run: low / high range 0.68 / 0.97 uA at ff_hot, 13 / 21 nA at tt, 0.11 / 0.34 nA at ss_cold. Margins bench (hand runs, schematic): at ff_hot, low range, 542 nA through the unselected high array (31 cells of 17.5 nA: both its gates parked, its stack node at 54 mV, so the 4/1 um cascode at V_GS = -54 mV still leaks) and 136 nA through the low array's 31 off source devices; high range 88 + 887 nA; tt 10.2 + 3.3 nA (low), 1.5 + 19.9 nA (high) | open: no cut in steer or pdpark (every gate on both paths is parked within 5 uV of VSS; keeping VCH biased made it 1022 nA); a cut needs a change in dac_core or a rail below VSS. The model is to carry it as the per-range offset (signoff/pending: model) |
+| RV-3 | code 0 at ff, 105 C, 1.32 V, low range: 653 nA | the dc bench prints the code-0 current per range; the margins bench (schematic) splits it | dc bench, CI run: low / high range 0.68 / 0.97 uA at ff_hot, 13 / 21 nA at tt, 0.11 / 0.34 nA at ss_cold. Margins bench (hand runs, schematic): at ff_hot, low range, 542 nA through the unselected high array (31 cells of 17.5 nA: both its gates parked, its stack node at 54 mV, so the 4/1 um cascode at V_GS = -54 mV still leaks) and 136 nA through the low array's 31 off source devices; high range 88 + 887 nA; tt 10.2 + 3.3 nA (low), 1.5 + 19.9 nA (high). Split by terminal and mechanism (one hand run of the core_gain deck at ff_hot, low range, extracted core, commit 521f3f2, a second copy at code 0 with IOUT held at the bench's 0.7475 V; PSP103 operating-point outputs; Design failures met, and their fixes, entry 47), nA: unselected high array into IOUT 521.667 = channel 521.525 + junction 0.016 + gate tunnelling 0.125 + GIDL under 1e-9; low array into IOUT 135.364 = channel 135.360 + junction 0.003 + gate 0.001 (its 31 off source devices: channel 135.344, junction 0.004, gate 0.010); IOUT in all 657.031 = channel 656.885 (99.98%) + junction 0.019 + gate 0.126. At code 31 the unselected high array carries 521.7 nA of core_gain's 594 nA excess (1.97 of its 2.24%) | open: the leakage is the devices' own, channel current at V_GS = 0 (a high cell 16.8 nA, the same as its 3.18/3.18 um source device alone at V_DS 50 mV; a low unit 4.37 nA; about 33 nA a square at ff, 105 C); no cut in steer or pdpark (every gate on both paths is parked within 5 uV of VSS; keeping VCH biased made it 1022 nA). A cut in dac_core: a PMOS per high cell lifting the unselected cells' stack nodes to VDD in the low range (single-device runs: 0.005 nA a cell into IOUT, 40 nA a cell from VDD; core_gain about 1.003 estimated, about 1.2 uA of supply a channel at ff_hot; not simulated on the core); the lead designer decides. The model carries the offset per range (signoff/pending: model) |
 | RV-4 | full-scale change over supply: I_REF moves 7.6% at ss_cold | none (a stretch row) | supply_sens bench, CI run: iref_delta_pct 7.60% at ss_cold, 6.02% at tt, 5.35% at ff_hot; fs_supply 5.8-8.0% (stretch, limit 3%) | open: stretch row missed; a mirror with equal drain voltages is for after the specification is built |
 | RV-5 | comments: headers summarise ports, steps and tests, cite the review and the plan, repeat reasons | every block, generator, bench and configuration trimmed to bare labels and the reasons an engineer would not expect: bmref, pdpark, the top level, the steer generator and six benches with comment-only changes (each file compared with its comments stripped), the others along with their design changes; size reasons stay beside each device; figures in comments checked, one corrected (docs/failures.md, entry 25) | reading | held |
 
