@@ -22,13 +22,17 @@ Xmwz wz wz VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 $ takes the pull-down's current
 Xmwp w PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ parks W low in PD
 * W must stay low on a fast supply ramp, or the seed never starts.
 Xmwc VSS w VSS VSS sg13_lv_pmos w=1u l=1u ng=1 $ 13 fF to VSS, accumulation in its own well
-Xmsd sd PD VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 $ seed current, 0.45-1 uA; off in PD
-Xmsw sn w sd VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 $ seed switch, small gate
+* The long seed devices stay on (gate at VSS) and short switches below them gate the seed: a PD
+* edge on a 10 um gate pumped its channel charge into the floating node below it (-6.8 V).
+Xmsd sd VSS VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 $ seed current, 0.45-1 uA
+Xmse se PD sd VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ the seed's PD switch, small gate
+Xmsw sn w se VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 $ seed switch, small gate
 Xmsn sn sn VSS VSS sg13_lv_nmos w=2u l=1u ng=1 $ seed's diode, 4 units; 1 um2 each, for matching
 Xmsp w sn VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 $ a quarter of the seed holds W low
-Xmsd3 sd3 PD VDD VDD sg13_lv_pmos w=0.2u l=10u ng=1 $ seed current into VBN, with Xmsd2 about half the seed; more lets VBN run ahead at ss, -40 C, less leaves it behind at ff, 105 C
-Xmsd2 sd2 PD sd3 VDD sg13_lv_pmos w=0.2u l=10u ng=1 $ series, as Xmsd3
-Xmsv VBN w sd2 VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 $ seed switch into VBN, as Xmsw
+Xmsd3 sd3 VSS VDD VDD sg13_lv_pmos w=0.2u l=10u ng=1 $ seed current into VBN, with Xmsd2 about half the seed; more lets VBN run ahead at ss, -40 C, less leaves it behind at ff, 105 C
+Xmsd2 sd2 VSS sd3 VDD sg13_lv_pmos w=0.2u l=10u ng=1 $ series, as Xmsd3
+Xmse2 se2 PD sd2 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ its PD switch, as Xmse
+Xmsv VBN w se2 VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 $ seed switch into VBN, as Xmsw
 * injector's mirror
 Xmsx y ISU VDD VDD sg13_lv_pmos w=1.8u l=1u ng=1 $ 6 x the sensor: 4 x lands under half of I_REF at ff, 105 C, 8 x over it at ss, -40 C
 Xmny y y ny VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ diode, the injector's stack: min L has its own threshold
@@ -39,7 +43,7 @@ Xmyp y PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ parks the injector off in P
 Xmyz y wz VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 $ dead zone, the pull-down's current
 * injector: pulls VBP down through MP1's diode
 * Narrow at VBP: its drain's junction turns supply and PD edges into current. A stack: off, it
-* leaks under 1 nA at ff, 105 C, and the lower device, 1 um2, sets the ratio.
+* leaks about 1 nA at ff, 105 C, and the lower device, 1 um2, sets the ratio.
 Xminj VBP y im VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ 1 x the diode; min L leaks least
 Xminl im y VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ sets the current; 1 um2 for matching
 * kick: lifts VBN

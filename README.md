@@ -45,8 +45,10 @@ docs/datasheet.md gives the figures per corner and per channel.
   mirrors it 6 x into an injector that pulls VBP down through MP1's diode, and 0.5 x into VBN.
   The injection fades as the loop nears its point and stops below it, so the loop finishes by
   itself and its current only rises. The ratio I_n / I_p is 4 at zero current and 1 at the
-  point for a strong- or a weak-inversion pair alike. A seed lifts VBN from zero until MP1
-  conducts. Nothing conducts in power-down.
+  point for a strong- or a weak-inversion pair alike; on a trial weak pair the injector still
+  ends and stays off, but the landing is 1.2-1.3 x (docs/failures.md, entry 53). A seed lifts VBN
+  from zero until MP1 conducts; its 10 um devices stay on and short switches gate them, since a
+  PD edge on their gates drove a node to -6.8 V (entry 54). Nothing conducts in power-down.
 - biasgen (spice/biasgen.sp): one PMOS leg per channel from VBP (8 I_REF each, IM_A and IM_B),
   flowing whenever the reference runs. Each leg has a PMOS cascode with a gate bias of its own
   (I_REF/4), so that one channel's range or wake step, which drops its leg's drain by about

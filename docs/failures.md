@@ -632,3 +632,59 @@ is near VBP's final value.
 - Fix: open (signoff/pending, start_load rows). Reaching 1.5 us needs a landing near 0.85 within
   0.3 us, which the copies' mismatch rules out (entry 49), or a smaller tail constant (more gm on
   VBP for the same gate, or less wiring on VBP when it is drawn).
+
+## 53. Start-up C on a weak-inversion pair lands 1.2-1.3 x high (DR3-4)
+- Trial: bmref's pair swapped for one in weak inversion, MN1 10u/0.5u, MN2 eight and the copy
+  finger two of its fingers, R 71 kOhm (one segment of 0.5u/138u), I_REF 0.82 uA; and the same at
+  L 0.25 um, W halved (a quarter of the gate on VBN), I_REF 0.85 uA. Hand runs of the start deck
+  at tt with no mismatch (`signoff sim signoff/viobiasdac.toml start --corner tt --samples 0 --at
+  cvbps=0 --at cvbn=0` on a copy of commit fca7c98 with bmref swapped; extracted core).
+- Figures, both events:
+  | pair | pulses | landing | fall-back | t to 1% |
+  |---|---|---|---|---|
+  | strong (kept, MN1 0.25u/4u) | 1, 1 | 0.88-0.92 | 0.6% | 0.40-0.44 us |
+  | weak, L 0.5 um | 1, 1 | 1.15-1.34 | 15-34% | 1.10-1.44 us |
+  | weak, L 0.25 um | 1, 1 | 1.20-1.21 | 20-21% | 0.56-0.69 us |
+- What holds: the sensor reads the PMOS side, so the injector ends and stays off with either pair
+  (0.0005-0.0006% of I_REF once landed); the hang that the version 2 sensor had on a weak pair
+  does not occur.
+- What does not: the landing. The kick and the seed into VBN are sized for a pair whose current
+  moves slowly with VBN; a weak pair's moves e-fold per 35-45 mV, so VBN runs ahead of VBP and the
+  finger keeps demanding past the operating point (a reading of the waveforms' outcome, not a
+  run that isolates it).
+- Fix: open with the law pin: its pair, its tap and the kick's size are chosen together
+  (signoff/pending, law).
+
+## 54. The seed's PD edge drove a node to -6.8 V and held the start 40 ns
+- Symptom: ref_start 0.259 us at ss_cold, 105 C (limit 0.25 us; the run of entry 53's table, its
+  `signoff run signoff/viobiasdac.toml` on commit fca7c98); in that case's waveform VBN stayed at
+  VSS for 40 ns after the PD edge, and the node between the seed's 10 um device and its switch fell
+  to -6.8 V (-3.1 V below the VBN seed's pair).
+- Cause: the seed devices were gated by PD on their 10 um gates. A falling PD forms a channel of
+  12 fF, and the quasi-static model takes half of its charge from the drain, a node of well under
+  1 fF between two off devices; nothing clamps a P+ node below VSS in the well. The seed then waits
+  until its own 1 uA refills the node. It is a gate-oxide hazard too: 6.8 V across the seed
+  switch's gate.
+- Fix: the long devices' gates at VSS (always on), a minimum-length PD switch below each, then
+  the W switch; the node under each long device now sits at VDD in PD and falls to its working
+  point on release. The seed's current is unchanged. The same order with the PD switch above the
+  long device (tried first) still sent the node below it to -7.6 V: a PMOS switch under it cannot
+  clamp a node that falls below its gate.
+- Figures (`signoff sim signoff/viobiasdac.toml wakeup pd supply startup`, extracted core, on a
+  copy of commit fca7c98 with this start-up): ref_start 0.200 us at worst (ss_cold, 105 C), the
+  cold wake 0.664 us at worst; seed nodes 0.11-1.08 V; pd_current 89.4 nA at ff_hot; supply
+  19.02 uA at tt; startup_fast and startup_slow 1.000.
+
+## 55. The injector's off current: 2.3 nA in one ff_hot sample (start_inj_off)
+- Symptom: start_inj_off 0.130% of I_REF in ff_hot sample 20, both events (limit 0.1%), in the
+  start bench on entry 54's circuit (`signoff sim signoff/viobiasdac.toml start`, 30 samples at
+  ss_cold and ff_hot, extracted core); the other 59 samples 0.00-0.09%.
+- Cause: the injector's two-device stack at V_GS = 11 mV (the dead zone's floor) leaks 0.98 nA
+  at ff, 105 C with no mismatch (a DC deck of the stack alone), and this sample's draw of the
+  minimum-length upper device leaks 2.3 nA; the seed switches leak 0.4 nA each, elsewhere.
+- Tried: a stack of three (one more 0.3u/0.13u device in the injector and in its diode): 0.31 nA
+  without mismatch, start_inj_off 0.029% at worst; but with the extra gate on y the ff_hot
+  ramp landed at 0.42 and fired twice in 2 of 30 samples (the same bench, same seeds). Not kept:
+  one pulse an event is the start-up's first requirement, and an off current of 0.13% moves
+  I_REF by 0.13%.
+- Fix: open (signoff/pending, start_inj_off).
