@@ -684,7 +684,8 @@ is near VBP's final value.
   minimum-length upper device leaks 2.3 nA; the seed switches leak 0.4 nA each, elsewhere.
 - Tried: a stack of three (one more 0.3u/0.13u device in the injector and in its diode): 0.31 nA
   without mismatch, start_inj_off 0.029% at worst; but with the extra gate on y the ff_hot
-  ramp landed at 0.42 and fired twice in 2 of 30 samples (the same bench, same seeds). Not kept:
+  ramp landed at 0.42 and fired twice in 2 of 30 samples (same bench and seeds; the two extra
+  devices shift every sample's draws, so the samples are not the same circuits). Not kept:
   one pulse an event is the start-up's first requirement, and an off current of 0.13% moves
   I_REF by 0.13%.
 - Fix: open (signoff/pending, start_inj_off).
