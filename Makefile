@@ -93,9 +93,11 @@ glitch: netlists gds
 	exit $$status
 
 # CI runs the VSS-side case once (start_load rows); here the VDD side, and both with mismatch.
+# --at sets a parameter over a row's own value and keeps its others: cvbps=0 takes the load rows'
+# VSS-side 1 pF off, and cvbp=1p puts 1 pF on the VDD side.
 start-load: netlists gds
 	@status=0; \
-	$(SIGNOFF) sim signoff/viobiasdac.toml start --corner ss_cold --at cvbp=1p --at cvbn=0.2p --samples 0 $(JOBS) --out build/start_load/vdd || status=1; \
+	$(SIGNOFF) sim signoff/viobiasdac.toml start --corner ss_cold --at cvbp=1p --at cvbps=0 --at cvbn=0.2p --samples 0 $(JOBS) --out build/start_load/vdd || status=1; \
 	$(SIGNOFF) sim signoff/viobiasdac.toml start --corner ss_cold --at cvbp=1p --at cvbn=0.2p --samples 10 $(JOBS) --out build/start_load/vdd_samples || status=1; \
 	$(SIGNOFF) sim signoff/viobiasdac.toml start --corner ss_cold --at cvbps=1p --at cvbn=0.2p --samples 10 $(JOBS) --out build/start_load/vss_samples || status=1; \
 	exit $$status
@@ -129,6 +131,7 @@ model-test:
 # with samples are left out: the mismatch runs are the CI run's, on the extracted core; a bench with
 # only such rows runs once at each corner with its deck's own parameters. A row run outside its own
 # corners may miss its limit here (fs_typical away from tt); a run with no figure fails the target.
+# The start deck's unsampled rows are the extra-load ones; cvbps=0 and cvbn=0 make its runs unloaded.
 CHAR_CORNERS := tt,ss_cold,ff_hot
 characterise: netlists gds
 	@rm -rf build/char && mkdir -p build/char
@@ -138,6 +141,7 @@ characterise: netlists gds
 	  for k in extracted schematic; do \
 	    echo "== $$b ($$k core)"; \
 	    flag=; [ $$k = schematic ] && flag=--schematic; \
+	    [ $$b = start ] && flag="$$flag --at cvbps=0 --at cvbn=0"; \
 	    $(SIGNOFF) sim signoff/viobiasdac.toml $$b --corner $(CHAR_CORNERS) --samples 0 $$flag $(JOBS) \
 	      --out build/char/$$k/$$b > build/char/$$b.$$k.log 2>&1; \
 	    cat build/char/$$b.$$k.log; \

@@ -20,7 +20,11 @@ KINDS = ("schematic", "extracted")
 TEMPS = (-40, 27, 105)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 # a run folder's NAME_VALUE pair: the name's parts start with a letter, the value with a digit
-PARAM = re.compile(r"_([a-z][a-z0-9]*(?:_[a-z][a-z0-9]*)*)_(-?\d+(?:\.\d+)?(?:e[-+]?\d+)?)(?=_|$)")
+PARAM = re.compile(r"_([a-z][a-z0-9]*(?:_[a-z][a-z0-9]*)*)_(-?\d+(?:\.\d+)?(?:e[-+]?\d+)?)([fpnumk]?)(?=_|$)")
+# a value's SPICE scale letter, as signoff writes it in a folder name (cvbps_1p)
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+# the start deck's point with no extra load (`make characterise` sets it; its own rows carry the load)
+UNLOADED = {"cvbn": 0.0, "cvbps": 0.0}
 # the blocks that are not drawn yet
 UNDRAWN = ("bmref", "startup", "biasgen", "steer", "pdpark")
 
@@ -46,11 +50,11 @@ def parse_point(folder):
     params, sample = {}, None
     for m in PARAM.finditer(rest):
         if m.group(1) == "sample":
-            if not m.group(2).isdigit():
-                raise DataError(f"run folder '{folder}': sample '{m.group(2)}'")
+            if not m.group(2).isdigit() or m.group(3):
+                raise DataError(f"run folder '{folder}': sample '{m.group(2)}{m.group(3)}'")
             sample = int(m.group(2))
         else:
-            params[m.group(1)] = float(m.group(2))
+            params[m.group(1)] = float(m.group(2)) * SCALE[m.group(3)]
     if PARAM.sub("", rest):
         raise DataError(f"run folder '{folder}': unread part")
     return corner, params, sample
@@ -282,17 +286,18 @@ def per_corner_rows():
         rows.append((f"gm tracking at the corner's temperature, {word} range", by_chan("gmr", "gmr_rel", r, temp=True),
                      lambda v: f"{v:.3f}"))
     rows += [
-        ("injector pulses, 10 ns supply ramp", fig("start", "inj_pulses", index=0, count=2), fmt),
-        ("injector pulses, PD release after a run and a sleep", fig("start", "inj_pulses", index=1, count=2), fmt),
-        ("landing, 10 ns supply ramp (I_REF when the pulse ends, x final)", fig("start", "landing", index=0, count=2),
+        ("injector pulses, 10 ns supply ramp", fig("start", "inj_pulses", index=0, count=2, **UNLOADED), fmt),
+        ("injector pulses, PD release after a run and a sleep", fig("start", "inj_pulses", index=1, count=2, **UNLOADED),
          fmt),
-        ("landing, PD release (x final)", fig("start", "landing", index=1, count=2), fmt),
+        ("landing, 10 ns supply ramp (I_REF when the pulse ends, x final)",
+         fig("start", "landing", index=0, count=2, **UNLOADED), fmt),
+        ("landing, PD release (x final)", fig("start", "landing", index=1, count=2, **UNLOADED), fmt),
         ("fall-back after the pulse, ramp / release (% of I_REF)",
-         lambda runs, k, c: tuple(runs.all(k, "start", c, "fallback_pct", 2)), fmt),
+         lambda runs, k, c: tuple(runs.all(k, "start", c, "fallback_pct", 2, **UNLOADED)), fmt),
         ("10 ns supply ramp to 1%, A low, B high (us)",
-         lambda runs, k, c: tuple(runs.all(k, "start", c, "t_1pct_us", 4)[:2]), fmt),
+         lambda runs, k, c: tuple(runs.all(k, "start", c, "t_1pct_us", 4, **UNLOADED)[:2]), fmt),
         ("PD release after a run and a sleep to 1%, A low, B high (us)",
-         lambda runs, k, c: tuple(runs.all(k, "start", c, "t_1pct_us", 4)[2:]), fmt),
+         lambda runs, k, c: tuple(runs.all(k, "start", c, "t_1pct_us", 4, **UNLOADED)[2:]), fmt),
         ("overshoot after a run and a sleep, high range (x final)", twice("overshoot", "overshoot"),
          lambda v: f"{v:.3f}"),
         ("legs' drains while both sleep, highest (x VDD)", twice("overshoot", "im_sleep_rel"), fmt),

@@ -23,10 +23,15 @@ def test_parse_point():
     assert ds.parse_point("ff_hot_range_hi_0_sample_30") == ("ff_hot", {"range_hi": 0}, 30)
     assert ds.parse_point("tt_agg_hi_1.0_range_hi_0") == ("tt", {"agg_hi": 1, "range_hi": 0}, None)
     assert ds.parse_point("ss_cold_pdw_2e-09_temp_105.0") == ("ss_cold", {"pdw": 2e-9, "temp": 105}, None)
+    pt = ds.parse_point("ss_cold_cvbn_0.2p_cvbps_1p_sample_3")
+    assert pt[0] == "ss_cold" and pt[2] == 3
+    assert pt[1]["cvbn"] == pytest.approx(2e-13, rel=1e-9) and pt[1]["cvbps"] == pytest.approx(1e-12, rel=1e-9)
+    assert ds.parse_point("tt_cvbn_0.0_cvbps_0.0") == ("tt", {"cvbn": 0.0, "cvbps": 0.0}, None)
 
 
 @pytest.mark.parametrize("name", ["nokit_range_hi_0", "tt_range_hi_x", "tt_extra_1x", "tt_range_hi_0_sample_1.5", "tt_range_hi_0_sample_1e2",
-                                  "tt_range_hi", "tt_range_hi__1"])
+                                  "tt_range_hi", "tt_range_hi__1", "tt_cvbn_0.2q", "tt_cvbn_0.2pp",
+                                  "tt_range_hi_0_sample_1p"])
 def test_parse_point_garbled(name):
     with pytest.raises(ds.DataError):
         ds.parse_point(name)
