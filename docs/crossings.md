@@ -10,6 +10,24 @@ The two-channel circuit's own records come first below (crosstalk, and the margi
 masters' new cascode bias); the tables after them are version 1's (`make crossings` on commit
 4bc22c8), not yet rerun on two channels.
 
+## Start-up and wake-up (version 3's start-up)
+
+Run: `signoff sim crossings/crossings.toml wakeup startup` on commit 262d88e's circuit (start-up C
+with the always-on seed, half-area MP1, MP2 and legs), 2026-12-26: the wakeup bench (both
+channels woken together, each range) and the startup bench (10 ns and 100 us ramps) at the six
+crossings; dac_core extracted, the other blocks schematic. Not a sign-off.
+
+| row | limit | worst | where | state |
+|---|---|---|---|---|
+| wakeup | <= 3 us | 0.533 us (least 0.340) | ff_hot_lowv, low range | met |
+| wakeup_overshoot | <= 1.2 x final | 1.023 | ss_cold_hiv, high range | met |
+| cascode_lead | >= 0 us | -0.0027 us (greatest +0.019) | ff_hot_lowv, high range | missed, as at ff_hot (signoff/pending) |
+| ref_start | <= 0.25 us | 0.160 us (least 0.089) | ss_bcs_cold, high range | met |
+| startup_fast, startup_slow | 0.99-1.01 | 1.000 | all | met |
+
+The start deck (pulses, landing, fall-back) does not run at the crossings: its rows are sampled
+at ss_cold and ff_hot in CI.
+
 ## Crosstalk (two channels)
 
 Run: `make xtalk JOBS="-j 2"` on commit b5110ff (the circuit of the masters' diode cascode bias

@@ -689,3 +689,14 @@ is near VBP's final value.
   one pulse an event is the start-up's first requirement, and an off current of 0.13% moves
   I_REF by 0.13%.
 - Fix: open (signoff/pending, start_inj_off).
+
+## 56. One dnl run in 180 stopped on the time step at the firing
+- Symptom: `signoff run signoff/viobiasdac.toml` on commit fca7c98: the dnl bench at tt, low
+  range, sample 18 stopped on 'timestep too small' at 0.58 us (node rga, channel A's range pin),
+  during the start-up's firing after the PD release; the row reads not measured.
+- Cause: the deck's 50 ns step limit lets the step grow into the injector's edge; the same
+  sample ran through with 40, 20 or 10 ns, or with a 10 ns print step (hand runs of its case deck,
+  about 30 s each).
+- Fix: a 20 ns step limit (about 5% more time a run). `signoff sim signoff/viobiasdac.toml dnl` on
+  the same circuit: all 182 runs gave a figure, dnl 0.310 LSB at worst (ss_cold, high range,
+  sample 21).
