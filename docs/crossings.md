@@ -12,7 +12,7 @@ masters' new cascode bias); the tables after them are version 1's (`make crossin
 
 ## Start-up and wake-up (version 3's start-up)
 
-Run: `signoff sim crossings/crossings.toml wakeup startup` on commit 262d88e's circuit (start-up C
+Run: `signoff sim crossings/crossings.toml wakeup startup` on the circuit of commit e4730ac (start-up C
 with the always-on seed, half-area MP1, MP2 and legs), 2026-12-26: the wakeup bench (both
 channels woken together, each range) and the startup bench (10 ns and 100 us ramps) at the six
 crossings; dac_core extracted, the other blocks schematic. Not a sign-off.
