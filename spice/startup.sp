@@ -14,10 +14,10 @@ Xmdx ISU ISU VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 $ diode, the sensor's unit; W
 * copy of MP1 pulls it up, so the seed ends once MP1 carries a quarter of the seed, and then
 * draws nothing. The pull-down chain only brings W low again should the loop ever stop.
 Xmpw w VBPC VDD VDD sg13_lv_pmos w=1.4u l=1.4u ng=1 $ MP1's size
-Xmw1 w VSS w1 VDD sg13_lv_pmos w=0.15u l=10u ng=1 $ pull-down, 0.07-0.24 uA with W high
-Xmw2 w1 VSS w2 VDD sg13_lv_pmos w=0.15u l=10u ng=1 $ series, as Xmw1
-Xmw3 w2 VSS w3 VDD sg13_lv_pmos w=0.15u l=10u ng=1 $ series, as Xmw1
-Xmw4 w3 VSS wz VDD sg13_lv_pmos w=0.15u l=10u ng=1 $ series, as Xmw1
+Xmw1 w VSS w1 VDD sg13_lv_pmos w=0.15u l=20u ng=1 $ pull-down; 20 um, half the current of 10 um, since the dead zone now has its own source
+Xmw2 w1 VSS w2 VDD sg13_lv_pmos w=0.15u l=20u ng=1 $ series, as Xmw1
+Xmw3 w2 VSS w3 VDD sg13_lv_pmos w=0.15u l=20u ng=1 $ series, as Xmw1
+Xmw4 w3 VSS wz VDD sg13_lv_pmos w=0.15u l=20u ng=1 $ series, as Xmw1
 Xmwz wz wz VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 $ takes the pull-down's current for the dead zone
 Xmwp w PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ parks W low in PD
 * W must stay low on a fast supply ramp, or the seed never starts.
@@ -38,9 +38,10 @@ Xmsx y ISU VDD VDD sg13_lv_pmos w=1.8u l=1u ng=1 $ 6 x the sensor: 4 x lands und
 Xmny y y ny VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ diode, the injector's stack: min L has its own threshold
 Xmnb ny y VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ as Xminl
 Xmyp y PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ parks the injector off in PD
-* Once W is high, a sink of the pull-down's current holds the injector off against the
-* sensor's leakage, some nA at ff, 105 C.
-Xmyz y wz VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 $ dead zone, the pull-down's current
+* A sink on y holds the injector off against the sensor's leakage (some nA at ff, 105 C) and
+* ends the pulse: without it y falls only through its diode's own subthreshold current, which the
+* injector follows with its mismatch for 70-100 ns after the sensor has let go.
+Xmyz y wz VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 $ dead zone, the pull-down's current and Xmpz's
 * injector: pulls VBP down through MP1's diode
 * Narrow at VBP: its drain's junction turns supply and PD edges into current. A stack: off, it
 * leaks about 1 nA at ff, 105 C, and the lower device, 1 um2, sets the ratio.
@@ -48,4 +49,6 @@ Xminj VBP y im VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ 1 x the diode; min L leaks
 Xminl im y VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ sets the current; 1 um2 for matching
 * kick: lifts VBN
 Xmkx VBN ISU VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 $ half the sensor: at 1 x or more VBN runs ahead of VBP
+* dead zone's source, on y's sink above
+Xmpz wz VBPC VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 $ MP1 / 13: present as soon as MP1 conducts; more lowers the landing at ff, 105 C
 .ends startup

@@ -700,3 +700,40 @@ is near VBP's final value.
 - Fix: a 20 ns step limit (about 5% more time a run). `signoff sim signoff/viobiasdac.toml dnl` on
   the same circuit: all 182 runs gave a figure, dnl 0.310 LSB at worst (ss_cold, high range,
   sample 21).
+
+## 57. The output overshot 1.48 x at a wake: the injector's tail (overshoot_samples)
+- Symptom: overshoot_samples 1.481 at ff_hot, -40 C, sample 27, 4 of 60 values over 1.2 (limit
+  1.2; version 2 had 1.124), in the CI run of commit e583b01 (`bash .ci/run` on a fresh clone,
+  extracted core); the same bench at ss_cold, -40 C gave 1.352 (sample 27; `signoff sim
+  signoff/viobiasdac.toml overshoot --corner ss_cold` on that commit).
+- Cause (waveforms of the case decks, VBP, VBN, ISU, y and each start-up device's current): the
+  sensor lets go (ISU back near VDD) while y still sits at 0.4-0.5 V; y then falls only through
+  its own diode's subthreshold current, and the injector, the diode's copy in weak inversion,
+  follows it at up to 13 x in this draw (its 0.3u/0.13u device's threshold), so 0.2-0.5 x I_REF
+  keeps flowing for 70-100 ns and drags VBP 40-60 mV past its point. The dead zone's sink that
+  should end it comes from W's pull-down chain, 40 um of channel, 70 ns after W rises.
+- Tried (hand runs of eight case decks of that CI run with the start-up swapped: start bench
+  ss_cold samples 27, 26, 20 and ff_hot samples 8, 27, 20; overshoot bench ff_hot, -40 C,
+  samples 27, 26; landing of the ramp and release; the samples with an added device keep the
+  start-up's own draws, not the later blocks'):
+  | variant | ss_cold 27 landing | ff_hot 8 landing, pulses | ff_hot 27 landing | overshoot 27 / 26 |
+  |---|---|---|---|---|
+  | e583b01 (CI run) | 1.71 / 1.73 | 0.498 / 0.576, 1 | 0.819 / 1.21 | 1.48 / 1.23 |
+  | ISU's gates at a quarter of the area | 1.25 / 1.74 | 0.42 / 0.49, 2 on the ramp | 0.59 / 1.14 | 1.40 / 1.17 |
+  | a copy of MP1 at 0.15 into the dead zone | 1.86 / 1.84 | 0.40 / 0.49, 1 | 0.37 / 0.91 | 1.11 / 1.04 |
+  | same, its own diode and sink | 1.85 / 1.83 | 0.40 / 0.48, 1 | 0.36 / 0.89 | 1.10 / 1.04 |
+  | same with injector gain 4, or the VBN seed at 0.15u, or a quarter of the kick | 1.63-1.78 | 0.35-0.38, 2 on the ramp | 0.33-0.37 | 1.06-1.10 |
+  | both: ISU's gates smaller and the copy at 0.15 | 0.56 / 2.05 | 0.36 / 0.42, 2 on the ramp | 0.34 / 0.84 | 1.09 / 1.03 |
+  | a copy of MP1 at 0.075, the chain at 20 um (kept) | 1.98 / 1.90 | 0.456 / 0.525, 1 | 0.49 / 1.01 | 1.14 / 1.06 |
+  With the sink the pulse ends at the reference's peak, so the landing reads higher at ss_cold
+  though the peak is lower (sample 27: 1.98 against a peak of 2.23 in the CI run's circuit, whose
+  tail ended the count at 1.71 after the peak). Every sink that ends the tail also shortens the
+  ff_hot pulses, which end in a slow taper: the landing there falls with it.
+- Fix: a copy of MP1 at 1/13 (0.15u/2u) into the dead zone's diode, so that the sink on y is there
+  as soon as MP1 conducts; W's pull-down chain at 20 um, which halves its current and keeps the
+  supply. Figures (`signoff sim signoff/viobiasdac.toml overshoot --corner ss_cold,ff_hot` and
+  `signoff sim signoff/viobiasdac.toml start wakeup supply pd startup` on a copy of commit
+  e583b01 with this start-up, extracted core): overshoot_samples 1.146 at worst (ff_hot, -40 C,
+  sample 27; ss_cold lower); start_pulses 1 in all 120 events; start_time 0.744 us; wakeup
+  0.718 us; supply 19.04 uA at tt; pd 89.5 nA; ref_start 0.203 us; start_landing 0.456 (5 of
+  120 under 0.5) and start_fallback 98.3% (24 of 120 over 5%) stay open (signoff/pending).
