@@ -42,9 +42,11 @@ docs/datasheet.md gives the figures per corner and per channel.
 - startup (spice/startup.sp): a balance sensor, not a level detector: the copy finger (what the
   NMOS pair demands) against a PMOS copy of MP1 (what the PMOS side supplies), both at node ISU;
   while the pair demands more than about 1.1-1.2 x what MP1 gives, a diode takes the excess and
-  mirrors it 6 x into an injector that pulls VBP down through MP1's diode, and 0.5 x into VBN.
-  The injection fades as the loop nears its point and stops below it, so the loop finishes by
-  itself and its current only rises. The ratio I_n / I_p is 4 at zero current and 1 at the
+  mirrors it 6 x into an injector that pulls VBP down through MP1's diode, and 0.5 x into VBN;
+  a copy of MP1 at 1/13 sinks the injector's gate, so that the pulse ends with the sensor
+  (docs/failures.md, entry 57). The injection is meant to fade as the loop nears its point and
+  stop below it, so that the loop finishes by itself and its current only rises; in mismatch
+  samples whose copies trip late it overshoots and falls back (start_fallback, signoff/pending). The ratio I_n / I_p is 4 at zero current and 1 at the
   point for a strong- or a weak-inversion pair alike; on a trial weak pair the injector still
   ends and stays off, but the landing is 1.2-1.3 x (docs/failures.md, entry 53). A seed lifts VBN
   from zero until MP1 conducts; its 10 um devices stay on and short switches gate them, since a
@@ -167,56 +169,70 @@ per channel, and the rest of the IP (bmref, startup, biasgen, steer, pdpark) is 
 ## Results
 
 Every figure below is from the `signoff run signoff/viobiasdac.toml` that `make test` made in
-`bash .ci/run` on a fresh clone of commit 10347e0, with an empty HOME ("the CI run" in this file;
+`bash .ci/run` on a fresh clone of commit 81edb16, with an empty HOME ("the CI run" in this file;
 docs/review.md and docs/failures.md name their own runs). Every row ran with dac_core extracted
-from its layout (wiring capacitance) and the other blocks as schematics; signoff's table says "met
-on the schematic" for such runs, since not every block is drawn. Each bench prints its figure for
-both outputs in one run (A in the row's range, B in the other, or both alike), so every row below
-holds on both channels. Corners: tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives),
-ff_hot (ff, 1.32 V, 105 C, bcs passives); the wakeup and gm-tracking rows run each corner at -40,
-27 and 105 C.
+from its layout (wiring capacitance), the other blocks as schematics with the floorplan's wire-load
+estimates; signoff's table says "met on the schematic" for such runs, since not every block is
+drawn. Each bench prints its figure for both outputs in one run (A in the row's range, B in the
+other, or both alike), so every row below holds on both channels. Corners: tt (tt, 1.2 V, 27 C),
+ss_cold (ss, 1.08 V, -40 C, wcs passives), ff_hot (ff, 1.32 V, 105 C, bcs passives); the wakeup
+and gm-tracking rows run each corner at -40, 27 and 105 C.
 
-Verdicts: viobiasdac SIGNOFF OPEN, with three project rows on signoff/pending (cascode_lead,
-start_pulses, start_time); every row of the specification's locked list is met. dac_core SIGNOFF
-OPEN, with core_gain on signoff/pending. Only SIGNOFF PASS is signed off: version 2 is not.
+Verdicts: viobiasdac SIGNOFF OPEN, with six project rows on signoff/pending (cascode_lead,
+start_landing, start_fallback, start_inj_off, start_load_pulses, start_load_time), beside the
+parts not built yet (the law pin, the other blocks' layouts, the top cell); every row of the specification's locked list is met. dac_core SIGNOFF OPEN, with
+core_gain on signoff/pending. Only SIGNOFF PASS is signed off: this version is not.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
-| wakeup (both channels woken together from a run and a sleep) | <= 3 us | 1.027 us | ss_cold, high range, 105 C | met |
-| wakeup_1us (stretch) | <= 1 us | 1.027 us | ss_cold, 105 C, both ranges | missed (stretch, gates nothing) |
-| dnl (30 samples, both ranges, both channels) | <= 0.5 LSB | 0.321 LSB | ss_cold, low range, sample 28 | met |
-| gm_tracking | 0.85-1.15 | 1.102 (least 0.931) | ff_hot, 105 C | met |
+| wakeup (both channels woken together from a run and a sleep) | <= 3 us | 0.718 us (least 0.314) | ss_cold, high range, 105 C | met |
+| wakeup_1us (stretch) | <= 1 us | 0.718 us | ss_cold, high range, 105 C | met (stretch) |
+| dnl (30 samples, both ranges, both channels) | <= 0.5 LSB | 0.350 LSB | ss_cold, low range, sample 15 | met |
+| gm_tracking | 0.85-1.15 | 1.105 (least 0.934) | ff_hot, high range, 105 C | met |
 | compliance (high range, both outputs) | <= 2 % | 0.641 % | ss_cold | met |
-| supply_current (both at full scale, four range pairs, and code 0) | <= 20 uA | 18.57 uA | tt | met |
-| pd_current (both asleep) | <= 300 nA | 69.2 nA | ff_hot | met |
+| supply_current (both at full scale, four range pairs, and code 0) | <= 20 uA | 19.04 uA | tt | met (the plan's 19 uA budget missed by 0.04 uA) |
+| pd_current (both asleep) | <= 300 nA | 89.5 nA | ff_hot | met |
 | model_agreement (each channel) | <= 2 % | 0.199 % (least 0.043) | ff_hot | met |
-| fs_supply (stretch) | <= 3 % | 7.17 % | ss_cold | missed (stretch, gates nothing) |
-| fs_typical | 0.97-1.03 | 0.9943-0.9948 | tt | met |
-| range_ratio | 7.76-8.24 | 7.839 | ff_hot | met |
+| fs_supply (stretch) | <= 3 % | 8.37 % | ss_cold | missed (stretch, gates nothing) |
+| fs_typical | 0.97-1.03 | 1.0031-1.0036 | tt | met |
+| range_ratio | 7.76-8.24 | 7.840 | ff_hot | met |
 | startup_fast, startup_slow | 0.99-1.01 | 1.000 | all | met |
-| ref_loop | <= 0.9 | 0.615 | ff_hot | met |
-| gmr_typical (project) | 0.995-1.005 | 0.9994 | tt | met |
+| ref_loop | <= 0.9 | 0.612 | ff_hot | met |
+| gmr_typical (project) | 0.995-1.005 | 1.000 | tt | met |
 | dnl_typical (project) | <= 0.5 LSB | 0.0027 LSB | tt | met |
-| wakeup_overshoot (project) | <= 1.2 x final | 1.068 | ff_hot, high range, -40 C | met |
-| cascode_lead (project) | >= 0 us | -0.010 us | ff_hot, high range, 105 C | missed (signoff/pending) |
-| ref_start (project) | <= 0.25 us | 0.158 us | ss_cold, 105 C | met |
-| model_shipped (project) | <= 2 % | 0.199 % | ff_hot | met |
-| xtalk (project) | <= 3 % | 0.653 % | tt, running channel low | met |
-| xtalk_1pct (project, stretch) | <= 1 % | 0.653 % | tt | met |
+| wakeup_overshoot (project) | <= 1.2 x final | 1.000 | all | met |
+| cascode_lead (project) | >= 0 us | -0.0026 us | ff_hot, high range, 105 C | missed (signoff/pending) |
+| ref_start (project) | <= 0.25 us | 0.203 us | ss_cold, low range, 105 C | met |
+| model_shipped (project) | <= 2 % | 0.195 % | ff_hot | met |
+| xtalk (project) | <= 3 % | 0.453 % | tt, running channel low | met |
+| xtalk_1pct (project, stretch) | <= 1 % | 0.453 % | tt | met |
 | xtalk_settle (project) | <= 0.2 us | 0 | all | met |
-| ch_match (project, 30 samples, tt) | sigma <= 2 % | 1.36 % (low 1.02 %) | high range | met |
-| ch_match_1pct (project, stretch) | sigma <= 1 % | 1.36 % | both ranges | missed (stretch) |
-| ch_gain_a, ch_gain_b (project, stretch; I_x / I_REF) | sigma/mean <= 2 % | 1.59 %, 1.53 % | tt | met (stretch) |
-| overshoot_samples (project, 30 samples) | <= 1.2 x final | 1.124 | ff_hot, -40 C, sample 4 | met |
-| legs_parked (project, 30 samples) | <= 1 x VDD | 0.432 | ff_hot, -40 C | met |
-| start_pulses (project, 30 samples) | 1 a start-up | 2 on the supply ramp in 14 of 29 samples; sample 23 stopped | ss_cold | missed, not measured (signoff/pending) |
-| start_time (project, 30 samples) | <= 1 us | 1.36 us (ss_cold), 1.04 us (ff_hot) | both | missed, not measured (signoff/pending) |
-| wake_warm (project) | <= 1 us | 0.303 us (least 0.213) | ss_cold | met |
+| ch_match (project, 30 samples, tt) | sigma <= 2 % | 1.60 % (low 1.01 %) | high range | met |
+| ch_match_1pct (project, stretch) | sigma <= 1 % | 1.60 % | both ranges | missed (stretch) |
+| ch_gain_a, ch_gain_b (project, stretch; I_x / I_REF) | sigma/mean <= 2 % | 2.01 %, 1.89 % | tt, high range | A missed, B met (stretch) |
+| overshoot_samples (project, 30 samples) | <= 1.2 x final | 1.146 | ff_hot, -40 C, sample 27 | met |
+| legs_parked (project, 30 samples) | <= 1 x VDD | 0.442 | ff_hot, -40 C | met |
+| start_pulses (project, 30 samples, both events) | 1 an event | 1 in all 120 events | ss_cold and ff_hot | met |
+| start_time (project, 30 samples) | <= 1 us | 0.744 us (least 0.302) | ss_cold, sample 8 | met |
+| start_landing (project, 30 samples) | >= 0.5 | 0.456 (5 of 120 events under 0.5; greatest 1.98) | ff_hot, sample 8, supply ramp | missed (signoff/pending) |
+| start_fallback (project, 30 samples) | <= 5 % | 98.3 % (24 of 120 events over 5 %) | ss_cold, sample 27 | missed (signoff/pending) |
+| start_inj_off (project, 30 samples) | <= 0.1 % of I_REF | 0.120 % | ff_hot, sample 20 | missed (signoff/pending) |
+| start_load_pulses (project; 1 pF more on VBP to VSS, 0.2 pF on VBN) | 1 an event | 0 on the supply ramp, 1 on the release | ss_cold | missed (signoff/pending) |
+| start_load_time (project, same case) | <= 1.5 us | 1.781 us | ss_cold | missed (signoff/pending) |
+| wake_warm (project) | <= 1 us | 0.304 us (least 0.214) | ss_cold | met |
 
 Planted faults, all caught in the same run: bit3_on_gl2 by dnl_typical (16.0 LSB), ref_segment_missing
-by fs_typical (1.183) and, as ref_segment_missing_model, by model_shipped (15.6-16.2 %),
-b_range_from_a (B's steer on RANGE_A) by fs_typical (7.79 and 0.125 on B); in dac_core's run
-msb_drain_open by LVS; model_x_passes by the model's Icarus bench (120 checks failed).
+by fs_typical (1.194) and, as ref_segment_missing_model, by model_shipped (15.7-16.2 %),
+b_range_from_a (B's steer on RANGE_A) by fs_typical (7.85 and 0.126 on B); in dac_core's run
+msb_drain_open by LVS; model_x_passes by the model's Icarus bench (128 checks failed).
+
+The start-up's rows say where this version stands: one pulse in every event and every sample,
+and the outputs within 1% in 0.74 us at worst; but where a sample's copies trip late at ss_cold
+the reference overshoots (up to twice its final current in sample 27) and falls back, and at
+ff_hot the pulse can end under half of I_REF (docs/failures.md, entries 49-50 and 57). The wake's
+output overshoot stays under 1.15 x in every sample at ff_hot, -40 C (overshoot_samples), and
+at 1.14 x at ss_cold, -40 C (sample 27 of `signoff sim signoff/viobiasdac.toml overshoot --corner
+ss_cold,ff_hot` on this circuit, entry 57), a corner at which CI does not run that row.
 
 Crosstalk over every event at every corner and crossing, and the masters' margins, are in
 docs/crossings.md (`make xtalk`: 0.05-0.86 %). What is not met is in signoff/pending, which `make
@@ -279,7 +295,9 @@ with its constants file beside it and choose the corner:
 - The constants, model/viobiasdac_corners.svh, are written by the model bench (model/bench.py, the
   `model` bench of signoff/viobiasdac.toml) and gathered by `make model-constants` from a
   `signoff run`, or by `python3 model/gather.py --sim DIR model/viobiasdac_corners.svh`, which runs
-  the bench at the three corners itself; the committed file is the latter's, on commit 4d94567.
+  the bench at the three corners itself; the committed file is the latter's, on commit f37ba70,
+  whose circuit differs from the CI run's only by the injector's sink (docs/failures.md, entry
+  57); the CI run's model_shipped holds it within 0.195 % of that circuit's transistors.
   At every corner the bench fits them again from the transistors (two runs, A in one range and B
   in the other: every code of both, A's cold wake and B's warm wake), runs the model in Icarus in
   the same runs and prints model.err_pct_fs for A and for B (locked row model_agreement) and, for
@@ -324,28 +342,35 @@ SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 ## CI time
 
-From the CI run (`bash .ci/run` on a fresh clone of 10347e0, empty HOME, 8 cores): make test
-1706 s (28.4 min), inside the 30 min aim; the spec check of viobiasdac.toml 1601 s and its four
-planted faults 85 s; model-test and dac_core's configuration under a minute. Runs go in parallel,
-so each run's seconds are its own wall time under that load (from its deck's and log's times;
-the model bench's from its folder's files).
+From the CI run (`bash .ci/run` on a fresh clone of 81edb16, empty HOME, 8 cores): make test
+2015 s (33.6 min), over the 30 min aim; the spec check of viobiasdac.toml 1910 s and its four planted faults
+84 s; model-test and dac_core's configuration under a minute each. Runs go in parallel, so each
+run's seconds are its own wall time under that load (from its deck's and log's times; the model
+bench's from its folder's files). Machines of this kind differ by about two in speed; the budget
+is 13,000 run-seconds on 8 cores.
 
 | bench (rows) | runs | seconds a run (mean) | run-seconds |
 |---|---|---|---|
-| dnl (dnl, dnl_typical) | 182 | 31.4 | 5710 |
-| start (start_pulses, start_time) | 60 | 60.2 | 3615 |
-| startup (startup_fast, startup_slow) | 6 | 159 | 956 |
-| wakeup (wakeup, wakeup_1us, wakeup_overshoot, cascode_lead, ref_start) | 18 | 29.6 | 533 |
-| overshoot (overshoot_samples, legs_parked) | 30 | 15.0 | 451 |
-| match (ch_match and its stretch rows) | 60 | 5.5 | 328 |
-| xtalk (xtalk, xtalk_1pct, xtalk_settle) | 6 | 47.2 | 283 |
-| gmr (gm_tracking, gmr_typical) | 20 | 8.3 | 165 |
-| model (model_agreement, model_shipped) | 3 | 51 | 153 |
-| wake_warm | 3 | 46.8 | 140 |
-| dc, supply, supply_sens, loopgain, pd, compliance | 12 | | 301 |
+| dnl (dnl, dnl_typical) | 182 | 37.4 | 6807 |
+| start (start_pulses, start_time, start_landing, start_fallback, start_inj_off, start_load_pulses, start_load_time) | 61 | 75.7 | 4620 |
+| startup (startup_fast, startup_slow) | 6 | 191 | 1146 |
+| wakeup (wakeup, wakeup_1us, wakeup_overshoot, cascode_lead, ref_start) | 18 | 28.1 | 505 |
+| overshoot (overshoot_samples, legs_parked) | 30 | 16.0 | 480 |
+| match (ch_match and its stretch rows) | 60 | 6.7 | 400 |
+| xtalk (xtalk, xtalk_1pct, xtalk_settle) | 6 | 58.6 | 351 |
+| gmr (gm_tracking, gmr_typical) | 20 | 9.9 | 199 |
+| model (model_agreement, model_shipped) | 3 | 59 | 178 |
+| wake_warm | 3 | 42.2 | 127 |
+| dc, supply, supply_sens, loopgain, pd, compliance | 12 | | 347 |
+| planted faults (four) | 4 | | 136 |
+| all | 405 | | 15,296 |
 
-The dnl code sweep lost half its time at ss_cold without `noopiter` (docs/failures.md, entry 33);
-the start deck's 2 ns step makes it the second largest.
+The budget of 13,000 run-seconds is missed by 2,300 (signoff/pending, ci_run_seconds). Two cuts
+were timed on single case decks of this run and not taken: a 2 ns step in the start deck (39 s
+against 66 s, the same figures in that sample) was the step at which one sample in 60 stopped on
+'timestep too small' before (docs/failures.md, entry 46), and a shorter transient in the dnl deck
+saves little, since its 32-point code sweep takes 44 of its 54 s (ss_cold, high range, sample
+10). The dnl bench's samples are the locked row's and are not cut.
 
 ## Layout of the repository
 

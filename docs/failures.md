@@ -734,6 +734,6 @@ is near VBP's final value.
   supply. Figures (`signoff sim signoff/viobiasdac.toml overshoot --corner ss_cold,ff_hot` and
   `signoff sim signoff/viobiasdac.toml start wakeup supply pd startup` on a copy of commit
   e583b01 with this start-up, extracted core): overshoot_samples 1.146 at worst (ff_hot, -40 C,
-  sample 27; ss_cold lower); start_pulses 1 in all 120 events; start_time 0.744 us; wakeup
+  sample 27; 1.138 at ss_cold, -40 C, sample 27); start_pulses 1 in all 120 events; start_time 0.744 us; wakeup
   0.718 us; supply 19.04 uA at tt; pd 89.5 nA; ref_start 0.203 us; start_landing 0.456 (5 of
   120 under 0.5) and start_fallback 98.3% (24 of 120 over 5%) stay open (signoff/pending).

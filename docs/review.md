@@ -13,16 +13,17 @@ at -40, 27 and 105 C. Crossings: docs/crossings.md (`make crossings` on commit 4
 
 ## Design review of version 3's first step (a reference that lands in one pulse)
 
-"Start run" is `signoff sim signoff/viobiasdac.toml start` (30 samples at ss_cold and ff_hot,
-both events, extracted core) and "wake run" `signoff sim signoff/viobiasdac.toml wakeup pd supply
-startup`, both on the start-up of commit e4730ac (not a sign-off); the CI run at the top of the
-README repeats them.
+"CI run (v3)" is `bash .ci/run` on a fresh clone of commit 81edb16 (make test 33.6 min; its
+`signoff run` on both configurations), dac_core extracted, the other blocks schematics with the
+floorplan's wire-load estimates. "Start run" and "wake run" are the same benches by `signoff sim`
+on the start-up of commit e4730ac (not a sign-off), before the injector's tail was cut
+(docs/failures.md, entry 57).
 
 | id | finding | what was changed | run or figure that shows it | state |
 |---|---|---|---|---|
-| DR3-1 | a landing within 10% of I_REF is below any sensor's mismatch | rows start_pulses (1 an event), start_landing (at least 0.5), start_fallback (at most 5%), start_inj_off (0.1%) and start_time (1 us); start-up C, a balance sensor on the PMOS side with a proportional injector (docs/failures.md, entries 48-50, 54) | start run: one pulse in all 120 events; landing 0.498-1.733; start_time 0.7345 us at worst (ss_cold); fall-back above 5% in 31 of 120 events, up to 73.3% (ss_cold), the copies' mismatch moving the trip (entries 49-50); injector once landed 0.130% in ff_hot sample 20 (entry 55); loop tail tau 17-147 ns (ss_cold), 37-109 ns (ff_hot) | start_pulses and start_time met; start_fallback, start_inj_off and start_landing (0.498 in one event) open (signoff/pending) |
-| DR3-2 | doubling I_REF costs 21.0 uA at tt | I_REF kept at 1 uA; MP1, MP2 and the legs at the same W/L and half the area (1.4u/1.4u; legs 11.52u/1.4u) | supply_current 19.02 uA at tt (wake run; limit 20, budget 19); ch_match sigma 1.61% high range, 1.06% low (30 samples at tt, `signoff run` on commit fca7c98); the ch_gain stretch rows 2.05% and 2.40% (missed, stretch) | held; the 19 uA budget missed by 0.02 uA |
-| DR3-3 | CI time with a 1 ns step in every start sample | the start deck runs only its two events (6 us); the extra-load cases with samples and the VDD-side load are `make start-load` | a timed `bash .ci/run` (README, CI time) | see the README's run-seconds table |
+| DR3-1 | a landing within 10% of I_REF is below any sensor's mismatch | rows start_pulses (1 an event), start_landing (at least 0.5), start_fallback (at most 5%), start_inj_off (0.1%) and start_time (1 us); start-up C, a balance sensor on the PMOS side with a proportional injector, and a sink on the injector's gate from a copy of MP1 that ends the pulse with the sensor (docs/failures.md, entries 48-50, 54, 57) | CI run (v3): one pulse in all 120 events; start_time 0.744 us at worst (ss_cold); landing 0.456-1.98, under 0.5 in 5 events (ff_hot); fall-back above 5% in 24 of 120 events, up to 98.3% (ss_cold sample 27), the copies' mismatch moving the trip (entries 49-50, 57); injector once landed 0.120% in ff_hot sample 20 (entry 55). Start run (e4730ac): landing 0.498-1.733, fall-back up to 73.3%, loop tail tau 17-147 ns (ss_cold), 37-109 ns (ff_hot) | start_pulses and start_time met; start_landing, start_fallback and start_inj_off open (signoff/pending) |
+| DR3-2 | doubling I_REF costs 21.0 uA at tt | I_REF kept at 1 uA; MP1, MP2 and the legs at the same W/L and half the area (1.4u/1.4u; legs 11.52u/1.4u) | CI run (v3): supply_current 19.04 uA at tt (limit 20, budget 19); ch_match sigma 1.60% high range, 1.01% low (30 samples at tt); the ch_gain stretch rows 2.01% (A, missed) and 1.89% (B) | held; the 19 uA budget missed by 0.04 uA |
+| DR3-3 | CI time with a 1 ns step in every start sample | the start deck runs only its two events (6 us); the extra-load cases with samples and the VDD-side load are `make start-load` | CI run (v3): make test 2015 s on 8 cores; 15,296 run-seconds, of which dnl 6807 (182 runs; 44 of a run's 54 s in its 32-point code sweep) and start 4620 (61 runs at a 1 ns step; 2 ns ran one case deck in 39 s against 66 s, but stopped one sample in 60 before, entry 46) (README, CI time) | open: the 13,000 run-second budget missed by 2,300 (signoff/pending, ci_run_seconds) |
 | DR3-4 | the start-up must not hang on the law pin's weak-inversion pair | the sensor reads the loop's current on the PMOS side (copy finger against a copy of MP1) | hand runs of the start deck at tt with a trial weak pair in bmref (entry 53): the injector ends and stays off (0.0005% of I_REF), one pulse an event; the landing 1.15-1.34 with 15-34% fall-back (L 0.5 um) and 1.20 with 20% (L 0.25 um), against 0.88-0.92 and 0.6% on the strong pair | open for step 2: the law pin's pair, its tap and the kick are chosen together |
 | DR3-5 | the start deck tied its extra VBP capacitance to VDD | the deck takes cvbp (to VDD), cvbps (to VSS) and cvbn (VBN to VSS); CI runs the VSS-side case at ss_cold (start_load_pulses, start_load_time), `make start-load` the VDD side and 10 samples of each | start run, 1 pF on VBP to VSS and 0.2 pF on VBN at ss_cold: the ramp needs no injector (0 pulses; the loop starts from above by itself, entry 52), the release one pulse landing at 0.59; 1.777-1.781 us to 1% (limit 1.5 us), loop tail tau 412 ns (budget 330 ns). `make start-load` on commit e4730ac's circuit, ss_cold: VDD side (1 pF to VDD, 0.2 pF on VBN) one pulse an event, landing 0.59-0.60, tau 381-413 ns, the outputs not within 1% by the end of either event (2.4 us); 10 samples: one pulse in all 20 events, landing 0.36-0.80 (6 of 20 under 0.5), no fall-back, 5 of 10 samples not within 1% by an event's end; VSS side, 10 samples: 0 pulses on every ramp and 1 on every release, landing 0.36-0.79, 1.61-2.14 us to 1% | open (signoff/pending, start_load rows) |
 
@@ -44,10 +45,10 @@ version 2's, named at the top of this file.
 
 | id | finding | what was changed | run or figure that shows it | state |
 |---|---|---|---|---|
-| RV-6 | the startup bench's 20 ns step stopped on 'timestep too small' at the firing in 10 of 50 samples | a short start-up deck (start: a 10 ns supply ramp, then a run, a sleep and a PD release) with 30 samples at ss_cold and ff_hot; its step limit 1 ns, since with 2 ns one sample in 60 still stopped (docs/failures.md, entry 46); the dnl deck's limit 20 ns, since with 50 ns one of its 180 runs stopped at the firing | start run (version 3's table above): all 60 samples ran through both events; dnl bench (`signoff sim signoff/viobiasdac.toml dnl`, commit fca7c98's circuit with the 20 ns limit): all 182 runs gave a figure | held |
-| RV-7 | IM floated in power-down and was kicked above VDD; the wakeup bench released from a state never run | both legs' drains parked (biasgen); the wakeup bench runs, sleeps 4 us, then releases both channels; overshoot deck with 30 samples at ff_hot, -40 C, high range | overshoot_samples row, CI run: 1.124 at worst (sample 4) (limit 1.2); legs_parked: IM at most 0.432 of VDD while asleep | held |
-| RV-8 | 8 of 50 samples land short on the first injector pulse at ss/-40 C | start-up C (DR3-1; docs/failures.md, entries 48-50, 54) | start run: one pulse in all 120 events at ss_cold and ff_hot; landing 0.498-1.733 | held for the pulses; the fall-back open (DR3-1) |
-| RV-9 | the wake-up tail at ss_cold/105 C is the reference loop's own settling | MP1, MP2 and the legs at half the area (DR3-2), start-up C | wake run: the cold wake 0.664 us at worst (ss_cold, 105 C; version 2's CI run 1.027 us), so the wakeup_1us stretch is met; ref_start 0.200 us at worst | held |
+| RV-6 | the startup bench's 20 ns step stopped on 'timestep too small' at the firing in 10 of 50 samples | a short start-up deck (start: a 10 ns supply ramp, then a run, a sleep and a PD release) with 30 samples at ss_cold and ff_hot; its step limit 1 ns, since with 2 ns one sample in 60 still stopped (docs/failures.md, entry 46); the dnl deck's limit 20 ns, since with 50 ns one of its 180 runs stopped at the firing | CI run (v3): all 60 start samples ran through both events, and all 182 dnl runs gave a figure | held |
+| RV-7 | IM floated in power-down and was kicked above VDD; the wakeup bench released from a state never run | both legs' drains parked (biasgen); the wakeup bench runs, sleeps 4 us, then releases both channels; overshoot deck with 30 samples at ff_hot, -40 C, high range | overshoot_samples row, CI run (v3): 1.146 at worst (ff_hot, -40 C, sample 27; limit 1.2); 1.481 on commit e583b01 before the injector's tail was cut (docs/failures.md, entry 57), 1.124 in version 2's CI run; the same bench at ss_cold, -40 C on 81edb16's circuit 1.138 (entry 57); legs_parked: IM at most 0.442 of VDD while asleep | held |
+| RV-8 | 8 of 50 samples land short on the first injector pulse at ss/-40 C | start-up C (DR3-1; docs/failures.md, entries 48-50, 54, 57) | CI run (v3): one pulse in all 120 events at ss_cold and ff_hot; landing 0.456-1.98 | held for the pulses; the landing and fall-back open (DR3-1) |
+| RV-9 | the wake-up tail at ss_cold/105 C is the reference loop's own settling | MP1, MP2 and the legs at half the area (DR3-2), start-up C | CI run (v3): the cold wake 0.718 us at worst (ss_cold, high range, 105 C; version 2's CI run 1.027 us), so the wakeup_1us stretch is met; ref_start 0.203 us at worst | held |
 | RV-10 | a 2 ns PD glitch: the sensor does not fire and the loop regrows by itself | none asked; `make glitch` records it | `make glitch` on commit d00aea4 (the circuit of the CI run; start deck with pdw = 2 ns, extracted core, no mismatch): 0 injector pulses on the glitch; both outputs within 1% 1.068-1.070 us after it at ff_hot, 1.183-1.187 us at ss_cold, 105 C (within the 3 us wake-up) | recorded, outside CI |
 
 ## Design review of the plan
