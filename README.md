@@ -370,7 +370,9 @@ were timed on single case decks of this run and not taken: a 2 ns step in the st
 against 66 s, the same figures in that sample) was the step at which one sample in 60 stopped on
 'timestep too small' before (docs/failures.md, entry 46), and a shorter transient in the dnl deck
 saves little, since its 32-point code sweep takes 44 of its 54 s (ss_cold, high range, sample
-10). The dnl bench's samples are the locked row's and are not cut.
+10); at ss_cold 31 of its 32 points restart gmin stepping from zero, and five solver settings and
+a stepped drive did not shorten it without moving the figure (docs/failures.md, entry 58). The
+dnl bench's samples are the locked row's and are not cut.
 
 ## Layout of the repository
 

@@ -737,3 +737,28 @@ is near VBP's final value.
   sample 27; 1.138 at ss_cold, -40 C, sample 27); start_pulses 1 in all 120 events; start_time 0.744 us; wakeup
   0.718 us; supply 19.04 uA at tt; pd 89.5 nA; ref_start 0.203 us; start_landing 0.456 (5 of
   120 under 0.5) and start_fallback 98.3% (24 of 120 over 5%) stay open (signoff/pending).
+
+## 58. The dnl bench's code sweep restarts from zero at almost every code (ci_run_seconds)
+- Symptom: the CI run of commit 81edb16 took 15,296 run-seconds against a budget of 13,000; the
+  dnl bench is 6807 of them (182 runs), and its 32-point code sweep 44 of a run's 54 s.
+- Cause: at ss_cold, 31 of the 32 sweep points fail to converge from the point before and restart
+  dynamic gmin stepping from zero (the deck's log prints it each time), about 1.4 s a point; one
+  bit changes a step (Gray order), so the step is already the smallest a code sweep can take.
+- Tried (one case deck of `signoff sim signoff/viobiasdac.toml dnl --corner ss_cold --samples 2`
+  on commit 0442f08, low range, sample 1, changed by hand; CPU seconds of one ngspice run beside
+  eight others, so only the ratios count):
+  | variant | points that restart | CPU s | dnl A / B (LSB) |
+  |---|---|---|---|
+  | the deck as it is | 31 of 32 | 54.0 | 0.11375 / 0.06348 |
+  | itl2 = 500 | 28 of 32 | 94.8 | 0.11375 / 0.06348 |
+  | drivers that ramp one bit linearly, sweep in quarter codes | 25 of 125 | 65.9 | 0.11375 / 0.06348 |
+  | same, half codes | 25 of 63 | 64.4 | 0.11375 / 0.06348 |
+  | rshunt = 1e12 | 25 of 32 | 56.3 | 0.11374 / 0.06348 |
+  | rshunt = 1e9 | 9 of 32 | 42.6 | 0.10794 / 0.06634 |
+  | gminfactor = 100 | 30 of 32 | 74.0 | 0.11375 / 0.06348 |
+  | source stepping alone (gminsteps = 0) | all | 151.5 | no figure: the sweep lost a code |
+  Newton does not reach the next point even a quarter of a bit away, so the step is not the
+  cause; the one variant that saves time, a 1 GOhm shunt on every node, moves channel A's figure
+  by 5%, and is not taken.
+- Not fixed: ci_run_seconds stays on signoff/pending; the dnl bench's samples are the locked
+  row's and are not cut.
