@@ -6,27 +6,100 @@ margins bench on the schematic core at each crossing). The rows carry the specif
 for the rows that hold at every corner (wake-up, gm tracking, power-down current, range ratio,
 start-up, loop gain; compliance at the two slow, cold crossings) and the project's wake-up rows.
 
-The two-channel circuit's own records come first below (crosstalk, and the margins of the
-masters' new cascode bias); the tables after them are version 1's (`make crossings` on commit
-4bc22c8), not yet rerun on two channels.
+Every table below is the two-channel circuit's. The first section is `make crossings` on the
+circuit of version 3's start-up (commit 81edb16); crosstalk over every event and the masters'
+margins against their first bias follow, from earlier two-channel commits.
 
-## Start-up and wake-up (version 3's start-up)
+## The circuit of commit 81edb16 at the crossings
 
-Run: `signoff sim crossings/crossings.toml wakeup startup` on the circuit of commit e4730ac (start-up C
-with the always-on seed, half-area MP1, MP2 and legs), 2026-12-26: the wakeup bench (both
-channels woken together, each range) and the startup bench (10 ns and 100 us ramps) at the six
-crossings; dac_core extracted, the other blocks schematic. Not a sign-off.
+Run: `make crossings`, its two steps typed by hand with `-j 2` (`signoff run
+crossings/crossings.toml -j 2`, then the margins bench on the schematic core at each crossing),
+on commit 0442f08, whose circuit is 81edb16's, 2026-12-26, beside `make characterise` on six
+cores; verdict SIGNOFF FAIL, 12 of 13 rows met, cascode_lead missed; 2310 s for the spec check.
+dac_core is the extracted layout (parasitics "c"); the other blocks are schematics with the
+floorplan's wire-load estimates (signoff's table says "met on the schematic" whenever any block is
+a schematic). The margins bench is schematic throughout, since it probes devices inside dac_core.
+
+| crossing | process | supply | temp | R, C |
+|---|---|---|---|---|
+| ss_cold_hiv | ss | 1.32 V | -40 C | wcs |
+| ff_hot_lowv | ff | 1.08 V | 105 C | bcs |
+| ss_bcs_cold | ss | 1.08 V | -40 C | bcs |
+| ff_wcs_hot | ff | 1.32 V | 105 C | wcs |
+| sf | sf | 1.2 V | 27 C | typical |
+| fs | fs | 1.2 V | 27 C | typical |
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
-| wakeup | <= 3 us | 0.533 us (least 0.340) | ff_hot_lowv, low range | met |
-| wakeup_overshoot | <= 1.2 x final | 1.023 | ss_cold_hiv, high range | met |
-| cascode_lead | >= 0 us | -0.0027 us (greatest +0.019) | ff_hot_lowv, high range | missed, as at ff_hot (signoff/pending) |
-| ref_start | <= 0.25 us | 0.160 us (least 0.089) | ss_bcs_cold, high range | met |
+| wakeup (both channels woken together) | <= 3 us | 0.592 us (least 0.362) | ff_hot_lowv, high range | met |
+| wakeup_overshoot | <= 1.2 x final | 1.010 | ss_cold_hiv, low range | met |
+| cascode_lead | >= 0 us | -0.0036 us (greatest +0.021) | ff_hot_lowv, low range | missed, as at ff_hot (signoff/pending) |
+| ref_start | <= 0.25 us | 0.166 us (least 0.091) | ff_hot_lowv, high range | met |
+| xtalk | <= 3 % | 0.488 % | ss_cold_hiv, running channel low | met |
+| xtalk_settle | <= 0.2 us | 0 | all | met |
+| gm_tracking | 0.85-1.15 | 1.134 (least 0.919) | ff_wcs_hot | met |
+| compliance (the two slow, cold crossings) | <= 2 % | 0.664 % | ss_bcs_cold | met |
+| pd_current | <= 300 nA | 89.3 nA | ff_wcs_hot | met |
+| range_ratio | 7.76-8.24 | 7.795 | ff_wcs_hot | met |
 | startup_fast, startup_slow | 0.99-1.01 | 1.000 | all | met |
+| ref_loop | <= 0.9 | 0.610 | ff_hot_lowv | met |
 
-The start deck (pulses, landing, fall-back) does not run at the crossings: its rows are sampled
-at ss_cold and ff_hot in CI.
+### Figures that a row judges (low range / high range where the bench runs both; worst channel)
+
+| crossing | wakeup (us) | overshoot | cascode_lead (us) | ref_start (us) | gm_tracking | range_ratio | ref_loop | pd (nA) | compliance (%) | xtalk (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_hiv | 0.438 / 0.439 | 1.010 / 1.010 | +0.0123 / +0.0118 | 0.108 / 0.108 | 0.977 / 0.977 | 8.009 | 0.589 | 0.5 | 0.64 | 0.49 |
+| ff_hot_lowv | 0.592 / 0.592 | 1.000 / 1.000 | -0.0036 / -0.0036 | 0.166 / 0.166 | 1.066 / 1.066 | 7.807 | 0.610 | 73.5-76.7 | | 0.20 |
+| ss_bcs_cold | 0.539 / 0.539 | 1.000 / 1.000 | +0.0166 / +0.0166 | 0.160 / 0.160 | 0.919 / 0.919 | 7.999 | 0.604 | 0.2 | 0.66 | 0.26 |
+| ff_wcs_hot | 0.474 / 0.474 | 1.000 / 1.000 | -0.0024 / -0.0024 | 0.091 / 0.091 | 1.134 / 1.134 | 7.795 | 0.600 | 84.6-89.3 | | 0.23 |
+| sf | 0.495 / 0.494 | 1.000 / 1.000 | +0.0121 / +0.0116 | 0.119 / 0.119 | 1.008 / 1.008 | 8.000 | 0.602 | 2.3-2.4 | | 0.30 |
+| fs | 0.466 / 0.467 | 1.000 / 1.000 | +0.0073 / +0.0081 | 0.122 / 0.122 | 0.992 / 0.992 | 7.989 | 0.596 | 3.0-3.2 | | 0.42 |
+
+startup_fast and startup_slow are 1.000 in both ranges at every crossing. The power-down current
+is the four cases (codes 0 and 31, both ranges); its limit is the specification's at ff/105 C/1.32
+V, held here at every crossing.
+
+### Other figures of the same run
+
+| crossing | full scale low / high (uA) | code 0 low / high (uA; in LSB) | injector peak (x I_REF; ramp, PD release) | injector at the end (x I_REF) |
+|---|---|---|---|---|
+| ss_cold_hiv | 10.08 / 80.8 | 0.0009 / 0.0013 (0.003; 0.001) | 1.42, 1.67 | 2e-9 |
+| ff_hot_lowv | 25.67 / 200.4 | 0.663 / 0.960 (0.80; 0.15) | 0.33, 0.47 | 4e-4 |
+| ss_bcs_cold | 12.84 / 102.7 | 0.0009 / 0.0014 (0.002; 0.000) | 0.82, 0.90 | 1e-9 |
+| ff_wcs_hot | 19.95 / 155.5 | 0.676 / 0.945 (1.05; 0.19) | 0.87, 0.83 | 7e-4 |
+| sf | 15.62 / 125.0 | 0.008 / 0.012 (0.015; 0.003) | 0.62, 0.87 | 8e-7 |
+| fs | 15.45 / 123.5 | 0.025 / 0.037 (0.049; 0.009) | 0.71, 0.97 | 1e-5 |
+
+The injector's peak is now near I_REF (version 1's fired 12-54 x I_REF): start-up C's injector
+follows its sensor's measure of the loop's shortfall.
+
+Margins bench (schematic core), low / high range: the master's stack node against bit 4's, and
+V_DS - V_DSsat of the kit model in mV at full scale:
+
+| crossing | master - bit 4 (mV) | master source | master cascode | bit-4 source | bit-4 cascode | V_X master (V) | GL/GH - V_X (V) |
+|---|---|---|---|---|---|---|---|
+| ss_cold_hiv | -1.7 / -3.7 | 150 / 159 | 3 / 6 | 151 / 162 | 364 / 355 | 0.277 / 0.285 | 0.102 / 0.105 |
+| ff_hot_lowv | +3.3 / +5.6 | -40 / -55 | -29 / -1 | -43 / -61 | 133 / 155 | 0.212 / 0.198 | 0.143 / 0.171 |
+| ss_bcs_cold | +6.9 / +6.0 | 153 / 162 | 3 / 7 | 146 / 156 | 93 / 85 | 0.289 / 0.297 | 0.105 / 0.109 |
+| ff_wcs_hot | -6.6 / -4.9 | -45 / -60 | -30 / -3 | -38 / -55 | 439 / 459 | 0.187 / 0.174 | 0.134 / 0.162 |
+| sf | +0.4 / -0.5 | 73 / 73 | -7 / 5 | 73 / 74 | 281 / 282 | 0.249 / 0.249 | 0.123 / 0.135 |
+| fs | -1.7 / -0.5 | 45 / 37 | -16 / 4 | 47 / 38 | 261 / 271 | 0.219 / 0.211 | 0.114 / 0.133 |
+
+- Every block's short bench stays met at every crossing but cascode_lead, which misses at the two
+  fast, hot crossings as at ff_hot (-0.0024 to -0.0036 us; signoff/pending, with its attempts).
+- The thinnest margins are again at the fast, hot, weak-resistor end: range_ratio 7.795 at
+  ff_wcs_hot (limit 7.76; the unselected high array's leakage in the low range's full scale) and
+  gm_tracking 1.134 there (limit 1.15).
+- The masters' stack nodes stay within 7 mV of bit 4's at every crossing. The source devices sit
+  below the kit model's V_DSsat at both fast, hot crossings (-38 to -61 mV), as in version 1: the
+  architecture's headroom budget (V_DSsat + 50 mV) is not met there (design review DR-6, open in
+  docs/review.md); the rows that depend on it are met here.
+- Against version 1 (`make crossings` on commit 4bc22c8): the wake-up is 0.36-0.59 us (0.37-0.76
+  us), the overshoot at ss_cold_hiv 1.010 (1.000), and the pd current 89.3 nA at ff_wcs_hot (43.3
+  nA, one channel).
+- Version 1's one failure at the crossings, the startup bench stopping on 'timestep too small' at
+  ff_hot_lowv with a 100 ns step limit (docs/failures.md, entry 24), does not recur: its 20 ns
+  limit stays.
 
 ## Crosstalk (two channels)
 
@@ -84,76 +157,3 @@ devices' V_DS - V_DSsat >= 50 mV at ss_cold. In brackets, the same bench with th
   with R_C). The diode's drop VC - G: low 0.311 / 0.216 / 0.123 V, high 0.295 / 0.195 / 0.097 V
   at ss_cold / tt / ff_hot.
 - range_ratio (dc bench, extracted core): 7.793 at ff_wcs_hot and 7.806 at ff_hot_lowv.
-
-## Version 1 at the crossings
-
-Run: `make crossings` on commit 4bc22c8, 2026-12-25; verdict SIGNOFF PASS, 11 of 11 rows met,
-6 min 17 s for the spec check on 8 cores. dac_core is the extracted layout (parasitics "c"); the
-other blocks are schematics (signoff's table says "met on the schematic" whenever any block is a
-schematic). The margins bench is schematic throughout, since it probes devices inside dac_core.
-
-| crossing | process | supply | temp | R, C |
-|---|---|---|---|---|
-| ss_cold_hiv | ss | 1.32 V | -40 C | wcs |
-| ff_hot_lowv | ff | 1.08 V | 105 C | bcs |
-| ss_bcs_cold | ss | 1.08 V | -40 C | bcs |
-| ff_wcs_hot | ff | 1.32 V | 105 C | wcs |
-| sf | sf | 1.2 V | 27 C | typical |
-| fs | fs | 1.2 V | 27 C | typical |
-
-### Figures that a row judges (low range / high range where the bench runs both)
-
-| crossing | wakeup t_settle_us (<= 3) | overshoot (<= 1.2) | vc_lead_us (>= 0) | t_ref_us (<= 0.25) | gmr_rel (0.85-1.15) | range_ratio (7.76-8.24) | ratio_fast, ratio_slow (0.99-1.01) | lg_peak (<= 0.9) | ipd_na (<= 300) | compliance err_pct (<= 2) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_hiv | 0.372 / 0.372 | 1.000 / 1.000 | 0.147 / 0.016 | 0.003 / 0.003 | 0.985 / 0.985 | 8.003 | 1.000 | 0.586 | 0.38-0.40 | 1.00 |
-| ff_hot_lowv | 0.724 / 0.708 | 1.000 / 1.000 | 0.067 / 0.037 | 0.123 / 0.124 | 1.065 / 1.052 | 7.800 | 1.000 | 0.614 | 33.5-35.6 | |
-| ss_bcs_cold | 0.755 / 0.758 | 1.000 / 1.000 | 0.090 / 0.064 | 0.026 / 0.025 | 0.922 / 0.919 | 7.955 | 1.000 | 0.603 | 0.16 | 1.12 |
-| ff_wcs_hot | 0.458 / 0.438 | 1.000 / 1.000 | 0.090 / 0.041 | 0.010 / 0.010 | 1.127 / 1.110 | 7.766 | 1.000 | 0.602 | 40.1-43.3 | |
-| sf | 0.638 / 0.624 | 1.000 / 1.000 | 0.086 / 0.057 | 0.018 / 0.018 | 1.010 / 1.010 | 7.994 | 1.000 | 0.602 | 1.6-1.7 | |
-| fs | 0.583 / 0.569 | 1.000 / 1.000 | 0.079 / 0.051 | 0.011 / 0.011 | 0.992 / 0.991 | 7.983 | 1.000 | 0.597 | 1.4-1.5 | |
-
-Start-up rows: ratio_fast and ratio_slow are 1.000 in both ranges at every crossing. The power-down
-current is the four cases (codes 0 and 31, both ranges); its limit is the specification's at
-ff/105 C/1.32 V, held here at every crossing.
-
-### Other figures of the same run
-
-| crossing | full scale low / high (uA) | code 0 low / high (uA; in LSB) | I_REF (uA) | injector peak (x I_REF; ramp, PD release) | injector at the end (x I_REF) |
-|---|---|---|---|---|---|
-| ss_cold_hiv | 10.14 / 81.13 | 0.0001 / 0.0003 | 0.650 | 54.1, 54.1 | < 1e-4 |
-| ff_hot_lowv | 25.45 / 198.5 | 0.664 / 0.966 (0.81; 0.15) | 1.599 | 12.0, 12.0 | 4e-4 |
-| ss_bcs_cold | 12.83 / 102.1 | 0.0001 / 0.0003 | 0.828 | 23.1, 23.9 | < 1e-4 |
-| ff_wcs_hot | 19.58 / 152.1 | 0.676 / 0.954 (1.07; 0.19) | 1.211 | 25.2, 25.4 | 6e-4 |
-| sf | 15.55 / 124.3 | 0.007 / 0.012 | 0.997 | 24.7, 24.2 | < 1e-4 |
-| fs | 15.30 / 122.2 | 0.024 / 0.038 | 0.980 | 28.7, 28.9 | < 1e-4 |
-
-Margins bench (schematic core), V_DS - V_DSsat of the kit model in mV at full scale, low / high range:
-
-| crossing | master source | master cascode | bit-4 source | bit-4 cascode | V_X (V) | GL - V_X (V) |
-|---|---|---|---|---|---|---|
-| ss_cold_hiv | 184 / 199 | -34 / -36 | 190 / 206 | 325 / 312 | 0.312 / 0.325 | 0.067 / 0.064 |
-| ff_hot_lowv | -39 / -41 | -31 / -17 | -40 / -46 | 133 / 145 | 0.211 / 0.209 | 0.142 / 0.155 |
-| ss_bcs_cold | 185 / 201 | -31 / -34 | 182 / 196 | 57 / 46 | 0.320 / 0.334 | 0.073 / 0.070 |
-| ff_wcs_hot | -38 / -40 | -40 / -26 | -28 / -33 | 434 / 445 | 0.192 / 0.190 | 0.126 / 0.139 |
-| sf | 99 / 109 | -35 / -33 | 102 / 112 | 252 / 245 | 0.274 / 0.284 | 0.097 / 0.098 |
-| fs | 67 / 70 | -39 / -31 | 72 / 72 | 237 / 239 | 0.240 / 0.243 | 0.092 / 0.099 |
-
-### Failures, and what became of them
-- The startup bench stopped at ff_hot_lowv in the high range on ngspice's 'timestep too small'
-  (0.23 us into the run) with its step limit of 100 ns, so startup_fast and startup_slow had no
-  figure there (first `make crossings`, commit 129f822).
-  From the waveform (a hand run of that deck with 0.2 ns steps): after the 10 ns ramp the sensor
-  node sits just under its inverter's threshold for 120 ns, then the injector fires, VBN is kicked
-  to 0.69 V and the reference lands normally. With steps of 50-100 ns ngspice fails at that
-  firing; with 20 ns it passes (ratio_fast 1.000, 2 min a run against 44 s at tt). The bench now
-  limits its step to 20 ns (docs/failures.md, entry 24). Kept as a crossing; the start-up rows run
-  the same deck in CI.
-- Nothing else failed. The thinnest margins: range_ratio 7.766 at ff_wcs_hot (limit 7.76): at
-  105 C the low range's full scale carries the unselected high array's leakage (about 0.54 uA,
-  2.8% of 19.6 uA there) and the wcs resistor lowers I_REF, so the ratio falls; gm_tracking 1.127
-  at ff_wcs_hot (limit 1.15). Both are met, and both come from the fast, hot, weak-resistor end.
-- The source devices sit below the kit model's V_DSsat at both fast, hot crossings (-28 to -46 mV)
-  and the master cascode below it everywhere (-17 to -40 mV): the architecture's headroom budget
-  (V_DSsat + 50 mV) is not met there (design review DR-6, open in docs/review.md). The rows that
-  depend on it (range ratio, compliance, wake-up, and the core's gain in signoff/dac_core.toml)
-  are met here, but core_gain at ff_hot is not (signoff/pending).

@@ -9,7 +9,7 @@ figures are from its CI run: `bash .ci/run` on a fresh clone of commit a13a948 (
 signoff/viobiasdac.toml and signoff/dac_core.toml), with dac_core extracted from its layout and the
 other blocks as schematics. Corners: tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs
 passives), ff_hot (ff, 1.32 V, 105 C, bcs passives); the wakeup and gmr rows also run each corner
-at -40, 27 and 105 C. Crossings: docs/crossings.md (`make crossings` on commit 4bc22c8).
+at -40, 27 and 105 C. Crossings: docs/crossings.md (`make crossings` on the circuit of commit 81edb16).
 
 ## Design review of version 3's first step (a reference that lands in one pulse)
 
