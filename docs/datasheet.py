@@ -35,6 +35,16 @@ class DataError(Exception):
 
 # ngspice's words for a transient it gave up; such a run prints no figure and is reported as stopped
 STOPPED = "tran simulation(s) aborted"
+# a deck's own line for a run that it gives no figure: "dnl: <reason>; no figure"
+REFUSED = re.compile(r"^([a-z_]+): (.+); no figure\s*$", re.M)
+
+
+class Hole:
+    """A table cell for a run whose deck printed no figure and said why."""
+
+    def __init__(self, why, where):
+        self.why = why
+        self.where = where
 
 
 # ---- reading runs ----
@@ -83,9 +93,10 @@ def load_runs(root, kind):
         corner, params, sample = parse_point(parts[-1])
         with open(os.path.join(dirpath, log), errors="replace") as f:
             text = f.read()
+        refused = [m.group(2) for m in REFUSED.finditer(text) if m.group(1) == parts[-2]]
         out.append({"kind": kind, "bench": parts[-2], "corner": corner, "params": params,
                     "sample": sample, "figs": parse_figures(text), "dir": dirpath,
-                    "stopped": STOPPED in text})
+                    "stopped": STOPPED in text, "refused": refused[0] if refused else None})
     return out
 
 
@@ -125,6 +136,11 @@ class Runs:
                             f" times, not {count}")
         return vals
 
+    def refused(self, kind, bench, corner, name, **params):
+        """The deck's reason where the one run at a point did not print a figure and said why, else None."""
+        rec = self.run(kind, bench, corner, **params)
+        return None if rec["figs"].get(name) else rec["refused"]
+
     def need(self, kind, bench, corner, name, index=0, count=1, **params):
         """One printed figure of a run that prints it count times; anything else is an error."""
         return self.all(kind, bench, corner, name, count, **params)[index]
@@ -159,6 +175,19 @@ def chan(runs, kind, bench, corner, name, ch, r, **params):
     if ch == "A":
         return runs.need(kind, bench, corner, name, index=0, count=2, range_hi=r, **params)
     return runs.need(kind, bench, corner, name, index=1, count=2, range_hi=1 - r, **params)
+
+
+def chan_or_hole(runs, kind, bench, corner, name, ch, r, **params):
+    """As chan; where that run printed no figure and its deck said why, a Hole."""
+    try:
+        return chan(runs, kind, bench, corner, name, ch, r, **params)
+    except DataError:
+        point = {"range_hi": r if ch == "A" else 1 - r, **params}
+        why = runs.refused(kind, bench, corner, name, **point)
+        if why is None:
+            raise
+        where = " ".join([corner] + [f"{n}={v:g}" for n, v in point.items()])
+        return Hole(why, where)
 
 
 def chan_samples(runs, bench, corner, name, ch, r, **params):
@@ -210,6 +239,8 @@ def least_greatest(points):
 # ---- tables ----
 
 def fmt(v, digits=3):
+    if isinstance(v, Hole):
+        return "no figure"
     if v is None:
         raise DataError("a figure is missing")
     if v == 0:
@@ -252,7 +283,7 @@ def per_corner_rows():
     def by_chan(bench, name, r, temp=False):
         def get(runs, k, c):
             extra = {"temp": CORNER_TEMP[c]} if temp else {}
-            return tuple(chan(runs, k, bench, c, name, ch, r, **extra) for ch in CHANNELS)
+            return tuple(chan_or_hole(runs, k, bench, c, name, ch, r, **extra) for ch in CHANNELS)
         return get
 
     rows = []
@@ -311,10 +342,22 @@ def per_corner_rows():
 
 def per_corner_table(runs):
     head = ["figure"] + [f"{c} {k}" for c in CORNERS for k in KINDS]
-    rows = []
+    rows, holes = [], []
     for label, get, form in per_corner_rows():
-        rows.append([label] + [same_or_pair(get(runs, k, c), form) for c in CORNERS for k in KINDS])
-    return table(head, rows)
+        cells = []
+        for c in CORNERS:
+            for k in KINDS:
+                v = get(runs, k, c)
+                for i, x in enumerate(v if isinstance(v, tuple) else (v,)):
+                    if isinstance(x, Hole):
+                        holes.append(f"- {label}, {c}, {k} core, {CHANNELS[i]}: no figure; the deck's run at"
+                                     f" {x.where} said: {x.why}")
+                cells.append(same_or_pair(v, form))
+        rows.append([label] + cells)
+    text = table(head, rows)
+    if holes:
+        text += "\n\nRuns that gave no figure (A / B in a cell):\n\n" + "\n".join(dict.fromkeys(holes))
+    return text
 
 
 def core_gain_table(runs):

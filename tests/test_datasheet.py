@@ -226,3 +226,22 @@ def test_clone_origin_needs_the_top_of_a_clone(tmp_path):
     with pytest.raises(ds.DataError):
         ds.clone_origin(os.path.join(ROOT, "tests", "build", "signoff"))
     assert "commit" in ds.clone_origin(os.path.join(ROOT, "build", "signoff"))
+
+
+def test_a_run_that_says_why_it_gave_no_figure_is_a_hole(runs):
+    # A in the low range is run range_hi=0's, which stopped; B in the low range is run range_hi=1's second print
+    a = ds.chan_or_hole(runs, "extracted", "dnl", "ss_cold", "dnl_lsb", "A", 0)
+    assert isinstance(a, ds.Hole)
+    assert a.why == "the transient stopped at 2.04485E-08 s" and a.where == "ss_cold range_hi=0"
+    assert ds.chan_or_hole(runs, "extracted", "dnl", "ss_cold", "dnl_lsb", "B", 0) == 0.0016
+    assert ds.chan_or_hole(runs, "extracted", "dnl", "ss_cold", "dnl_lsb", "A", 1) == 0.0026
+    assert isinstance(ds.chan_or_hole(runs, "extracted", "dnl", "ss_cold", "dnl_lsb", "B", 1), ds.Hole)
+    assert ds.same_or_pair((a, 0.0016)) == "no figure / 0.0016"
+    assert ds.same_or_pair((0.0016, a)) == "0.0016 / no figure"
+
+
+def test_a_run_with_no_figure_and_no_reason_fails():
+    g = ds.Runs(ds.load_runs(os.path.join(CASES, "datasheet_garbled"), "ci"))
+    with pytest.raises(ds.DataError):
+        ds.chan_or_hole(g, "ci", "dnl", "ss_cold", "dnl_lsb", "A", 0)
+    assert ds.chan_or_hole(g, "ci", "dnl", "ss_cold", "dnl_lsb", "B", 0) == 0.0016

@@ -762,3 +762,22 @@ is near VBP's final value.
   by 5%, and is not taken.
 - Not fixed: ci_run_seconds stays on signoff/pending; the dnl bench's samples are the locked
   row's and are not cut.
+
+## 59. Two dnl runs on the schematic core gave no figure (make characterise)
+- Symptom: `make characterise` on commit 0442f08 (circuit of 81edb16): the dnl bench on the
+  schematic core, with no mismatch, printed no DNL at ss_cold and at ff_hot, both in the low range
+  (range_hi = 0); every other run of the target gave its figures. The extracted core's runs, and
+  all 182 of the CI run's, gave theirs.
+- Cause, ss_cold: ngspice stopped 20 ns into the transient on 'timestep too small' at MN2's drain,
+  which sits between two off devices while PD holds (bmref leaves it there on purpose); with the
+  operating point in PD (hand run, the op's PD held at VDD) it stops at the same time, while a
+  transient that starts from the running state and ramps PD in 10 ns runs through (dnl 0.0016 /
+  0.0026 LSB).
+- Cause, ff_hot: the deck's own check that the transient's I_REF (mean over 7.5-8 us) is within
+  0.1% of every sweep point's read 0.1007%. A hand run of the same deck, printing I_REF over time:
+  it wanders within 1.708-1.717 uA between 1 and 3 us after the wake on this netlist, while the
+  injector stays at 0.84 nA; the PD interval before the wake took 5,100 time steps for 0.5 us of a
+  static state (13 min a run, 22 s on the extracted core).
+- Not fixed: the DNL is the code sweep's, and the check is the deck's guard that the sweep found
+  the running state; it is kept at 0.1%. The datasheet's per-corner table prints "no figure" for
+  those two cells and quotes each run's reason; the extracted core's figures stand beside them.
