@@ -235,8 +235,10 @@ at 1.14 x at ss_cold, -40 C (sample 27 of `signoff sim signoff/viobiasdac.toml o
 ss_cold,ff_hot` on this circuit, entry 57), a corner at which CI does not run that row.
 
 Crosstalk over every event at every corner and crossing, and the masters' margins, are in
-docs/crossings.md (`make xtalk`: 0.05-0.86 %). What is not met is in signoff/pending, which `make
-test` prints. The design review's findings and what shows each fixed are in docs/review.md;
+docs/crossings.md (`make xtalk`: 0.05-0.86 %; `make crossings` on this circuit: 12 of 13 rows met,
+cascode_lead missed as at ff_hot). `make characterise` for the datasheet gave every figure but two
+DNL runs on the schematic core (docs/failures.md, entry 59). What is not met is in
+signoff/pending, which `make test` prints. The design review's findings and what shows each fixed are in docs/review.md;
 design failures met on the way, in docs/failures.md.
 
 ## Pins
@@ -347,7 +349,9 @@ From the CI run (`bash .ci/run` on a fresh clone of 81edb16, empty HOME, 8 cores
 84 s; model-test and dac_core's configuration under a minute each. Runs go in parallel, so each
 run's seconds are its own wall time under that load (from its deck's and log's times; the model
 bench's from its folder's files). Machines of this kind differ by about two in speed; the budget
-is 13,000 run-seconds on 8 cores.
+is 13,000 run-seconds on 8 cores. A second CI run, on a fresh clone of c991ed2 (the same circuit;
+the datasheet's reader, its tests and documents changed), gave the same figures and verdicts in
+1907 s of make test; the datasheet reads that run.
 
 | bench (rows) | runs | seconds a run (mean) | run-seconds |
 |---|---|---|---|

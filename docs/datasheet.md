@@ -9,6 +9,9 @@ with the block it biases; when both sleep the reference stops and the IP draws l
 - Reference: a self-biased delta-Vov beta multiplier with a kit rppd resistor, so the LSB tracks
   1/R and the biased block's gm stays constant over process and temperature. It runs while either
   channel is awake.
+- Start-up: a sensor compares the loop's PMOS-side current with its NMOS side and, while the
+  loop carries too little, an injector pulls VBP down; it fires once at a supply ramp or a wake
+  and is held off once the loop runs. Its figures under mismatch are below.
 - Per channel: a cascoded PMOS leg of 8 I_REF from the reference, which flows while the
   reference runs, into the selected range's master; two binary-weighted arrays of 31 cascoded
   unit cells, one per range, with their own masters. Each master makes its own cascode bias from
@@ -20,7 +23,8 @@ with the block it biases; when both sleep the reference stops and the IP draws l
   at a rail.
 - dac_core (both arrays and masters) is drawn and instanced once per channel; every extracted
   figure below simulates it as extracted from its layout (wiring capacitance). The other five
-  blocks are schematics with junction areas in both columns.
+  blocks are schematics with junction areas and estimated wire loads (the README's floorplan) in
+  both columns.
 
 ## Pins
 
@@ -53,14 +57,14 @@ and capacitor); ff_hot (ff, 1.32 V, 105 C, bcs passives). Wake-up and gm trackin
 ## Sources of the figures
 
 Every table names which of these made it. Extracted: dac_core extracted from its layout (wiring
-capacitance), the other five blocks as schematics with junction areas. Schematic: all six blocks
-as schematics; dac_core's schematic has carried no wire-load estimate since it was drawn, so its
+capacitance), the other five blocks as schematics with junction areas and the floorplan's
+wire-load estimates. Schematic: all six blocks as schematics; dac_core's schematic has carried no wire-load estimate since it was drawn, so its
 wiring shows in the extracted column only. No figure in this file comes from the model unless it
 says so.
 
 <!-- generated: sources (docs/datasheet.py) -->
-- characterisation: `make characterise` at commit be5dcde (2026-12-25); the model bench at 10347e0 (the same circuit, its deck without KLU)
-- CI run: `signoff run` in `make test` of a clone at commit 10347e0 (2026-12-25)
+- characterisation: `make characterise` at commit 0442f08 (2026-12-26)
+- CI run: `signoff run` in `make test` of a clone at commit c991ed2 (2026-12-26)
 <!-- end: sources -->
 
 `make characterise` runs every bench once at each corner with `signoff sim`, on both netlists, with
@@ -83,41 +87,55 @@ start benches have A in the low range and B in the high range.
 <!-- generated: per_corner (docs/datasheet.py) -->
 | figure | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted |
 |---|---|---|---|---|---|---|
-| full scale, low range (uA) | 15.4 | 15.4 | 9.2 | 9.2 | 27.1 | 27.1 |
-| full scale, high range (uA) | 123 | 123 | 73.6 | 73.6 | 213 | 213 |
-| LSB, low range (nA, end points) | 497 | 497 | 297 | 297 | 853 | 853 |
-| LSB, high range (nA, end points) | 3976 | 3976 | 2373 | 2373 | 6830 | 6830 |
+| full scale, low range (uA) | 15.6 | 15.6 | 9.32 | 9.32 | 27.5 | 27.5 |
+| full scale, high range (uA) | 124 | 124 | 74.5 | 74.5 | 215 | 215 |
+| LSB, low range (nA, end points) | 501 | 501 | 301 | 301 | 864 | 864 |
+| LSB, high range (nA, end points) | 4012 | 4012 | 2404 | 2404 | 6916 | 6916 |
 | range ratio | 8 | 8 | 8 | 8 | 7.84 | 7.84 |
-| code-0 current, low range (nA) | 13.6 | 13.8 | 0.494 | 0.89 | 679 | 678 |
-| code-0 current, high range (nA) | 21.2 | 21.3 | 0.941 | 1.36 | 969 | 969 |
-| code-0 current, low range (LSB) | 0.0274 | 0.0278 | 0.00166 | 0.003 | 0.775 | 0.775 |
-| code-0 current, high range (LSB) | 0.00533 | 0.00536 | 0.000397 | 0.000572 | 0.141 | 0.141 |
-| worst abs DNL, low range, no mismatch (LSB) | 0.00132 | 0.00133 | 0.00162 | 0.00162 | 0.00565 | 0.00565 |
-| worst abs DNL, high range, no mismatch (LSB) | 0.00273 | 0.00273 | 0.00263 | 0.00263 | 0.0106 | 0.0106 |
-| worst abs INL, low range, no mismatch (LSB) | 0.00866 | 0.00867 | 0.00834 | 0.00834 | 0.0351 | 0.0352 |
-| worst abs INL, high range, no mismatch (LSB) | 0.0145 | 0.0145 | 0.0134 | 0.0134 | 0.0619 | 0.0619 |
+| code-0 current, low range (nA) | 13.6 | 13.8 | 0.493 | 0.891 | 679 | 679 |
+| code-0 current, high range (nA) | 21.2 | 21.3 | 0.941 | 1.36 | 970 | 970 |
+| code-0 current, low range (LSB) | 0.0271 | 0.0276 | 0.00164 | 0.00296 | 0.766 | 0.766 |
+| code-0 current, high range (LSB) | 0.00528 | 0.00532 | 0.000391 | 0.000565 | 0.14 | 0.14 |
+| worst abs DNL, low range, no mismatch (LSB) | 0.00132 | 0.00134 | no figure / 0.00162 | 0.00162 | no figure / 0.00562 | 0.00564 / 0.00563 |
+| worst abs DNL, high range, no mismatch (LSB) | 0.00273 | 0.00273 | 0.00263 / no figure | 0.00263 | 0.0107 / no figure | 0.0107 |
+| worst abs INL, low range, no mismatch (LSB) | 0.00869 | 0.0087 | no figure / 0.00836 | 0.00837 | no figure / 0.0353 | 0.0352 / 0.0353 |
+| worst abs INL, high range, no mismatch (LSB) | 0.0145 | 0.0145 | 0.0134 / no figure | 0.0134 | 0.0621 / no figure | 0.0621 |
 | compliance, high range, 0.7 V to 0.35 V (%) | 0.554 | 0.554 | 0.641 | 0.641 | 2.28 | 2.28 |
-| I_REF (uA) | 0.989 | 0.989 | 0.604 | 0.604 | 1.68 | 1.68 |
-| reference loop gain, peak | 0.6 | 0.6 | 0.593 | 0.593 | 0.615 | 0.615 |
-| full-scale change 1.08-1.32 V, low range, A (%) | 5.73 | 5.73 | 7.03 | 7.03 | 6.04 | 6.04 |
-| full-scale change 1.08-1.32 V, high range, B (%) | 5.84 | 5.84 | 7.17 | 7.17 | 6.48 | 6.48 |
-| I_REF change 1.08-1.32 V (%) | 6.02 | 6.02 | 7.6 | 7.6 | 5.36 | 5.36 |
-| model agreement, worst of codes and ranges (% of full scale) | 0.0468 | 0.0468 | 0.0432 | 0.0432 | 0.199 | 0.199 |
-| A - B with no mismatch, worst of codes and ranges (% of full scale, model bench) | 0 | 0 | 0 | 0 | 0.0002 | 0 |
-| A in the low range moved by B's warm wake, peak (% of A, model bench) | 0.0754 | 0.0708 | 0.0371 | 0.0353 | 0.0297 | 0.0279 |
-| A in the high range moved by B's warm wake, peak (% of A, model bench) | 0.0609 | 0.0589 | 0.0321 | 0.0317 | 0.0271 | 0.0258 |
-| gm tracking at the corner's temperature, low range | 0.999 | 0.999 | 0.931 | 0.931 | 1.102 | 1.102 |
-| gm tracking at the corner's temperature, high range | 1.000 | 1.000 | 0.932 | 0.932 | 1.091 | 1.091 |
-| injector pulses, 10 ns supply ramp | 1 | 1 | 2 | 1 | 1 | 1 |
+| I_REF (uA) | 1 | 1 | 0.613 | 0.613 | 1.72 | 1.72 |
+| reference loop gain, peak | 0.599 | 0.599 | 0.596 | 0.596 | 0.612 | 0.612 |
+| full-scale change 1.08-1.32 V, low range, A (%) | 6.77 | 6.77 | 8.23 | 8.23 | 7 | 7 |
+| full-scale change 1.08-1.32 V, high range, B (%) | 6.88 | 6.88 | 8.37 | 8.37 | 7.46 | 7.46 |
+| I_REF change 1.08-1.32 V (%) | 7.12 | 7.12 | 9.08 | 9.08 | 6.34 | 6.34 |
+| model agreement, worst of codes and ranges (% of full scale) | 0.0469 | 0.0469 | 0.0433 | 0.0433 | 0.199 | 0.199 |
+| A - B with no mismatch, worst of codes and ranges (% of full scale, model bench) | 0 | 0 | 0 | 0 | 0 | 0.0001 |
+| A in the low range moved by B's warm wake, peak (% of A, model bench) | 0.0641 | 0.06 | 0.0463 | 0.0435 | 0.0215 | 0.0203 |
+| A in the high range moved by B's warm wake, peak (% of A, model bench) | 0.0527 | 0.0511 | 0.0423 | 0.0407 | 0.0205 | 0.0195 |
+| gm tracking at the corner's temperature, low range | 1.000 | 1.000 | 0.934 | 0.934 | 1.105 | 1.105 |
+| gm tracking at the corner's temperature, high range | 1.000 | 1.000 | 0.934 | 0.934 | 1.093 | 1.093 |
+| injector pulses, 10 ns supply ramp | 1 | 1 | 1 | 1 | 1 | 1 |
 | injector pulses, PD release after a run and a sleep | 1 | 1 | 1 | 1 | 1 | 1 |
-| 10 ns supply ramp to 1%, A low, B high (us) | 0.98 / 0.978 | 0.986 / 0.98 | 0.593 / 0.603 | 1.26 | 0.935 | 0.941 / 0.937 |
-| PD release after a run and a sleep to 1%, A low, B high (us) | 0.645 / 0.641 | 0.651 / 0.645 | 0.853 / 0.851 | 0.861 / 0.855 | 0.59 | 0.595 / 0.591 |
+| landing, 10 ns supply ramp (I_REF when the pulse ends, x final) | 0.802 | 0.802 | 0.951 | 0.952 | 0.579 | 0.58 |
+| landing, PD release (x final) | 0.835 | 0.835 | 0.927 | 0.927 | 0.677 | 0.677 |
+| fall-back after the pulse, ramp / release (% of I_REF) | 2.42e-08 / 2.52e-08 | 2.28e-08 / 4.64e-08 | 0.841 / 0.385 | 0.833 / 0.382 | 6.82e-09 / 7.67e-09 | 2.45e-09 / 8.25e-09 |
+| 10 ns supply ramp to 1%, A low, B high (us) | 0.483 | 0.494 / 0.488 | 0.456 / 0.484 | 0.497 / 0.507 | 0.53 / 0.528 | 0.537 / 0.531 |
+| PD release after a run and a sleep to 1%, A low, B high (us) | 0.477 | 0.491 / 0.485 | 0.493 / 0.527 | 0.542 / 0.553 | 0.495 / 0.493 | 0.502 / 0.496 |
 | overshoot after a run and a sleep, high range (x final) | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
-| legs' drains while both sleep, highest (x VDD) | 0.509 | 0.509 | 0.702 | 0.702 | 0.373 | 0.373 |
+| legs' drains while both sleep, highest (x VDD) | 0.511 | 0.511 | 0.701 | 0.698 | 0.375 | 0.375 |
 | start-up, 10 ns supply ramp, low range: I(IOUT) over the steady value | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
 | start-up, 100 us supply ramp, low range: I(IOUT) over the steady value | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
 | start-up, 10 ns supply ramp, high range: I(IOUT) over the steady value | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
 | start-up, 100 us supply ramp, high range: I(IOUT) over the steady value | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
+
+Runs that gave no figure (A / B in a cell):
+
+- worst abs DNL, low range, no mismatch (LSB), ss_cold, schematic core, A: no figure; the deck's run at ss_cold range_hi=0 said: the transient stopped at 2.04485E-08 s
+- worst abs DNL, low range, no mismatch (LSB), ff_hot, schematic core, A: no figure; the deck's run at ff_hot range_hi=0 said: a code's I_REF differs from the transient's by more than 0.1%
+- worst abs DNL, high range, no mismatch (LSB), ss_cold, schematic core, B: no figure; the deck's run at ss_cold range_hi=0 said: the transient stopped at 2.04485E-08 s
+- worst abs DNL, high range, no mismatch (LSB), ff_hot, schematic core, B: no figure; the deck's run at ff_hot range_hi=0 said: a code's I_REF differs from the transient's by more than 0.1%
+- worst abs INL, low range, no mismatch (LSB), ss_cold, schematic core, A: no figure; the deck's run at ss_cold range_hi=0 said: the transient stopped at 2.04485E-08 s
+- worst abs INL, low range, no mismatch (LSB), ff_hot, schematic core, A: no figure; the deck's run at ff_hot range_hi=0 said: a code's I_REF differs from the transient's by more than 0.1%
+- worst abs INL, high range, no mismatch (LSB), ss_cold, schematic core, B: no figure; the deck's run at ss_cold range_hi=0 said: the transient stopped at 2.04485E-08 s
+- worst abs INL, high range, no mismatch (LSB), ff_hot, schematic core, B: no figure; the deck's run at ff_hot range_hi=0 said: a code's I_REF differs from the transient's by more than 0.1%
 <!-- end: per_corner -->
 
 Full-scale current over the master's current, over 31/16 (low range) or 31/2 (high range), each
@@ -127,8 +145,8 @@ range and B in the other). The code-0 leakage at ff_hot counts in it.
 <!-- generated: core_gain (docs/datasheet.py) -->
 | range | tt (A / B) | ss_cold (A / B) | ff_hot (A / B) |
 |---|---|---|---|
-| low | 1.0008 / 1.0008 | 0.9984 / 0.9984 | 1.0224 / 1.0224 |
-| high | 1.0002 / 1.0002 | 0.9982 / 0.9982 | 1.0018 / 1.0018 |
+| low | 1.0007 / 1.0007 | 0.9984 / 0.9984 | 1.0219 / 1.0219 |
+| high | 1.0002 / 1.0002 | 0.9982 / 0.9982 | 1.0015 / 1.0015 |
 <!-- end: core_gain -->
 
 ## Supply current
@@ -142,12 +160,12 @@ falls: that is what makes its wake a warm one.
 <!-- generated: supply (docs/datasheet.py) -->
 | corner | netlist | both at code 31, ranges A/B low/low, low/high, high/low, high/high (uA) | both at code 0 (uA) | A at code 31 (high range), B asleep (uA) | both asleep, code 0 / 31 (nA) |
 |---|---|---|---|---|---|
-| tt | schematic | 18.6, 18.6, 18.6, 18.6 | 18.6 | 18.6 | 1.96 / 1.88 |
-| tt | extracted | 18.6, 18.6, 18.6, 18.6 | 18.6 | 18.6 | 1.96 / 1.88 |
-| ss_cold | schematic | 11.1, 11.1, 11.1, 11.1 | 11.1 | 11.1 | 0.221 / 0.216 |
-| ss_cold | extracted | 11.1, 11.1, 11.1, 11.1 | 11.1 | 11.1 | 0.221 / 0.216 |
-| ff_hot | schematic | 31.9, 31.9, 31.9, 31.9 | 31.8 | 31.8 | 69.2 / 64.5 |
-| ff_hot | extracted | 31.9, 31.9, 31.9, 31.9 | 31.8 | 31.8 | 69.2 / 64.5 |
+| tt | schematic | 19, 19, 19, 19 | 19 | 19 | 2.18 / 2.1 |
+| tt | extracted | 19, 19, 19, 19 | 19 | 19 | 2.18 / 2.1 |
+| ss_cold | schematic | 11.5, 11.5, 11.5, 11.5 | 11.5 | 11.5 | 0.212 / 0.207 |
+| ss_cold | extracted | 11.5, 11.5, 11.5, 11.5 | 11.5 | 11.5 | 0.212 / 0.207 |
+| ff_hot | schematic | 32.8, 32.8, 32.8, 32.8 | 32.8 | 32.8 | 89.5 / 84.8 |
+| ff_hot | extracted | 32.8, 32.8, 32.8, 32.8 | 32.8 | 32.8 | 89.5 / 84.8 |
 <!-- end: supply -->
 
 ## Wake-up
@@ -162,18 +180,18 @@ cascode and gate lines are the channel's selected range's.
 <!-- generated: wakeup (docs/datasheet.py) -->
 | corner | range | netlist | to 1% (us) | output 10% (us) | VBP within 10% (us) | cascode line 99% (us) | gate line 99% (us) | overshoot (x final) |
 |---|---|---|---|---|---|---|---|---|
-| tt | low | schematic | 0.642 / 0.642 | 0.0785 / 0.0786 | 0.0191 | 0.384 / 0.384 | 0.408 / 0.408 | 1.000 / 1.000 |
-| tt | low | extracted | 0.647 / 0.647 | 0.0891 / 0.0891 | 0.0191 | 0.39 / 0.39 | 0.414 / 0.414 | 1.000 / 1.000 |
-| tt | high | schematic | 0.639 / 0.638 | 0.0847 / 0.0846 | 0.0192 | 0.39 / 0.389 | 0.404 / 0.404 | 1.000 / 1.000 |
-| tt | high | extracted | 0.642 / 0.641 | 0.0926 / 0.0926 | 0.0191 | 0.393 / 0.393 | 0.408 / 0.408 | 1.000 / 1.000 |
-| ss_cold | low | schematic | 0.85 / 0.85 | 0.158 / 0.158 | 0.0265 | 0.476 / 0.476 | 0.52 / 0.52 | 1.000 / 1.000 |
-| ss_cold | low | extracted | 0.858 / 0.858 | 0.183 / 0.183 | 0.0265 | 0.484 / 0.484 | 0.528 / 0.528 | 1.000 / 1.000 |
-| ss_cold | high | schematic | 0.848 / 0.848 | 0.19 / 0.19 | 0.0265 | 0.481 / 0.481 | 0.516 / 0.516 | 1.000 / 1.000 |
-| ss_cold | high | extracted | 0.853 / 0.853 | 0.209 / 0.209 | 0.0266 | 0.488 / 0.488 | 0.522 / 0.522 | 1.000 / 1.000 |
-| ff_hot | low | schematic | 0.585 / 0.585 | 0.0486 / 0.0486 | 0.0221 | 0.423 / 0.423 | 0.423 / 0.423 | 1.000 / 1.000 |
-| ff_hot | low | extracted | 0.59 / 0.59 | 0.0535 / 0.0535 | 0.0221 | 0.427 / 0.427 | 0.427 / 0.427 | 1.000 / 1.000 |
-| ff_hot | high | schematic | 0.584 / 0.584 | 0.0471 / 0.0471 | 0.0222 | 0.427 / 0.427 | 0.417 / 0.417 | 1.000 / 1.000 |
-| ff_hot | high | extracted | 0.587 / 0.587 | 0.0506 / 0.0506 | 0.0221 | 0.429 / 0.429 | 0.419 / 0.419 | 1.000 / 1.000 |
+| tt | low | schematic | 0.461 / 0.462 | 0.176 / 0.176 | 0.12 | 0.334 / 0.335 | 0.35 / 0.35 | 1.000 / 1.000 |
+| tt | low | extracted | 0.476 / 0.476 | 0.185 / 0.185 | 0.12 | 0.357 / 0.357 | 0.372 / 0.372 | 1.000 / 1.000 |
+| tt | high | schematic | 0.461 / 0.461 | 0.18 / 0.18 | 0.12 | 0.348 / 0.348 | 0.358 / 0.358 | 1.000 / 1.000 |
+| tt | high | extracted | 0.469 / 0.469 | 0.187 / 0.187 | 0.12 | 0.36 / 0.36 | 0.37 / 0.37 | 1.000 / 1.000 |
+| ss_cold | low | schematic | 0.473 / 0.473 | 0.264 / 0.264 | 0.164 | 0.367 / 0.367 | 0.387 / 0.387 | 1.000 / 1.000 |
+| ss_cold | low | extracted | 0.529 / 0.529 | 0.28 / 0.28 | 0.164 | 0.404 / 0.404 | 0.426 / 0.426 | 1.000 / 1.000 |
+| ss_cold | high | schematic | 0.507 / 0.507 | 0.284 / 0.284 | 0.164 | 0.404 / 0.405 | 0.42 / 0.42 | 1.000 / 1.000 |
+| ss_cold | high | extracted | 0.537 / 0.537 | 0.297 / 0.297 | 0.164 | 0.426 / 0.426 | 0.442 / 0.442 | 1.000 / 1.000 |
+| ff_hot | low | schematic | 0.487 / 0.487 | 0.116 / 0.116 | 0.102 | 0.391 / 0.392 | 0.395 / 0.395 | 1.000 / 1.000 |
+| ff_hot | low | extracted | 0.493 / 0.493 | 0.122 / 0.122 | 0.102 | 0.398 / 0.398 | 0.402 / 0.402 | 1.000 / 1.000 |
+| ff_hot | high | schematic | 0.485 / 0.485 | 0.115 / 0.115 | 0.102 | 0.395 / 0.395 | 0.392 / 0.392 | 1.000 / 1.000 |
+| ff_hot | high | extracted | 0.488 / 0.488 | 0.119 / 0.119 | 0.102 | 0.399 / 0.399 | 0.397 / 0.397 | 1.000 / 1.000 |
 <!-- end: wakeup -->
 
 Time to 1% over temperature, extracted core (`make characterise`), A / B:
@@ -181,12 +199,12 @@ Time to 1% over temperature, extracted core (`make characterise`), A / B:
 <!-- generated: wakeup_temp (docs/datasheet.py) -->
 | corner | range | -40 C (us) | 27 C (us) | 105 C (us) |
 |---|---|---|---|---|
-| tt | low | 0.434 / 0.433 | 0.647 / 0.647 | 0.796 / 0.796 |
-| tt | high | 0.427 / 0.428 | 0.642 / 0.641 | 0.791 / 0.791 |
-| ss_cold | low | 0.858 / 0.858 | 0.928 / 0.926 | 1.03 / 1.03 |
-| ss_cold | high | 0.853 / 0.853 | 0.921 / 0.923 | 1.02 / 1.02 |
-| ff_hot | low | 0.515 / 0.516 | 0.241 / 0.241 | 0.59 / 0.59 |
-| ff_hot | high | 0.51 / 0.509 | 0.233 / 0.233 | 0.587 / 0.587 |
+| tt | low | 0.387 / 0.386 | 0.476 / 0.476 | 0.573 / 0.573 |
+| tt | high | 0.387 / 0.387 | 0.469 / 0.469 | 0.567 / 0.567 |
+| ss_cold | low | 0.529 / 0.529 | 0.636 / 0.636 | 0.718 / 0.718 |
+| ss_cold | high | 0.537 / 0.537 | 0.631 / 0.631 | 0.712 / 0.712 |
+| ff_hot | low | 0.318 / 0.318 | 0.398 / 0.398 | 0.493 / 0.493 |
+| ff_hot | high | 0.314 / 0.314 | 0.391 / 0.391 | 0.488 / 0.488 |
 <!-- end: wakeup_temp -->
 
 ![wake-up at three corners](datasheet_wakeup.png)
@@ -203,12 +221,12 @@ B released while A runs at full scale in the other range, each corner at its own
 <!-- generated: wake_warm (docs/datasheet.py) -->
 | corner | netlist | B to 1%, low range (us) | B to 1%, high range (us) | B overshoot, low / high (x final) | A moved, B low / B high (% of A) |
 |---|---|---|---|---|---|
-| tt | schematic | 0.207 | 0.215 | 1.000 / 1.000 | 0.0603 / 0.0755 |
-| tt | extracted | 0.236 | 0.229 | 1.000 / 1.000 | 0.0581 / 0.0704 |
-| ss_cold | schematic | 0.25 | 0.263 | 1.000 / 1.000 | 0.032 / 0.0375 |
-| ss_cold | extracted | 0.303 | 0.282 | 1.000 / 1.000 | 0.0311 / 0.0352 |
-| ff_hot | schematic | 0.197 | 0.203 | 1.000 / 1.000 | 0.0267 / 0.0296 |
-| ff_hot | extracted | 0.216 | 0.213 | 1.000 / 1.000 | 0.0256 / 0.0278 |
+| tt | schematic | 0.209 | 0.218 | 1.000 / 1.000 | 0.0522 / 0.064 |
+| tt | extracted | 0.238 | 0.231 | 1.000 / 1.000 | 0.0506 / 0.0602 |
+| ss_cold | schematic | 0.252 | 0.266 | 1.000 / 1.000 | 0.0413 / 0.0463 |
+| ss_cold | extracted | 0.304 | 0.285 | 1.000 / 1.000 | 0.0402 / 0.0437 |
+| ff_hot | schematic | 0.199 | 0.205 | 1.000 / 1.000 | 0.0203 / 0.0215 |
+| ff_hot | extracted | 0.217 | 0.214 | 1.000 / 1.000 | 0.0193 / 0.0203 |
 <!-- end: wake_warm -->
 
 ## Start-up under mismatch
@@ -221,14 +239,14 @@ overshoot is largest. The injector must fire once an event. The same benches wit
 and the start-up ratios after 10 ns and 100 us ramps, are in the per-corner table.
 
 <!-- generated: start_samples (docs/datasheet.py) -->
-| corner | samples with figures | runs stopped by ngspice (sample) | injector pulses, 10 ns ramp, least-most | injector pulses, PD release, least-most | 10 ns ramp to 1%, worst (us) | PD release to 1%, worst (us) |
-|---|---|---|---|---|---|---|
-| ss_cold | 29 | 23 | 1-2 | 1-1 | 1.36 | 0.957 |
-| ff_hot | 30 | none | 1-1 | 1-1 | 1.04 | 0.641 |
+| corner | samples with figures | runs stopped by ngspice (sample) | injector pulses, 10 ns ramp, least-most | injector pulses, PD release, least-most | landing, least, ramp / release (x final) | fall-back, worst (% of I_REF) | injector once landed, worst (% of I_REF) | 10 ns ramp to 1%, worst (us) | PD release to 1%, worst (us) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 30 | none | 1-1 | 1-1 | 0.57 / 0.551 | 98.3 | 2.89e-05 | 0.726 | 0.744 |
+| ff_hot | 30 | none | 1-1 | 1-1 | 0.456 / 0.525 | 2.16 | 0.12 | 0.589 | 0.569 |
 
 | corner | samples | overshoot, A / B, worst (x final) | legs' drains while both sleep, worst (x VDD) |
 |---|---|---|---|
-| ff_hot, -40 C | 30 | 1.124 / 1.124 | 0.432 |
+| ff_hot, -40 C | 30 | 1.140 / 1.146 | 0.442 |
 <!-- end: start_samples -->
 
 ## Crosstalk
@@ -242,18 +260,18 @@ xtalk bench). The other channel waking in the low range, and the crossings, are 
 <!-- generated: xtalk (docs/datasheet.py) -->
 | corner | running channel's range | netlist | peak deviation, A / B victim (%) | back within 1%, A / B (us) | VBP moved (mV) | running leg's drain moved (mV) | other leg's drain moved (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | low | schematic | 0.305 / 0.305 | 0 / 0 | 0.898 | 3.36 | 72.7 |
-| tt | low | extracted | 0.653 / 0.653 | 0 / 0 | 0.904 | 3.37 | 73.5 |
-| tt | high | schematic | 0.138 / 0.138 | 0 / 0 | 0.898 | 3.37 | 72.7 |
-| tt | high | extracted | 0.134 / 0.134 | 0 / 0 | 0.904 | 3.38 | 73.5 |
-| ss_cold | low | schematic | 0.314 / 0.314 | 0 / 0 | 1.24 | 3.66 | 97.1 |
-| ss_cold | low | extracted | 0.381 / 0.381 | 0 / 0 | 1.26 | 3.64 | 98.2 |
-| ss_cold | high | schematic | 0.3 / 0.3 | 0 / 0 | 1.24 | 3.67 | 97.1 |
-| ss_cold | high | extracted | 0.294 / 0.294 | 0 / 0 | 1.26 | 3.64 | 98.2 |
-| ff_hot | low | schematic | 0.227 / 0.227 | 0 / 0 | 0.741 | 3.28 | 57.8 |
-| ff_hot | low | extracted | 0.345 / 0.345 | 0 / 0 | 0.744 | 3.32 | 57.7 |
-| ff_hot | high | schematic | 0.0497 / 0.0497 | 0 / 0 | 0.741 | 3.28 | 57.8 |
-| ff_hot | high | extracted | 0.0504 / 0.0504 | 0 / 0 | 0.744 | 3.32 | 57.7 |
+| tt | low | schematic | 0.172 / 0.172 | 0 / 0 | 0.861 | 1.35 | 63.3 |
+| tt | low | extracted | 0.453 / 0.453 | 0 / 0 | 0.868 | 1.35 | 63.9 |
+| tt | high | schematic | 0.112 / 0.112 | 0 / 0 | 0.861 | 1.35 | 63.3 |
+| tt | high | extracted | 0.109 / 0.109 | 0 / 0 | 0.868 | 1.36 | 63.9 |
+| ss_cold | low | schematic | 0.292 / 0.292 | 0 / 0 | 1.22 | 1.95 | 87.9 |
+| ss_cold | low | extracted | 0.275 / 0.275 | 0 / 0 | 1.23 | 1.97 | 88.7 |
+| ss_cold | high | schematic | 0.28 / 0.28 | 0 / 0 | 1.22 | 1.94 | 87.9 |
+| ss_cold | high | extracted | 0.273 / 0.273 | 0 / 0 | 1.23 | 1.96 | 88.7 |
+| ff_hot | low | schematic | 0.127 / 0.127 | 0 / 0 | 0.621 | 1.59 | 45.1 |
+| ff_hot | low | extracted | 0.18 / 0.18 | 0 / 0 | 0.625 | 1.59 | 45.4 |
+| ff_hot | high | schematic | 0.0374 / 0.0374 | 0 / 0 | 0.621 | 1.59 | 45.1 |
+| ff_hot | high | extracted | 0.036 / 0.036 | 0 / 0 | 0.625 | 1.59 | 45.4 |
 <!-- end: xtalk -->
 
 ## Linearity and mismatch
@@ -267,18 +285,18 @@ specification bounds.
 <!-- generated: mismatch (docs/datasheet.py) -->
 | corner | range | channel | samples | worst abs DNL (LSB) | worst abs INL (LSB) | full scale, mean (uA) | full scale, sigma/mean | I_REF, sigma/mean |
 |---|---|---|---|---|---|---|---|---|
-| tt | low | A | 30 | 0.193 | 0.105 | 15.39 | 4.99% | 5.81% |
-| tt | low | B | 30 | 0.168 | 0.111 | 15.42 | 5.00% | 5.81% |
-| tt | high | A | 30 | 0.19 | 0.124 | 123.2 | 5.20% | 5.81% |
-| tt | high | B | 30 | 0.209 | 0.129 | 123.5 | 4.98% | 5.81% |
-| ss_cold | low | A | 30 | 0.278 | 0.147 | 9.164 | 6.89% | 8.02% |
-| ss_cold | low | B | 30 | 0.231 | 0.157 | 9.186 | 6.94% | 8.02% |
-| ss_cold | high | A | 30 | 0.277 | 0.177 | 73.37 | 7.20% | 8.02% |
-| ss_cold | high | B | 30 | 0.321 | 0.184 | 73.65 | 6.95% | 8.02% |
-| ff_hot | low | A | 30 | 0.116 | 0.0983 | 27.13 | 3.65% | 4.34% |
-| ff_hot | low | B | 30 | 0.109 | 0.1 | 27.17 | 3.63% | 4.34% |
-| ff_hot | high | A | 30 | 0.112 | 0.12 | 212.8 | 3.82% | 4.34% |
-| ff_hot | high | B | 30 | 0.116 | 0.118 | 213.1 | 3.62% | 4.34% |
+| tt | low | A | 30 | 0.244 | 0.131 | 15.66 | 8.34% | 9.07% |
+| tt | low | B | 30 | 0.22 | 0.119 | 15.63 | 8.48% | 9.07% |
+| tt | high | A | 30 | 0.202 | 0.116 | 125 | 8.27% | 9.07% |
+| tt | high | B | 30 | 0.197 | 0.132 | 125.2 | 8.46% | 9.07% |
+| ss_cold | low | A | 30 | 0.35 | 0.183 | 9.409 | 11.61% | 12.58% |
+| ss_cold | low | B | 30 | 0.324 | 0.17 | 9.387 | 11.82% | 12.58% |
+| ss_cold | high | A | 30 | 0.295 | 0.161 | 75.04 | 11.49% | 12.58% |
+| ss_cold | high | B | 30 | 0.299 | 0.194 | 75.25 | 11.82% | 12.58% |
+| ff_hot | low | A | 30 | 0.159 | 0.116 | 27.64 | 5.95% | 6.71% |
+| ff_hot | low | B | 30 | 0.154 | 0.111 | 27.62 | 6.01% | 6.71% |
+| ff_hot | high | A | 30 | 0.136 | 0.127 | 216.5 | 6.00% | 6.71% |
+| ff_hot | high | B | 30 | 0.107 | 0.115 | 216.7 | 6.07% | 6.71% |
 <!-- end: mismatch -->
 
 ![DNL and INL against code](datasheet_dnl_inl.png)
@@ -296,8 +314,8 @@ deviation (n - 1).
 <!-- generated: match (docs/datasheet.py) -->
 | range | samples | sigma of (I_A - I_B)/mean | mean of (I_A - I_B)/mean | worst abs | I_A / I_B, mean (uA) | A's gain over I_REF, sigma/mean | B's gain over I_REF, sigma/mean | I_REF, sigma/mean |
 |---|---|---|---|---|---|---|---|---|
-| low | 30 | 1.02% | -0.17% | +2.35% | 15.39 / 15.42 | 1.36% | 1.53% | 5.81% |
-| high | 30 | 1.36% | -0.27% | -3.60% | 123.2 / 123.5 | 1.59% | 1.48% | 5.81% |
+| low | 30 | 1.01% | +0.17% | -1.93% | 15.66 / 15.63 | 1.90% | 1.85% | 9.07% |
+| high | 30 | 1.60% | -0.16% | -3.07% | 125 / 125.2 | 2.01% | 1.89% | 9.07% |
 <!-- end: match -->
 
 ## Spread of full-scale current
@@ -310,8 +328,8 @@ the mobility, as constant gm asks, so the full scale spreads while the biased bl
 <!-- generated: fs_spread (docs/datasheet.py) -->
 | range | least (uA) | where | greatest (uA) | where | tt, 27 C (uA), A / B | spread about tt, 27 C |
 |---|---|---|---|---|---|---|
-| low | 9.196 | ss_cold, -40 C, A | 27.14 | ff_hot, 105 C, A | 15.42 / 15.42 | -40% / +76% |
-| high | 73.56 | ss_cold, -40 C, A | 212.7 | ff_hot, 105 C, A | 123.3 / 123.3 | -40% / +73% |
+| low | 9.318 | ss_cold, -40 C, A | 27.47 | ff_hot, 105 C, A | 15.56 / 15.56 | -40% / +77% |
+| high | 74.54 | ss_cold, -40 C, A | 215.4 | ff_hot, 105 C, A | 124.4 / 124.4 | -40% / +73% |
 <!-- end: fs_spread -->
 
 ![full scale against temperature](datasheet_fs_temp.png)
@@ -322,7 +340,7 @@ the mobility, as constant gm asks, so the full scale spreads while the biased bl
 | part | area (um²) | source |
 |---|---|---|
 | dac_core, drawn (bounding box), x 2 | 4355 each, 8710 in all | lvs figure dac_core.area_um2, CI run |
-| bmref, startup, biasgen, steer x 2, pdpark: not drawn | 508 gate + 145 resistor | sum of W x L of their devices in spice/, times their instances (a lower bound, no layout) |
+| bmref, startup, biasgen, steer x 2, pdpark: not drawn | 483 gate + 115 resistor | sum of W x L of their devices in spice/, times their instances (a lower bound, no layout) |
 <!-- end: area -->
 
 Only dac_core is drawn. The other blocks have no layout yet, so the IP's area is not known; the
@@ -344,8 +362,10 @@ set of constants per corner and range:
 A wake inside the dead time of a starting reference is a cold one. An x or z on any input makes
 the outputs it reaches NaN and reports an error. Choose the corner with the parameter CORNER
 ("tt", "ss_cold" or "ff_hot"); the output is updated every STEP_NS (10 ns) while settling. The
-constants below are model/viobiasdac_corners.svh, written by the model bench from the CI run; the
-times to 1% are the model's equations at code 31 against the model bench's transistors at
+constants below are model/viobiasdac_corners.svh, written by the model bench at the
+three corners (`python3 model/gather.py --sim DIR`) on commit f37ba70, whose circuit differs from
+the CI run's only by the start-up's dead-zone sink (docs/failures.md, entry 57); the CI run's model_shipped row
+checks them against this circuit. The times to 1% are the model's equations at code 31 against the model bench's transistors at
 `make characterise` (A's cold wake, B's warm wake; extracted core), and agreement is its
 shipped_err_pct_fs (largest |model - transistors| over all 64 codes of each channel, in % of that
 range's full scale). Where the transistors rise fast and then tail, the fit gives no dead time and
@@ -355,10 +375,10 @@ do.
 <!-- generated: model (docs/datasheet.py) -->
 | corner | range | LSB (nA) | offset (nA) | power-down (nA) | dead time (ns) | time constant, cold (ns) | time constant, warm (ns) | cold wake to 1%, model / transistors (us) | warm wake to 1%, model / transistors (us) | agreement, A / B, worse range (% FS) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | low | 497 | 13.4 | 11.7 | 0 | 131 | 50.4 | 0.604 / 0.604 | 0.232 / 0.232 | 0.0468 / 0.0468 |
-| tt | high | 3976 | 21.1 | 11.9 | 0 | 130 | 47.5 | 0.599 / 0.599 | 0.219 / 0.219 | 0.0468 / 0.0468 |
-| ss_cold | low | 296.7 | 0.0597 | 0.0448 | 62.6 | 168 | 64.7 | 0.837 / 0.837 | 0.298 / 0.298 | 0.0432 / 0.0432 |
-| ss_cold | high | 2373 | 0.105 | 0.0462 | 51 | 169 | 59.1 | 0.832 / 0.832 | 0.272 / 0.272 | 0.0432 / 0.0432 |
-| ff_hot | low | 853.4 | 678 | 630 | 0 | 129 | 45.7 | 0.59 / 0.59 | 0.209 / 0.209 | 0.199 / 0.199 |
-| ff_hot | high | 6830 | 969 | 635 | 0 | 127 | 43.8 | 0.586 / 0.586 | 0.202 / 0.202 | 0.199 / 0.199 |
+| tt | low | 501.4 | 13.4 | 11.7 | 213 | 35.9 | 50.7 | 0.378 / 0.462 | 0.233 / 0.233 | 0.0469 / 0.0469 |
+| tt | high | 4012 | 21.1 | 11.9 | 212 | 34 | 47.9 | 0.368 / 0.455 | 0.22 / 0.221 | 0.0469 / 0.0469 |
+| ss_cold | low | 300.6 | 0.0597 | 0.0448 | 328 | 35.8 | 64.9 | 0.493 / 0.523 | 0.299 / 0.299 | 0.0433 / 0.0433 |
+| ss_cold | high | 2404 | 0.105 | 0.0462 | 325 | 33.9 | 59.8 | 0.481 / 0.51 | 0.275 / 0.275 | 0.0433 / 0.0433 |
+| ff_hot | low | 864.2 | 679 | 630 | 123 | 62 | 46 | 0.407 / 0.493 | 0.211 / 0.211 | 0.195 / 0.195 |
+| ff_hot | high | 6916 | 970 | 635 | 117 | 61.6 | 44.1 | 0.4 / 0.488 | 0.203 / 0.203 | 0.195 / 0.195 |
 <!-- end: model -->
