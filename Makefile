@@ -1,7 +1,7 @@
 # viobiasdac: netlists, benches and sign-off.
 #   make netlists  type out the generated netlists into build/gen (signoff compares them with spice/)
-#   make gds       draw dac_core into build/gds/dac_core.gds (KLayout, the kit's PCells)
-#   make layout-png  picture of that layout in docs/
+#   make gds       draw dac_core and pdpark into build/gds (KLayout, the kit's PCells)
+#   make layout-png  pictures of those layouts in docs/
 #   make sim       every bench once at the typical corner, with the figures it prints
 #   make test      what CI runs: `signoff run` on every configuration in signoff/, then the open list
 #   make crossings the short benches at the crossings of the ranges, outside CI (docs/crossings.md)
@@ -41,9 +41,11 @@ build/gen/%.sp: spice/gen_%.py
 gds:
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/dac_core.py build/gds/dac_core.gds
+	$(PYTHON_EXE) layout/pdpark.py build/gds/pdpark.gds
 
 layout-png: gds
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/dac_core.gds docs/dac_core_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/pdpark.gds docs/pdpark_layout.png
 
 sim: netlists
 	@for b in $(BENCHES); do \

@@ -33,7 +33,7 @@ save i(vdd1) i(vdd2) i(v.xa1.vim) i(v.xb1.vim) i(v.xa2.vim) i(v.xb2.vim)
 + @n.xip2.xip.xref.xmp2.nsg13_lv_pmos[ids] @n.xip2.xip.xsu.xminj.nsg13_lv_nmos[ids]
 + @n.xip2.xip.xsu.xmw1.nsg13_lv_pmos[ids] @n.xip2.xip.xsu.xmsv.nsg13_lv_pmos[ids]
 + @n.xip2.xip.xbias.xmpa.nsg13_lv_pmos[ids] @n.xip2.xip.xbias.xmpb.nsg13_lv_pmos[ids]
-+ @n.xip2.xip.xbias.xmda.nsg13_lv_pmos[ids] @n.xip2.xip.xpark.xpkbp.nsg13_lv_pmos[ids]
++ @n.xip2.xip.xbias.xmda.nsg13_lv_pmos[ids]
 * both PD = 1 throughout; means over the last 0.5 us
 tran 10n 2u 0 50n
 let tend = time[length(time)-1]
@@ -61,6 +61,7 @@ else
   let iout_pd_b_lo31_na = mb2*1e9
   print iout_pd_a_lo0_na iout_pd_b_hi0_na iout_pd_a_hi31_na iout_pd_b_lo31_na
   * contributors in copy 2
+  * pdpark's park devices are not among them: extraction renumbers a drawn block's devices.
   let n = length(time)-1
   let c_mn2_na = abs(@n.xip2.xip.xref.xmn2.nsg13_lv_nmos[ids][n])*1e9
   let c_msw_na = abs(@n.xip2.xip.xref.xmsw.nsg13_lv_nmos[ids][n])*1e9
@@ -73,8 +74,7 @@ else
   let c_mpa_na = abs(@n.xip2.xip.xbias.xmpa.nsg13_lv_pmos[ids][n])*1e9
   let c_mpb_na = abs(@n.xip2.xip.xbias.xmpb.nsg13_lv_pmos[ids][n])*1e9
   let c_mda_na = abs(@n.xip2.xip.xbias.xmda.nsg13_lv_pmos[ids][n])*1e9
-  let c_pkbp_na = abs(@n.xip2.xip.xpark.xpkbp.nsg13_lv_pmos[ids][n])*1e9
-  print c_mn2_na c_msw_na c_mn1_na c_mp1_na c_mp2_na c_minj_na c_mw_na c_msv_na c_mpa_na c_mpb_na c_mda_na c_pkbp_na
+  print c_mn2_na c_msw_na c_mn1_na c_mp1_na c_mp2_na c_minj_na c_mw_na c_msv_na c_mpa_na c_mpb_na c_mda_na
 end
 quit
 .endc

@@ -5,8 +5,8 @@ import sys
 import klayout.lay as lay
 
 LYP = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
-# what the picture shows: devices, contacts and the three metals
-SHOWN = {(1, 0), (5, 0), (6, 0), (14, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)}
+# what the picture shows: devices, wells, contacts and the three metals
+SHOWN = {(1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)}
 
 
 def main(gds, png):

@@ -10,8 +10,9 @@ and the IP draws leakage only. A channel woken from that state starts the refere
 settles to 1% within 3 us (a cold wake); a channel woken while the other runs only charges its
 own lines (a warm wake). One channel's wake, sleep, code or range change moves the other's output
 by at most 3% (the project's xtalk row). The circuit is hand-written SPICE; dac_core, the two
-arrays and their masters, is drawn (layout/dac_core.py) and instanced once per channel, and every
-row is simulated with it extracted from its layout, the other blocks as schematics. A real-number
+arrays and their masters, is drawn (layout/dac_core.py) and instanced once per channel, pdpark is
+drawn (layout/pdpark.py), and every row is simulated with both extracted from their layouts, the
+other blocks as schematics. A real-number
 SystemVerilog model (model/) carries constants taken from the corner runs, and
 docs/datasheet.md gives the figures per corner and per channel.
 
@@ -78,7 +79,7 @@ no figure there is measured unless it names its run.
 
 ## Floorplan and wire loads
 
-Only dac_core is drawn; the other blocks are schematics. So that the start-up and every row see
+dac_core and pdpark are drawn; the other blocks are schematics. So that the start-up and every row see
 the wiring the drawn IP will add, the top level (spice/viobiasdac.sp) and biasgen carry estimated
 wire loads: plain capacitors to VSS, each marked "estimate", sized from the floorplan below. They
 stay until the blocks and the top are drawn and extracted.
@@ -164,7 +165,38 @@ its one open row listed in signoff/pending) and of the layout script's own print
 core_gain misses at ff_hot in the low range alone (1.0224 on both channels): the code-0 leakage
 at 105 C, which a full-scale gain over the master counts (signoff/pending; docs/review.md, RV-3;
 docs/failures.md, entries 7, 12, 20 and 34). The core is drawn once; the top level instances it
-per channel, and the rest of the IP (bmref, startup, biasgen, steer, pdpark) is not drawn yet.
+per channel; pdpark is drawn (below), and the rest of the IP (bmref, startup, biasgen, steer) is
+not drawn yet.
+
+## Layout of pdpark
+
+![pdpark layout](docs/pdpark_layout.png)
+
+layout/pdpark.py (`make gds`) draws pdpark, the reference's PD logic and the parks of VBP and VBN,
+from the kit's SG13_dev nmos, pmos and ptap1 PCells; docs/pdpark_layout.png is its picture (`make
+layout-png`). It needs no matching, so it is drawn compact: the PMOS row (the NAND's pair, the
+inverter's PMOS and the VBP park) in one NWell under a VDD rail with an N+ tie, the NMOS row below
+over a ptap1 strip under the VSS rail, the three gate lines as poly columns between the rows, all
+wiring on Metal1, ports labelled on Metal1. signoff/pdpark.toml checks it alone: DRC, LVS,
+extraction, and two rows on the park bench (benches/park.sp), which drives pdpark with the reference
+group (bmref, the start-up and the legs, schematics, and the wire-load estimates of their lines)
+as its load.
+
+Figures of `signoff run signoff/pdpark.toml` on the commit that drew it (verdict SIGNOFF PASS) and
+of the layout script's own print:
+
+| figure | value | source |
+|---|---|---|
+| area (bounding box) | 22.6 um² (4.95 x 4.57 um) | lvs figure pdpark.area_um2 |
+| DRC, kit deck | no violation | drc |
+| LVS | 8 devices and 8 ports match | lvs |
+| farthest N+ point from a substrate tie (LU.b, 20 um); farthest P+ point from a well tie (LU.a) | 0.83 um; 1.35 um | layout script |
+| park_release: a channel's PD falling to the reference's PD and PDN at half the supply (project row, <= 5 ns) | 1.07 ns at ff_hot, 1.68 ns at ss_cold | spec, extracted pdpark |
+| park_time: the later PD rising to VBP within 10% of VDD and VBN under 10% of its running value (project row, <= 50 ns) | 2.95 ns at ff_hot, 3.33 ns at ss_cold | spec, extracted pdpark |
+
+The IP's rows simulate pdpark extracted (its layout key in signoff/viobiasdac.toml). The pd bench
+no longer prints the VBP park device's own current among its contributors: extraction renumbers a
+drawn block's devices.
 
 ## Results
 
@@ -380,7 +412,7 @@ dnl bench's samples are the locked row's and are not cut.
 
 ## Layout of the repository
 
-spice/ the blocks; layout/ the layout script and its plot; benches/ the ngspice decks; model/ the
+spice/ the blocks; layout/ the layout scripts and the plot script; benches/ the ngspice decks; model/ the
 real-number model, its constants, its bench and the model bench; signoff/ the configurations, the
 locked limits' copy and the pending list; crossings/ the crossings configuration (outside CI);
 tests/ the unit tests, their inputs (tests/cases/) and the planted faults (tests/faults/); docs/ the

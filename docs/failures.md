@@ -781,3 +781,12 @@ is near VBP's final value.
 - Not fixed: the DNL is the code sweep's, and the check is the deck's guard that the sweep found
   the running state; it is kept at 0.1%. The datasheet's per-corner table prints "no figure" for
   those two cells and quotes each run's reason; the extracted core's figures stand beside them.
+
+## 60. The pd bench stopped once pdpark was drawn
+- Symptom: with pdpark's layout key in signoff/viobiasdac.toml, `signoff sim
+  signoff/viobiasdac.toml pd --corner tt,ff_hot` gave no figure: the vector
+  @n.xip2.xip.xpark.xpkbp.nsg13_lv_pmos[ids] did not exist.
+- Cause: the bench printed the VBP park device's current among the power-down contributors, by its
+  schematic name; extraction renumbers a drawn block's devices.
+- Fix: that contributor is dropped (the pin current, the row's figure, is unchanged in kind);
+  pd_current 89.4 nA at ff_hot with pdpark extracted (same command).
