@@ -1,6 +1,6 @@
 # viobiasdac: netlists, benches and sign-off.
 #   make netlists  type out the generated netlists into build/gen (signoff compares them with spice/)
-#   make gds       draw dac_core and pdpark into build/gds (KLayout, the kit's PCells)
+#   make gds       draw dac_core, pdpark and steer into build/gds (KLayout, the kit's PCells)
 #   make layout-png  pictures of those layouts in docs/
 #   make sim       every bench once at the typical corner, with the figures it prints
 #   make test      what CI runs: `signoff run` on every configuration in signoff/, then the open list
@@ -42,10 +42,12 @@ gds:
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/dac_core.py build/gds/dac_core.gds
 	$(PYTHON_EXE) layout/pdpark.py build/gds/pdpark.gds
+	$(PYTHON_EXE) layout/steer.py build/gds/steer.gds
 
 layout-png: gds
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/dac_core.gds docs/dac_core_layout.png
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/pdpark.gds docs/pdpark_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/steer.gds docs/steer_layout.png
 
 sim: netlists
 	@for b in $(BENCHES); do \

@@ -10,9 +10,9 @@ and the IP draws leakage only. A channel woken from that state starts the refere
 settles to 1% within 3 us (a cold wake); a channel woken while the other runs only charges its
 own lines (a warm wake). One channel's wake, sleep, code or range change moves the other's output
 by at most 3% (the project's xtalk row). The circuit is hand-written SPICE; dac_core, the two
-arrays and their masters, is drawn (layout/dac_core.py) and instanced once per channel, pdpark is
-drawn (layout/pdpark.py), and every row is simulated with both extracted from their layouts, the
-other blocks as schematics. A real-number
+arrays and their masters, is drawn (layout/dac_core.py) and instanced once per channel, as is
+steer (layout/steer.py); pdpark is drawn (layout/pdpark.py); and every row is simulated with these
+three extracted from their layouts, the other blocks as schematics. A real-number
 SystemVerilog model (model/) carries constants taken from the corner runs, and
 docs/datasheet.md gives the figures per corner and per channel.
 
@@ -79,7 +79,7 @@ no figure there is measured unless it names its run.
 
 ## Floorplan and wire loads
 
-dac_core and pdpark are drawn; the other blocks are schematics. So that the start-up and every row see
+dac_core, steer and pdpark are drawn; the other blocks are schematics. So that the start-up and every row see
 the wiring the drawn IP will add, the top level (spice/viobiasdac.sp) and biasgen carry estimated
 wire loads: plain capacitors to VSS, each marked "estimate", sized from the floorplan below. They
 stay until the blocks and the top are drawn and extracted.
@@ -97,7 +97,8 @@ stay until the blocks and the top are drawn and extracted.
     0                            120.5      160.5 x (um)
 ```
 
-- Whole IP about 160.5 x 86 um (13,800 um²); each steer 40 x 36 um beside its core, its range
+- Whole IP about 160.5 x 86 um (13,800 um²); each steer 40 x 36 um beside its core (drawn, it is
+  36.5 x 41.5 um: 5.5 um taller than its core, which the estimates below do not yet count), its range
   slice next to the reference strip; the masters' lines leave the steer down the core's side to
   the core's Metal2 buses.
 - Metal: 0.2 um Metal2 at 0.2 fF/um, the kit's extraction figures for Metal2 over substrate
@@ -165,15 +166,16 @@ its one open row listed in signoff/pending) and of the layout script's own print
 core_gain misses at ff_hot in the low range alone (1.0224 on both channels): the code-0 leakage
 at 105 C, which a full-scale gain over the master counts (signoff/pending; docs/review.md, RV-3;
 docs/failures.md, entries 7, 12, 20 and 34). The core is drawn once; the top level instances it
-per channel; pdpark is drawn (below), and the rest of the IP (bmref, startup, biasgen, steer) is
-not drawn yet.
+per channel; steer and pdpark are drawn (below), and the rest of the IP (bmref, startup, biasgen)
+is not drawn yet.
 
 ## Layout of pdpark
 
 ![pdpark layout](docs/pdpark_layout.png)
 
 layout/pdpark.py (`make gds`) draws pdpark, the reference's PD logic and the parks of VBP and VBN,
-from the kit's SG13_dev nmos, pmos and ptap1 PCells; docs/pdpark_layout.png is its picture (`make
+from the kit's SG13_dev nmos, pmos and ptap1 PCells, with the drawing helpers it shares with steer
+(layout/draw.py); docs/pdpark_layout.png is its picture (`make
 layout-png`). It needs no matching, so it is drawn compact: the PMOS row (the NAND's pair, the
 inverter's PMOS and the VBP park) in one NWell under a VDD rail with an N+ tie, the NMOS row below
 over a ptap1 strip under the VSS rail, the three gate lines as poly columns between the rows, all
@@ -197,6 +199,47 @@ of the layout script's own print:
 The IP's rows simulate pdpark extracted (its layout key in signoff/viobiasdac.toml). The pd bench
 no longer prints the VBP park device's own current among its contributors: extraction renumbers a
 drawn block's devices.
+
+## Layout of steer
+
+![steer layout](docs/steer_layout.png)
+
+layout/steer.py (`make gds`) draws one channel's steer; the top instances it once per channel. It
+takes every device, with its size and nets, from spice/gen_steer.py, the generator of
+spice/steer.sp, so a wiring slip in the generator reaches the schematic and the layout alike, and
+it stops if a device is left out, sits in the wrong row or has the wrong bulk.
+
+- Slices: five identical bit slices (input inverter, the NOR with PD, its inverter, the two
+  transmission gates onto the bit's low and high lines, their parks) and the range slice, each a
+  row of NMOS over its VSS rail and PMOS under its VDD rail with a routed Metal2 channel between;
+  neighbouring rows are mirrored and share their rails. Device order and places come from a
+  search for the fewest channel tracks: 6 tracks a bit row (6.55 um), 9 in the range row (8.05
+  um).
+- The two weak-inversion diodes (VCL's 120 um and VCH's 250 um, L 0.5 um) stand turned on the side
+  that faces the core, with the masters' lines (GL, GH, VCL, VCH) and the bit lines pinned on that
+  edge on Metal2; the digital inputs, IM and PDR on the far edge; PD, VDD and VSS on Metal3 at the
+  top.
+- Ties: a ptap1 strip under each VSS rail, an N+ strip in the well under each VDD rail.
+
+Figures of `signoff run signoff/steer.toml` on the commit that drew it (verdict SIGNOFF PASS) and of
+the layout script's own print:
+
+| figure | value | source |
+|---|---|---|
+| area (bounding box) | 1514 um² (36.5 x 41.5 um; the floorplan's 40 x 36) | lvs figure steer.area_um2 |
+| DRC, kit deck | no violation | drc |
+| LVS | every device and all 25 ports match | lvs |
+| farthest N+ point from a substrate tie (LU.b, 20 um); farthest P+ point from a well tie (LU.a) | 13.84 um (in the diodes); 1.36 um | layout script |
+| least spacing beside wide lines | Metal1 0.645 um, Metal3 0.300 um beside lines over 0.3 / 0.39 um; none on Metal2 within 2 um; no line over 10 um | layout script |
+| steer_bit: a code step 0 to 31, low range, to bit 4's and bit 0's lines within 1% of the master's line, one core as load (project row, <= 100 ns, a tenth of the warm wake's 1 us) | 24.0 ns at tt, 90.3 ns at ss_cold, 21.1 ns at ff_hot | spec, extracted steer, schematic core |
+| a range change to bit 4's low line under 10% (printed, no row) | 7.6-10.2 ns | same runs |
+| fault gl4_via_missing (bit 4's low line without the via from its switches) | caught by lvs | faults |
+
+steer_bit is set by bit 4's transmission gates into 16 cells' gates at ss_cold, where their
+overdrive is least (90 ns); bit 0's line is within 1% after 0.8-1.5 ns (`signoff sim
+signoff/steer.toml steer --schematic`, all three corners). The bench (benches/steer.sp)
+drives steer with an ideal 8 I_REF into IM and one dac_core schematic, its output held at 0.7 V.
+The IP's rows simulate steer extracted (its layout key in signoff/viobiasdac.toml).
 
 ## Results
 
@@ -412,7 +455,7 @@ dnl bench's samples are the locked row's and are not cut.
 
 ## Layout of the repository
 
-spice/ the blocks; layout/ the layout scripts and the plot script; benches/ the ngspice decks; model/ the
+spice/ the blocks; layout/ the layout scripts, their shared drawing helpers and the plot script; benches/ the ngspice decks; model/ the
 real-number model, its constants, its bench and the model bench; signoff/ the configurations, the
 locked limits' copy and the pending list; crossings/ the crossings configuration (outside CI);
 tests/ the unit tests, their inputs (tests/cases/) and the planted faults (tests/faults/); docs/ the

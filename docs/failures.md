@@ -790,3 +790,14 @@ is near VBP's final value.
   schematic name; extraction renumbers a drawn block's devices.
 - Fix: that contributor is dropped (the pin current, the row's figure, is unchanged in kind);
   pd_current 89.4 nA at ff_hot with pdpark extracted (same command).
+
+## 61. steer drawn 5.5 um taller than its core
+- Symptom: layout/steer.py's first clean drawing is 36.5 x 41.5 um; the floorplan gives each steer
+  40 x 36 um beside its core (36.1 um high).
+- Cause: each short NMOS gate must be contacted above its own drain's track, so a bit row's channel
+  needs 6 Metal2 tracks and the range row's 9, whatever the device order (a search over orders and
+  places for the fewest tracks found no better); five bit rows at 6.55 um and the range row at
+  8.05 um make 41.5 um.
+- Not fixed yet: the range row (19.5 um long) split in two beside the diodes, or its channel on
+  Metal3, would recover most of it; the top's floorplan and the estimates between blocks take the
+  drawn size when the top is drawn. DRC, LVS and the block's row pass as drawn.
