@@ -309,6 +309,16 @@ output overshoot stays under 1.15 x in every sample at ff_hot, -40 C (overshoot_
 at 1.14 x at ss_cold, -40 C (sample 27 of `signoff sim signoff/viobiasdac.toml overshoot --corner
 ss_cold,ff_hot` on this circuit, entry 57), a corner at which CI does not run that row.
 
+Since that run pdpark and steer are drawn (Layout of pdpark, Layout of steer) and every row
+simulates them extracted. `bash .ci/run` on a fresh clone of f703768 (empty HOME; make test 2454 s)
+gave the same verdicts: every locked row met, the same six project rows open, signoff/pdpark.toml
+and signoff/steer.toml at SIGNOFF PASS with steer's planted fault caught by LVS. Figures that
+moved: dnl 0.289 LSB, pd_current 88.8 nA, cascode_lead -0.0025 us, overshoot_samples 1.133,
+start_fallback 98.2 %, start_load_time 1.782 us, ch_match 1.42 % and the stretch ch_gain_a 2.25 %
+(missed; B 1.93 %); wakeup 0.718 us, supply 19.04 uA, model_agreement 0.199 % as before. The
+sampled rows moved more than the others, which points at the mismatch draw following the
+netlist's devices; not checked further.
+
 Crosstalk over every event at every corner and crossing, and the masters' margins, are in
 docs/crossings.md (`make xtalk`: 0.05-0.86 %; `make crossings` on this circuit: 12 of 13 rows met,
 cascode_lead missed as at ff_hot). `make characterise` for the datasheet gave every figure but two
@@ -427,6 +437,8 @@ bench's from its folder's files). Machines of this kind differ by about two in s
 is 13,000 run-seconds on 8 cores. A second CI run, on a fresh clone of c991ed2 (the same circuit;
 the datasheet's reader, its tests and documents changed), gave the same figures and verdicts in
 1907 s of make test; the datasheet reads that run.
+With steer and pdpark drawn (CI run of f703768) make test took 2454 s: 40.9 min, about a fifth
+more, not yet tabulated in run-seconds.
 
 | bench (rows) | runs | seconds a run (mean) | run-seconds |
 |---|---|---|---|

@@ -9,6 +9,8 @@ start-up, loop gain; compliance at the two slow, cold crossings) and the project
 Every table below is the two-channel circuit's. The first section is `make crossings` on the
 circuit of version 3's start-up (commit 81edb16); crosstalk over every event and the masters'
 margins against their first bias follow, from earlier two-channel commits.
+crossings/crossings.toml has simulated steer and pdpark extracted since they were drawn; every
+table below is from before, with both as schematics.
 
 ## The circuit of commit 81edb16 at the crossings
 

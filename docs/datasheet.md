@@ -25,6 +25,9 @@ with the block it biases; when both sleep the reference stops and the IP draws l
   figure below simulates it as extracted from its layout (wiring capacitance). The other five
   blocks are schematics with junction areas and estimated wire loads (the README's floorplan) in
   both columns.
+- steer and pdpark have been drawn since the runs of this file (README, "Layout of steer" and
+  "Layout of pdpark": 1514 um² and 22.6 um², each with its own configuration at SIGNOFF PASS);
+  every figure here still has them as schematics, until the datasheet is made again.
 
 ## Pins
 
@@ -343,8 +346,9 @@ the mobility, as constant gm asks, so the full scale spreads while the biased bl
 | bmref, startup, biasgen, steer x 2, pdpark: not drawn | 483 gate + 115 resistor | sum of W x L of their devices in spice/, times their instances (a lower bound, no layout) |
 <!-- end: area -->
 
-Only dac_core is drawn. The other blocks have no layout yet, so the IP's area is not known; the
-sum of their devices' areas above is a floor, not an estimate of their layout.
+In the runs of this file only dac_core was drawn, so the IP's area is not known; the sum of the
+other blocks' devices' areas above is a floor, not an estimate of their layout. steer (36.5 x 41.5
+um, once per channel) and pdpark (4.95 x 4.57 um) have been drawn since.
 
 ![dac_core layout](dac_core_layout.png)
 
