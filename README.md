@@ -402,8 +402,9 @@ with its constants file beside it and choose the corner:
 
 - `make sim`: every bench once at the typical corner (`signoff sim signoff/viobiasdac.toml BENCH
   --corner tt` for each bench), printing its figures and rows. Not a sign-off.
-- `make gds`: draws dac_core into build/gds/dac_core.gds (never committed) and prints its design
-  figures; `make layout-png` renders docs/dac_core_layout.png from it.
+- `make gds`: draws dac_core, pdpark and steer into build/gds (never committed) and prints their
+  design figures; `make layout-png` renders docs/dac_core_layout.png, docs/pdpark_layout.png and
+  docs/steer_layout.png from them.
 - `make test`: what CI runs (`bash .ci/run` calls it): the netlists and the GDS, then `signoff run`
   whole on every configuration in signoff/, then prints signoff/pending.
 - `make crossings`: outside CI, the short benches at six crossings of the ranges
