@@ -184,7 +184,7 @@ extraction, and two rows on the park bench (benches/park.sp), which drives pdpar
 group (bmref, the start-up and the legs, schematics, and the wire-load estimates of their lines)
 as its load.
 
-Figures of `signoff run signoff/pdpark.toml` on the commit that drew it (verdict SIGNOFF PASS) and
+Figures of `signoff run signoff/pdpark.toml` in the CI run of f703768 (verdict SIGNOFF PASS; the same figures on b55575e, which drew it; extracted pdpark) and
 of the layout script's own print:
 
 | figure | value | source |
@@ -221,7 +221,7 @@ it stops if a device is left out, sits in the wrong row or has the wrong bulk.
   top.
 - Ties: a ptap1 strip under each VSS rail, an N+ strip in the well under each VDD rail.
 
-Figures of `signoff run signoff/steer.toml` on the commit that drew it (verdict SIGNOFF PASS) and of
+Figures of `signoff run signoff/steer.toml` in the CI run of f703768 (verdict SIGNOFF PASS; extracted steer, schematic core) and of
 the layout script's own print:
 
 | figure | value | source |
