@@ -1,4 +1,4 @@
-viobiasdac pd: power-down current into the supply pin with both channels asleep, outputs held at 0.7 V
+viobiasdac pd: power-down current into the supply pin with both channels asleep, outputs held at 0.7 V, and where every gate line rests
 .include ../spice/viobiasdac.sp
 
 * one channel's pins through 1 kOhm from the bench's nodes; its output held by vfo through a meter
@@ -27,6 +27,10 @@ xb2 iob2 d4b2 d3b2 d2b2 d1b2 d0b2 rgb2 pdb2 hi lo hi fo chanpd
 xip2 vdd2 0 ioa2 d4a2 d3a2 d2a2 d1a2 d0a2 rga2 pda2 iob2 d4b2 d3b2 d2b2 d1b2 d0b2 rgb2 pdb2 viobiasdac
 
 .control
+* gate lines at rest
+* The operating point is the state after a long sleep; gates_parked.py reads every node of it.
+op
+print all > gates_op.txt
 save i(vdd1) i(vdd2) i(v.xa1.vim) i(v.xb1.vim) i(v.xa2.vim) i(v.xb2.vim)
 + @n.xip2.xip.xref.xmn2.nsg13_lv_nmos[ids] @n.xip2.xip.xref.xmsw.nsg13_lv_nmos[ids]
 + @n.xip2.xip.xref.xmn1.nsg13_lv_nmos[ids] @n.xip2.xip.xref.xmp1.nsg13_lv_pmos[ids]
