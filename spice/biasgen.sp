@@ -1,6 +1,6 @@
 * biasgen: the two channels' master-current legs of viobiasdac. Hand-written.
 * Both legs flow whenever the reference runs, so a channel that sleeps or wakes never switches a
-* leg on VBP. PDN is not used; the port stays so that every bias block takes the same control pair.
+* leg on VBP.
 .subckt biasgen VDD VSS VBP VBN IM_A IM_B PD PDN
 * legs from VBP
 Xmpa la VBP VDD VDD sg13_lv_pmos w=11.52u l=1.4u ng=8 $ 8 units of MP1, 3% wider: its drain sits 0.16 V below MP1's, and channel-length modulation takes 3%
@@ -17,6 +17,10 @@ Xmda vca vca VDD VDD sg13_lv_pmos w=0.15u l=8.7u ng=1 $ W/L 1/58 at 0.25 uA: the
 Xmsa vca VBN VSS VSS sg13_lv_nmos w=0.15u l=9.6u ng=1 $ MN1's density at W/L 1/64: I_REF/4
 Xmdb vcb vcb VDD VDD sg13_lv_pmos w=0.15u l=8.7u ng=1 $ as Xmda
 Xmsb vcb VBN VSS VSS sg13_lv_nmos w=0.15u l=9.6u ng=1 $ as Xmsa
+* cascode gate parks
+* With VBN parked the diodes alone would leave vca and vcb about 0.2 V below VDD.
+Xqa vca PDN VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 $ parks vca at VDD in PD; L 0.5 leaks least off
+Xqb vcb PDN VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 $ as Xqa
 * wire loads
 * Estimates from the README's floorplan (Metal2 at 0.2 fF/um); they go when biasgen is drawn.
 cwla la VSS 5f $ estimate: 25 um, across the interdigitated legs

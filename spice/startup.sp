@@ -1,6 +1,6 @@
 * startup: start-up of the beta multiplier in bmref. Hand-written.
 * VBPC is VBP for the copies' gates, apart from the injector's pin, so that a bench can meter the
-* injector alone. PDN is not used; the port stays so that every bias block takes the same control pair.
+* injector alone.
 .subckt startup VDD VSS VBP VBN PD PDN ISU VBPC
 * balance sensor
 * ISU is bmref's copy finger, a quarter of MN2's current. The diode takes what the finger sinks
@@ -8,6 +8,8 @@
 * current, whatever the pair's inversion level, and ISU sits near VDD at the operating point.
 Xmps ISU VBPC VDD VDD sg13_lv_pmos w=1.2u l=4.2u ng=1 $ MP1 / 3.5 (its drain sits near VDD): 10-20% above the finger at the operating point; 5 um2 for matching
 Xmdx ISU ISU VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 $ diode, the sensor's unit; W/L 0.3, so that it draws little with ISU near VDD
+* In PD the copy finger and Xmps are off, and the diode alone would leave ISU 0.1-0.15 V below VDD.
+Xmpi ISU PDN VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 $ parks ISU at VDD in PD; least gate on ISU, L 0.5 leaks least off
 * seed
 * The balance is zero at zero current, so a seed lifts VBN until MN2 conducts. It flows while W
 * is low. W is parked low in PD and held low by a quarter of the seed; a

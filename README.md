@@ -51,12 +51,14 @@ docs/datasheet.md gives the figures per corner and per channel.
   point for a strong- or a weak-inversion pair alike; on a trial weak pair the injector still
   ends and stays off, but the landing is 1.2-1.3 x (docs/failures.md, entry 53). A seed lifts VBN
   from zero until MP1 conducts; its 10 um devices stay on and short switches gate them, since a
-  PD edge on their gates drove a node to -6.8 V (entry 54). Nothing conducts in power-down.
+  PD edge on their gates drove a node to -6.8 V (entry 54). Nothing conducts in power-down, and
+  a PMOS on PD_REF's complement parks ISU at VDD.
 - biasgen (spice/biasgen.sp): one PMOS leg per channel from VBP (8 I_REF each, IM_A and IM_B),
   flowing whenever the reference runs. Each leg has a PMOS cascode with a gate bias of its own
   (I_REF/4), so that one channel's range or wake step, which drops its leg's drain by about
   0.6 V, does not reach VBP through the leg's overlap capacitance (xtalk bench, dac_core extracted,
-  docs/failures.md, entry 31).
+  docs/failures.md, entry 31). In power-down a PMOS on PD_REF's complement parks each cascode's
+  gate at VDD.
 - steer (spice/steer.sp, typed out by spice/gen_steer.py), one per channel: input logic; IM into
   the low or the high master's cascode line (VCL or VCH), which feeds the master's gate line
   (GL or GH) through a weak-inversion NMOS diode, so the cascode bias is the master's own and

@@ -801,3 +801,31 @@ is near VBP's final value.
 - Not fixed yet: the range row (19.5 um long) split in two beside the diodes, or its channel on
   Metal3, would recover most of it; the top's floorplan and the estimates between blocks take the
   drawn size when the top is drawn. DRC, LVS and the block's row pass as drawn.
+
+## 62. Three gate nets rested off both rails with both channels asleep (gates_parked)
+- Symptom: the pd bench's operating point with both PD at 1 (row gates_parked, commit 9317b05,
+  `signoff sim signoff/viobiasdac.toml pd --corner tt,ss_cold,ff_hot`; dac_core, steer and pdpark
+  extracted): 3 of the IP's 108 gate nets more than 2% of VDD from a rail, ISU at 0.887 / 0.864 /
+  0.896 x VDD and biasgen's vca, vcb at 0.826 / 0.784 / 0.828 x VDD (tt / ss_cold / ff_hot). No
+  bench had read a gate net in power-down: the pd bench read the supply pin, legs_parked the legs'
+  drains.
+- Cause: each is a diode-connected PMOS (Xmdx on ISU; Xmda, Xmdb on vca, vcb) whose only other
+  device is off in power-down (the copy finger Xmnc; Xmsa, Xmsb with VBN parked), so the node rests
+  where the diode's subthreshold current meets that device's leakage. No switch on PD_REF or its
+  complement reached them.
+- Fix: a PMOS of 0.15/0.5 um on PD_REF's complement from VDD to each (Xmpi in startup; Xqa, Xqb in
+  biasgen). Same command: 0 nets; the farthest gate 0.016 / 0.22 / 0.16% of VDD from its rail (the
+  seed's sn and the dead zone's wz). At tt, ss_cold and ff_hot each at 1.08 and 1.32 V and at -40
+  and 105 C (`--at vdd=1.08,1.32 --at temp=-40,105`), and at the six crossings (`signoff sim
+  crossings/crossings.toml pd`): 0 nets, at most 0.40% (wz at ss, -40 C, 1.32 V).
+- pd_current at ff_hot fell from 88.8 to 66.5 nA: the two diodes' own 2.8 nA each stops, each leg
+  leaks 1.4 nA in place of 3.0 nA with its cascode's gate at VDD, and the sensor's two mirrors
+  (Xmsx, Xmkx) no longer conduct below their threshold.
+- The other rows, `signoff sim signoff/viobiasdac.toml start wakeup overshoot pd supply` (each row
+  at its own corners and samples, as in CI) on 9317b05 and on the fix: wakeup 0.718 to 0.722 us,
+  ref_start 0.201 to 0.208 us, cascode_lead -0.0025 to -0.0026 us (4% worse), supply_current 19.04
+  uA and start_load_time 1.782 us unchanged. The sampled rows moved more: start_landing 0.456 to
+  0.468, start_fallback 98.2% to 52.6%, start_inj_off 0.120% to 0.093% (met), overshoot_samples
+  1.133 to 1.052. A control with the three parks' gates tied to VDD (the same devices, never on)
+  gave 0.459, 52.6%, 0.093% and 1.053: the mismatch draw follows the netlist's devices, and three
+  more devices move it; the parks themselves move those figures by under 0.01.
