@@ -6,7 +6,6 @@ viobiasdac dnl: static linearity from one DC sweep of the code, checked against 
 .include ../spice/viobiasdac.sp
 .param range_hi=0
 .csparam vsup={vdd}
-.option klu
 
 vdd vddn 0 {vdd}
 vld vddl 0 {vdd}
@@ -41,6 +40,9 @@ meas tran itrb avg i(v.xb.vim) from=7.5u to=8u
 meas tran ireftr avg @n.xdut.xip.xref.xmn1.nsg13_lv_nmos[ids] from=7.5u to=8u
 set tplot = $curplot
 * code sweep
+* KLU for the sweep alone: it saves a fifth of the sweep, but on the transient it stalls Newton
+* (30 iterations a point) on some netlists.
+option klu
 dc vcode 0 31 1
 if length(i(v.xa.vim)) < 32
   echo "dnl: the code sweep stopped short of 32 points; no figure"

@@ -4,13 +4,46 @@ We run each block's short benches once at the crossings that the specification's
 outside CI: `make crossings` (configuration crossings/crossings.toml; `signoff run` on it, then the
 margins bench on the schematic core at each crossing). The rows carry the specification's limits
 for the rows that hold at every corner (wake-up, gm tracking, power-down current, range ratio,
-start-up, loop gain; compliance at the two slow, cold crossings) and the project's wake-up rows.
+start-up, loop gain; compliance at the two slow, cold crossings), the project's wake-up rows and
+its gates_parked row.
 
-Every table below is the two-channel circuit's. The first section is `make crossings` on the
-circuit of version 3's start-up (commit 81edb16); crosstalk over every event and the masters'
-margins against their first bias follow, from earlier two-channel commits.
+Every table below is the two-channel circuit's. The first section is the pd bench alone on the
+circuit of commit 7f25a27, which parks ISU and the legs' cascode gates in power-down; the second
+is `make crossings` on the circuit of version 3's start-up (commit 81edb16), before those parks;
+crosstalk over every event and the masters' margins against their first bias follow, from earlier
+two-channel commits.
 crossings/crossings.toml has simulated steer and pdpark extracted since they were drawn; every
-table below is from before, with both as schematics.
+table after the first is from before, with both as schematics.
+
+## Gate lines in power-down (commit 7f25a27)
+
+Runs: `signoff sim crossings/crossings.toml pd -j 2` (the six crossings) and `signoff sim
+signoff/viobiasdac.toml pd --corner tt,ss_cold,ff_hot --at vdd=1.08,1.32 --at temp=-40,105 -j 2`
+(each corner's process and passives at both supplies and both temperature ends), on the circuit of
+commit 7f25a27; dac_core, steer and pdpark extracted. Both channels asleep, outputs at 0.7 V,
+codes 0 and 31 in both ranges; the operating point. gates_parked counts the IP's 108 gate nets
+more than 2% of VDD from a rail (limit 0); pd_current is the supply pin's, the two input patterns.
+
+| case | gates_parked | farthest gate from its rail (x VDD) | pd_current (nA) |
+|---|---|---|---|
+| ss_cold_hiv | 0 | 0.0040 (the start-up's wz) | 0.5, 0.5 |
+| ff_hot_lowv | 0 | 0.0017 (the seed's sn) | 54.9, 51.8 |
+| ss_bcs_cold | 0 | 0.0022 (wz) | 0.2, 0.2 |
+| ff_wcs_hot | 0 | 0.0016 (sn) | 66.4, 61.8 |
+| sf | 0 | 0.0017 (sn) | 2.1, 2.2 |
+| fs | 0 | 0.0000 (wz) | 2.3, 2.1 |
+| tt, 1.08 V, -40 C | 0 | 0.0009 (wz) | 0.6, 0.6 |
+| tt, 1.32 V, -40 C | 0 | 0.0013 (wz) | 1.6, 1.5 |
+| tt, 1.08 V, 105 C | 0 | 0.0005 (wz) | 12.8, 12.7 |
+| tt, 1.32 V, 105 C | 0 | 0.0004 (wz) | 16.2, 15.9 |
+| ss, wcs, 1.08 V, -40 C | 0 | 0.0022 (wz) | 0.2, 0.2 |
+| ss, wcs, 1.32 V, -40 C | 0 | 0.0040 (wz) | 0.5, 0.5 |
+| ss, wcs, 1.08 V, 105 C | 0 | 0.0012 (wz) | 3.6, 4.0 |
+| ss, wcs, 1.32 V, 105 C | 0 | 0.0012 (wz) | 4.8, 5.2 |
+| ff, bcs, 1.08 V, -40 C | 0 | 0.0008 (sn) | 1.7, 1.7 |
+| ff, bcs, 1.32 V, -40 C | 0 | 0.0008 (sn) | 4.6, 4.4 |
+| ff, bcs, 1.08 V, 105 C | 0 | 0.0017 (sn) | 54.9, 51.8 |
+| ff, bcs, 1.32 V, 105 C | 0 | 0.0016 (sn) | 66.5, 61.8 |
 
 ## The circuit of commit 81edb16 at the crossings
 

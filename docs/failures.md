@@ -829,3 +829,18 @@ is near VBP's final value.
   1.133 to 1.052. A control with the three parks' gates tied to VDD (the same devices, never on)
   gave 0.459, 52.6%, 0.093% and 1.053: the mismatch draw follows the netlist's devices, and three
   more devices move it; the parks themselves move those figures by under 0.01.
+
+## 63. With the gate parks the dnl deck's transient took ten times as long (ci_run_seconds)
+- Symptom: `bash .ci/run` on a fresh clone of commit 7f25a27 (the parks of entry 62): the dnl
+  bench's runs at tt took 389 s each (60 runs), against 37 s on the circuit before; the run was
+  stopped there, since the 182 runs would have taken hours.
+- Cause: the deck's `.option klu`. One such run by hand (tt, sample 1): its first 1.5 us of
+  transient took 13,606 Newton iterations for 439 time points with KLU, 774 for 223 with Sparse;
+  with only ISU's park 3.6 s, with only the cascode gates' parks 10 s, with all three 48 s. KLU
+  flags a singular matrix at the PSP models' inner nodes in every run, with and without the
+  parks; a numerical artefact, as in entry 38, not the circuit: the figures agree within 1e-6 LSB.
+- Fix: the transient runs on Sparse and the deck switches to KLU for the code sweep alone, where it
+  still saves a fifth. `signoff sim signoff/viobiasdac.toml dnl --corner tt,ss_cold,ff_hot
+  --samples 0`: 159 s for the six runs, against 165 s on 9317b05 with KLU throughout and 201 s on
+  Sparse throughout; with 6 samples at each corner (42 runs, -j 8) 29 s a run on average, ss_cold
+  the longest at 57 s.
