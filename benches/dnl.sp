@@ -28,8 +28,9 @@ xdut vddn 0 ioa d4a d3a d2a d1a d0a rga pda iob d4b d3b d2b d1b d0b rgb pdb viob
 
 .control
 save i(v.xa.vim) i(v.xb.vim) @n.xdut.xip.xref.xmn1.nsg13_lv_nmos[ids] v(d4s) v(d3s) v(d2s) v(d1s) v(d0s)
-* A 20 ns step limit: with 50 ns one sample in 180 stopped on 'timestep too small' at the firing.
-tran 20n 8u 0 20n
+* A 10 ns step limit: at the firing one sample in 180 stopped on 'timestep too small' with 50 ns
+* (on KLU) and another with 20 ns (on Sparse).
+tran 10n 8u 0 10n
 let tend = time[length(time)-1]
 if tend < 7.99e-6
   echo "dnl: the transient stopped at $&tend s; no figure"

@@ -844,3 +844,7 @@ is near VBP's final value.
   --samples 0`: 159 s for the six runs, against 165 s on 9317b05 with KLU throughout and 201 s on
   Sparse throughout; with 6 samples at each corner (42 runs, -j 8) 29 s a run on average, ss_cold
   the longest at 57 s.
+- Then: `bash .ci/run` on a fresh clone of commit 1ab6ce3 ended SIGNOFF FAIL on one dnl run of
+  180 (ss_cold, high range, sample 29): 'timestep too small' 98 ns after the release, on Sparse at
+  the 20 ns step limit. The same deck by hand with a 10 ns limit runs through (51 s; 57 s at 5 ns),
+  and at tt it costs 2 s more a run (20 s against 18 s, sample 1). The deck's limit is now 10 ns.
