@@ -186,7 +186,8 @@ extraction, and two rows on the park bench (benches/park.sp), which drives pdpar
 group (bmref, the start-up and the legs, schematics, and the wire-load estimates of their lines)
 as its load.
 
-Figures of `signoff run signoff/pdpark.toml` in the CI run of f703768 (verdict SIGNOFF PASS; the same figures on b55575e, which drew it; extracted pdpark) and
+Figures of `signoff run signoff/pdpark.toml` in the CI run of b548644 (verdict SIGNOFF PASS; extracted pdpark, its load's
+schematics with the parks of ISU and the legs' cascode gates) and
 of the layout script's own print:
 
 | figure | value | source |
@@ -195,8 +196,8 @@ of the layout script's own print:
 | DRC, kit deck | no violation | drc |
 | LVS | 8 devices and 8 ports match | lvs |
 | farthest N+ point from a substrate tie (LU.b, 20 um); farthest P+ point from a well tie (LU.a) | 0.83 um; 1.35 um | layout script |
-| park_release: a channel's PD falling to the reference's PD and PDN at half the supply (project row, <= 5 ns) | 1.07 ns at ff_hot, 1.68 ns at ss_cold | spec, extracted pdpark |
-| park_time: the later PD rising to VBP within 10% of VDD and VBN under 10% of its running value (project row, <= 50 ns) | 2.95 ns at ff_hot, 3.33 ns at ss_cold | spec, extracted pdpark |
+| park_release: a channel's PD falling to the reference's PD and PDN at half the supply (project row, <= 5 ns) | 1.13 ns at ff_hot, 1.77 ns at ss_cold | spec, extracted pdpark |
+| park_time: the later PD rising to VBP within 10% of VDD and VBN under 10% of its running value (project row, <= 50 ns) | 2.74 ns at ff_hot, 3.23 ns at ss_cold | spec, extracted pdpark |
 
 The IP's rows simulate pdpark extracted (its layout key in signoff/viobiasdac.toml). The pd bench
 no longer prints the VBP park device's own current among its contributors: extraction renumbers a
@@ -223,7 +224,7 @@ it stops if a device is left out, sits in the wrong row or has the wrong bulk.
   top.
 - Ties: a ptap1 strip under each VSS rail, an N+ strip in the well under each VDD rail.
 
-Figures of `signoff run signoff/steer.toml` in the CI run of f703768 (verdict SIGNOFF PASS; extracted steer, schematic core) and of
+Figures of `signoff run signoff/steer.toml` in the CI run of b548644 (verdict SIGNOFF PASS; extracted steer, schematic core) and of
 the layout script's own print:
 
 | figure | value | source |
@@ -246,29 +247,31 @@ The IP's rows simulate steer extracted (its layout key in signoff/viobiasdac.tom
 ## Results
 
 Every figure below is from the `signoff run signoff/viobiasdac.toml` that `make test` made in
-`bash .ci/run` on a fresh clone of commit 81edb16, with an empty HOME ("the CI run" in this file;
-docs/review.md and docs/failures.md name their own runs). Every row ran with dac_core extracted
-from its layout (wiring capacitance), the other blocks as schematics with the floorplan's wire-load
-estimates; signoff's table says "met on the schematic" for such runs, since not every block is
+`bash .ci/run` on a fresh clone of commit b548644, with an empty HOME ("the CI run" in this file;
+docs/review.md and docs/failures.md name their own runs). Every row ran with dac_core, steer and
+pdpark extracted from their layouts (wiring capacitance), the other blocks as schematics with the
+floorplan's wire-load estimates; signoff's table says "met on the schematic" for such runs, since not every block is
 drawn. Each bench prints its figure for both outputs in one run (A in the row's range, B in the
 other, or both alike), so every row below holds on both channels. Corners: tt (tt, 1.2 V, 27 C),
 ss_cold (ss, 1.08 V, -40 C, wcs passives), ff_hot (ff, 1.32 V, 105 C, bcs passives); the wakeup
 and gm-tracking rows run each corner at -40, 27 and 105 C.
 
-Verdicts: viobiasdac SIGNOFF OPEN, with six project rows on signoff/pending (cascode_lead,
-start_landing, start_fallback, start_inj_off, start_load_pulses, start_load_time), beside the
-parts not built yet (the law pin, the other blocks' layouts, the top cell); every row of the specification's locked list is met. dac_core SIGNOFF OPEN, with
-core_gain on signoff/pending. Only SIGNOFF PASS is signed off: this version is not.
+Verdicts: viobiasdac SIGNOFF OPEN, with five project rows on signoff/pending (cascode_lead,
+start_landing, start_fallback, start_load_pulses, start_load_time), beside the parts not built
+yet (the law pin, the other blocks' layouts, the top cell); every row of the specification's
+locked list is met. dac_core SIGNOFF OPEN, with core_gain on signoff/pending; pdpark and steer
+SIGNOFF PASS. Only SIGNOFF PASS is signed off: this version is not.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
-| wakeup (both channels woken together from a run and a sleep) | <= 3 us | 0.718 us (least 0.314) | ss_cold, high range, 105 C | met |
-| wakeup_1us (stretch) | <= 1 us | 0.718 us | ss_cold, high range, 105 C | met (stretch) |
-| dnl (30 samples, both ranges, both channels) | <= 0.5 LSB | 0.350 LSB | ss_cold, low range, sample 15 | met |
+| wakeup (both channels woken together from a run and a sleep) | <= 3 us | 0.722 us (least 0.316) | ss_cold, low range, 105 C | met |
+| wakeup_1us (stretch) | <= 1 us | 0.722 us | ss_cold, low range, 105 C | met (stretch) |
+| dnl (30 samples, both ranges, both channels) | <= 0.5 LSB | 0.287 LSB | ss_cold, high range, sample 5 | met |
 | gm_tracking | 0.85-1.15 | 1.105 (least 0.934) | ff_hot, high range, 105 C | met |
 | compliance (high range, both outputs) | <= 2 % | 0.641 % | ss_cold | met |
 | supply_current (both at full scale, four range pairs, and code 0) | <= 20 uA | 19.04 uA | tt | met (the plan's 19 uA budget missed by 0.04 uA) |
-| pd_current (both asleep) | <= 300 nA | 89.5 nA | ff_hot | met |
+| pd_current (both asleep) | <= 300 nA | 66.5 nA | ff_hot | met |
+| gates_parked (project; both asleep, operating point) | 0 gate nets more than 2% of VDD from a rail | 0 of 108 | tt, ss_cold, ff_hot | met |
 | model_agreement (each channel) | <= 2 % | 0.199 % (least 0.043) | ff_hot | met |
 | fs_supply (stretch) | <= 3 % | 8.37 % | ss_cold | missed (stretch, gates nothing) |
 | fs_typical | 0.97-1.03 | 1.0031-1.0036 | tt | met |
@@ -279,24 +282,24 @@ core_gain on signoff/pending. Only SIGNOFF PASS is signed off: this version is n
 | dnl_typical (project) | <= 0.5 LSB | 0.0027 LSB | tt | met |
 | wakeup_overshoot (project) | <= 1.2 x final | 1.000 | all | met |
 | cascode_lead (project) | >= 0 us | -0.0026 us | ff_hot, high range, 105 C | missed (signoff/pending) |
-| ref_start (project) | <= 0.25 us | 0.203 us | ss_cold, low range, 105 C | met |
-| model_shipped (project) | <= 2 % | 0.195 % | ff_hot | met |
-| xtalk (project) | <= 3 % | 0.453 % | tt, running channel low | met |
-| xtalk_1pct (project, stretch) | <= 1 % | 0.453 % | tt | met |
+| ref_start (project) | <= 0.25 us | 0.208 us | ss_cold, low range, 105 C | met |
+| model_shipped (project) | <= 2 % | 0.194 % | ff_hot | met |
+| xtalk (project) | <= 3 % | 0.410 % | tt, running channel low | met |
+| xtalk_1pct (project, stretch) | <= 1 % | 0.410 % | tt | met |
 | xtalk_settle (project) | <= 0.2 us | 0 | all | met |
-| ch_match (project, 30 samples, tt) | sigma <= 2 % | 1.60 % (low 1.01 %) | high range | met |
-| ch_match_1pct (project, stretch) | sigma <= 1 % | 1.60 % | both ranges | missed (stretch) |
-| ch_gain_a, ch_gain_b (project, stretch; I_x / I_REF) | sigma/mean <= 2 % | 2.01 %, 1.89 % | tt, high range | A missed, B met (stretch) |
-| overshoot_samples (project, 30 samples) | <= 1.2 x final | 1.146 | ff_hot, -40 C, sample 27 | met |
+| ch_match (project, 30 samples, tt) | sigma <= 2 % | 1.69 % (low 1.18 %) | high range | met |
+| ch_match_1pct (project, stretch) | sigma <= 1 % | 1.69 % | both ranges | missed (stretch) |
+| ch_gain_a, ch_gain_b (project, stretch; I_x / I_REF) | sigma/mean <= 2 % | 1.93 %, 2.10 % | tt, high range | A met, B missed (stretch) |
+| overshoot_samples (project, 30 samples) | <= 1.2 x final | 1.052 | ff_hot, -40 C, sample 26 | met |
 | legs_parked (project, 30 samples) | <= 1 x VDD | 0.442 | ff_hot, -40 C | met |
 | start_pulses (project, 30 samples, both events) | 1 an event | 1 in all 120 events | ss_cold and ff_hot | met |
-| start_time (project, 30 samples) | <= 1 us | 0.744 us (least 0.302) | ss_cold, sample 8 | met |
-| start_landing (project, 30 samples) | >= 0.5 | 0.456 (5 of 120 events under 0.5; greatest 1.98) | ff_hot, sample 8, supply ramp | missed (signoff/pending) |
-| start_fallback (project, 30 samples) | <= 5 % | 98.3 % (24 of 120 events over 5 %) | ss_cold, sample 27 | missed (signoff/pending) |
-| start_inj_off (project, 30 samples) | <= 0.1 % of I_REF | 0.120 % | ff_hot, sample 20 | missed (signoff/pending) |
+| start_time (project, 30 samples) | <= 1 us | 0.677 us (least 0.423) | ss_cold, sample 18 | met |
+| start_landing (project, 30 samples) | >= 0.5 | 0.468 (3 of 120 events under 0.5; greatest 1.53) | ff_hot, sample 5, supply ramp | missed (signoff/pending) |
+| start_fallback (project, 30 samples) | <= 5 % | 52.6 % (18 of 120 events over 5 %) | ss_cold, sample 26 | missed (signoff/pending) |
+| start_inj_off (project, 30 samples) | <= 0.1 % of I_REF | 0.093 % | ff_hot, sample 2 | met |
 | start_load_pulses (project; 1 pF more on VBP to VSS, 0.2 pF on VBN) | 1 an event | 0 on the supply ramp, 1 on the release | ss_cold | missed (signoff/pending) |
-| start_load_time (project, same case) | <= 1.5 us | 1.781 us | ss_cold | missed (signoff/pending) |
-| wake_warm (project) | <= 1 us | 0.304 us (least 0.214) | ss_cold | met |
+| start_load_time (project, same case) | <= 1.5 us | 1.782 us | ss_cold | missed (signoff/pending) |
+| wake_warm (project) | <= 1 us | 0.309 us (least 0.218) | ss_cold | met |
 
 Planted faults, all caught in the same run: bit3_on_gl2 by dnl_typical (16.0 LSB), ref_segment_missing
 by fs_typical (1.194) and, as ref_segment_missing_model, by model_shipped (15.7-16.2 %),
@@ -304,27 +307,23 @@ b_range_from_a (B's steer on RANGE_A) by fs_typical (7.85 and 0.126 on B); in da
 msb_drain_open by LVS; model_x_passes by the model's Icarus bench (128 checks failed).
 
 The start-up's rows say where this version stands: one pulse in every event and every sample,
-and the outputs within 1% in 0.74 us at worst; but where a sample's copies trip late at ss_cold
-the reference overshoots (up to twice its final current in sample 27) and falls back, and at
+and the outputs within 1% in 0.68 us at worst; but where a sample's copies trip late at ss_cold
+the reference overshoots (up to 1.53 times its final current in sample 26) and falls back, and at
 ff_hot the pulse can end under half of I_REF (docs/failures.md, entries 49-50 and 57). The wake's
-output overshoot stays under 1.15 x in every sample at ff_hot, -40 C (overshoot_samples), and
-at 1.14 x at ss_cold, -40 C (sample 27 of `signoff sim signoff/viobiasdac.toml overshoot --corner
-ss_cold,ff_hot` on this circuit, entry 57), a corner at which CI does not run that row.
+output overshoot stays under 1.06 x in every sample at ff_hot, -40 C (overshoot_samples).
 
-Since that run pdpark and steer are drawn (Layout of pdpark, Layout of steer) and every row
-simulates them extracted. `bash .ci/run` on a fresh clone of f703768 (empty HOME; make test 2454 s)
-gave the same verdicts: every locked row met, the same six project rows open, signoff/pdpark.toml
-and signoff/steer.toml at SIGNOFF PASS with steer's planted fault caught by LVS. Figures that
-moved: dnl 0.289 LSB, pd_current 88.8 nA, cascode_lead -0.0025 us, overshoot_samples 1.133,
-start_fallback 98.2 %, start_load_time 1.782 us, ch_match 1.42 % and the stretch ch_gain_a 2.25 %
-(missed; B 1.93 %); wakeup 0.718 us, supply 19.04 uA, model_agreement 0.199 % as before. The
-sampled rows moved more than the others, which points at the mismatch draw following the
-netlist's devices; not checked further.
+Against the CI run of 81edb16 (before steer and pdpark were drawn and before the parks of ISU and
+the legs' cascode gates, docs/failures.md, entry 62) the locked rows hold as they did; pd_current
+fell from 89.5 to 66.5 nA. The sampled rows moved most (start_fallback 98.3 to 52.6 %,
+start_inj_off 0.120 to 0.093 %, now met, overshoot_samples 1.146 to 1.052, ch_gain_b now over
+2 %): the mismatch draw follows the netlist's devices, and a control run with the three parks
+never on gave the same sampled figures within 0.01, so these moves are the draw's, not the
+circuit's. The mechanisms behind start_inj_off (entry 55) and start_fallback are unchanged.
 
 Crosstalk over every event at every corner and crossing, and the masters' margins, are in
-docs/crossings.md (`make xtalk`: 0.05-0.86 %; `make crossings` on this circuit: 12 of 13 rows met,
-cascode_lead missed as at ff_hot). `make characterise` for the datasheet gave every figure but two
-DNL runs on the schematic core (docs/failures.md, entry 59). What is not met is in
+docs/crossings.md (`make xtalk`: 0.05-0.86 %; `make crossings` on the circuit of 81edb16: 12 of
+13 rows met, cascode_lead missed as at ff_hot; the pd bench with gates_parked at the six crossings
+and at both supply and temperature ends of each corner on this circuit: every gate parked). What is not met is in
 signoff/pending, which `make test` prints. The design review's findings and what shows each fixed are in docs/review.md;
 design failures met on the way, in docs/failures.md.
 
@@ -432,41 +431,42 @@ SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 ## CI time
 
-From the CI run (`bash .ci/run` on a fresh clone of 81edb16, empty HOME, 8 cores): make test
-2015 s (33.6 min), over the 30 min aim; the spec check of viobiasdac.toml 1910 s and its four planted faults
-84 s; model-test and dac_core's configuration under a minute each. Runs go in parallel, so each
-run's seconds are its own wall time under that load (from its deck's and log's times; the model
-bench's from its folder's files). Machines of this kind differ by about two in speed; the budget
-is 13,000 run-seconds on 8 cores. A second CI run, on a fresh clone of c991ed2 (the same circuit;
-the datasheet's reader, its tests and documents changed), gave the same figures and verdicts in
-1907 s of make test; the datasheet reads that run.
-With steer and pdpark drawn (CI run of f703768) make test took 2454 s: 40.9 min, about a fifth
-more, not yet tabulated in run-seconds.
+From the CI run (`bash .ci/run` on a fresh clone of b548644, empty HOME, 8 cores): make test
+1502 s (25.0 min); the spec check of viobiasdac.toml 1417 s and its four planted faults 60 s;
+model-test and the dac_core, pdpark and steer configurations under a minute each. Runs go in
+parallel, so each run's seconds are its own wall time under that load (from its deck's and log's
+file times; the model bench's from its folder's files). The budget is 13,000 run-seconds on 8
+cores.
 
 | bench (rows) | runs | seconds a run (mean) | run-seconds |
 |---|---|---|---|
-| dnl (dnl, dnl_typical) | 182 | 37.4 | 6807 |
-| start (start_pulses, start_time, start_landing, start_fallback, start_inj_off, start_load_pulses, start_load_time) | 61 | 75.7 | 4620 |
-| startup (startup_fast, startup_slow) | 6 | 191 | 1146 |
-| wakeup (wakeup, wakeup_1us, wakeup_overshoot, cascode_lead, ref_start) | 18 | 28.1 | 505 |
-| overshoot (overshoot_samples, legs_parked) | 30 | 16.0 | 480 |
-| match (ch_match and its stretch rows) | 60 | 6.7 | 400 |
-| xtalk (xtalk, xtalk_1pct, xtalk_settle) | 6 | 58.6 | 351 |
-| gmr (gm_tracking, gmr_typical) | 20 | 9.9 | 199 |
-| model (model_agreement, model_shipped) | 3 | 59 | 178 |
-| wake_warm | 3 | 42.2 | 127 |
-| dc, supply, supply_sens, loopgain, pd, compliance | 12 | | 347 |
-| planted faults (four) | 4 | | 136 |
-| all | 405 | | 15,296 |
+| dnl (dnl, dnl_typical) | 182 | 29.5 | 5370 |
+| start (start_pulses, start_time, start_landing, start_fallback, start_inj_off, start_load_pulses, start_load_time) | 61 | 51.9 | 3169 |
+| startup (startup_fast, startup_slow) | 6 | 133 | 797 |
+| wakeup (wakeup, wakeup_1us, wakeup_overshoot, cascode_lead, ref_start) | 18 | 21.4 | 386 |
+| overshoot (overshoot_samples, legs_parked) | 30 | 11.2 | 337 |
+| match (ch_match and its stretch rows) | 60 | 5.0 | 298 |
+| xtalk (xtalk, xtalk_1pct, xtalk_settle) | 6 | 43.3 | 260 |
+| gmr (gm_tracking, gmr_typical) | 20 | 6.1 | 123 |
+| model (model_agreement, model_shipped) | 3 | 38.5 | 115 |
+| wake_warm | 3 | 33.1 | 99 |
+| dc, supply, supply_sens, loopgain, pd (pd_current, gates_parked), compliance | 14 | | 243 |
+| planted faults (four) | 6 | | 161 |
+| all | 409 | | 11,358 |
 
-The budget of 13,000 run-seconds is missed by 2,300 (signoff/pending, ci_run_seconds). Two cuts
-were timed on single case decks of this run and not taken: a 2 ns step in the start deck (39 s
-against 66 s, the same figures in that sample) was the step at which one sample in 60 stopped on
-'timestep too small' before (docs/failures.md, entry 46), and a shorter transient in the dnl deck
-saves little, since its 32-point code sweep takes 44 of its 54 s (ss_cold, high range, sample
-10); at ss_cold 31 of its 32 points restart gmin stepping from zero, and five solver settings and
-a stepped drive did not shorten it without moving the figure (docs/failures.md, entry 58). The
-dnl bench's samples are the locked row's and are not cut.
+The total is under the budget in this run, but by the machine, not by the decks: the start deck
+on the circuit of 9317b05, unchanged since 81edb16, ran 51.7 s a run here (`signoff sim`, eight
+runs at once) against 75.7 s in the CI run of 81edb16 (15,296 run-seconds), so this machine is
+about 1.46 times as fast; at that run's speed this table would be about 16,600. Per run and at the
+same speed, dnl is about 15% dearer than there (its transient on Sparse with a 10 ns step since
+the gate parks, docs/failures.md, entry 63) and the rest as before. signoff/pending keeps
+ci_run_seconds open. Two cuts were timed on single case decks of 81edb16's run and not taken: a
+2 ns step in the start deck (39 s against 66 s, the same figures in that sample) was the step at
+which one sample in 60 stopped on 'timestep too small' before (docs/failures.md, entry 46), and a
+shorter transient in the dnl deck saves little, since its 32-point code sweep takes 44 of its 54 s
+(ss_cold, high range, sample 10); at ss_cold 31 of its 32 points restart gmin stepping from zero,
+and five solver settings and a stepped drive did not shorten it without moving the figure
+(docs/failures.md, entry 58). The dnl bench's samples are the locked row's and are not cut.
 
 ## Layout of the repository
 
