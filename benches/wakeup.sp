@@ -23,7 +23,9 @@ save i(v.xa.vim) i(v.xb.vim) v(pda) v(xdut.vbp) v(xdut.im_a) v(xdut.im_b)
 + v(xdut.xip.vcl_a) v(xdut.xip.vch_a) v(xdut.xip.gl_a) v(xdut.xip.gh_a)
 + v(xdut.xip.vcl_b) v(xdut.xip.vch_b) v(xdut.xip.gl_b) v(xdut.xip.gh_b)
 * 30 us after the release: over 10x the expected settling
-tran 5n 38u 0 20n
+* A 10 ns step limit: at 20 ns the first start from the sleeping operating point stopped on
+* 'timestep too small' at the injector's firing (schematic core, ss_cold, -40 C).
+tran 5n 38u 0 10n
 let n = length(time)-1
 let tend = time[n]
 if tend < 37.99e-6

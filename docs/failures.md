@@ -848,3 +848,17 @@ is near VBP's final value.
   180 (ss_cold, high range, sample 29): 'timestep too small' 98 ns after the release, on Sparse at
   the 20 ns step limit. The same deck by hand with a 10 ns limit runs through (51 s; 57 s at 5 ns),
   and at tt it costs 2 s more a run (20 s against 18 s, sample 1). The deck's limit is now 10 ns.
+
+## 64. With the gate parks the wakeup deck stopped at the first start (make characterise)
+- Symptom: `make characterise` in the clone of the CI run of b548644: the wakeup bench on the
+  schematic core at ss_cold, low range, -40 C gave no figure: 'timestep too small' at 0.596 us,
+  96 ns after the first release from the sleeping operating point. The other 35 runs of that bench
+  on either netlist, and all of CI's on the extracted one, ran through.
+- Cause: the injector fires later from a start with ISU parked at VDD (the release also kicks ISU,
+  VBP and vca about 20 mV above VDD through the parks' gates), and its firing, as in the dnl deck
+  (entry 63), needs a shorter step than 20 ns. The same deck without the three parks runs through;
+  with a 10 ns limit it does (hand runs of that case).
+- Fix: the deck's step limit is 10 ns. `signoff sim signoff/viobiasdac.toml wakeup` (extracted)
+  and with `--schematic`: every run gives its figures; extracted, wakeup 0.724 us and cascode_lead
+  -0.0023 us (-0.0026 us at 20 ns: the row's figure moves by 0.3 ns with the step alone);
+  36.5 s a run against 21.4 s.
