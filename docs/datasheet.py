@@ -26,7 +26,8 @@ SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 
 # the start deck's point with no extra load (`make characterise` sets it; its own rows carry the load)
 UNLOADED = {"cvbn": 0.0, "cvbps": 0.0}
 # the blocks that are not drawn yet
-UNDRAWN = ("bmref", "startup", "biasgen", "steer", "pdpark")
+DRAWN = ("dac_core", "steer", "pdpark")
+UNDRAWN = ("bmref", "startup", "biasgen")
 
 
 class DataError(Exception):
@@ -580,17 +581,20 @@ def read_svh(path):
 
 
 def area_table(ci_root):
-    """dac_core's bounding-box area from the CI run's report of the dac_core configuration."""
-    path = os.path.join(ci_root, "dac_core", "report.json")
-    try:
-        with open(path) as f:
-            rep = json.load(f)
-    except (OSError, ValueError) as e:
-        raise DataError(f"{path}: {e}")
-    area = rep.get("figures", {}).get("dac_core.area_um2")
-    if not isinstance(area, (int, float)):
-        raise DataError(f"{path}: no figure dac_core.area_um2")
-    return area
+    """Each drawn block's bounding-box area from the CI run's report of its own configuration."""
+    areas = {}
+    for b in DRAWN:
+        path = os.path.join(ci_root, b, "report.json")
+        try:
+            with open(path) as f:
+                rep = json.load(f)
+        except (OSError, ValueError) as e:
+            raise DataError(f"{path}: {e}")
+        area = rep.get("figures", {}).get(f"{b}.area_um2")
+        if not isinstance(area, (int, float)):
+            raise DataError(f"{path}: no figure {b}.area_um2")
+        areas[b] = area
+    return areas
 
 
 def instances(text, top="viobiasdac_taps"):
@@ -629,26 +633,28 @@ def device_area(paths):
     return gate, res
 
 
-def area_rows(core_area):
+def area_rows(areas):
     with open(os.path.join(ROOT, "spice", "viobiasdac.sp")) as f:
         count = instances(f.read())
-    n_core = count.get("dac_core", 0)
-    if n_core < 1:
-        raise DataError("spice/viobiasdac.sp instances no dac_core")
+    for b in DRAWN + UNDRAWN:
+        if count.get(b, 0) < 1:
+            raise DataError(f"spice/viobiasdac.sp instances no {b}")
+    rows = []
+    for b in DRAWN:
+        n = count[b]
+        rows.append([f"{b}, drawn (bounding box), x {n}", f"{fmt(areas[b], 4)} each, {fmt(n * areas[b], 4)} in all",
+                     f"lvs figure {b}.area_um2, CI run"])
+    drawn = sum(count[b] * areas[b] for b in DRAWN)
+    rows.append(["drawn blocks together", f"{fmt(drawn, 4)}", "the rows above"])
     gate = res = 0.0
     for b in UNDRAWN:
-        n = count.get(b, 0)
-        if n < 1:
-            raise DataError(f"spice/viobiasdac.sp instances no {b}")
         g, r = device_area([os.path.join(ROOT, "spice", b + ".sp")])
-        gate += n * g
-        res += n * r
+        gate += count[b] * g
+        res += count[b] * r
     undrawn = ", ".join(f"{b}{' x ' + str(count[b]) if count[b] > 1 else ''}" for b in UNDRAWN)
-    return table(["part", "area (um²)", "source"], [
-        [f"dac_core, drawn (bounding box), x {n_core}", f"{fmt(core_area, 4)} each, {fmt(n_core * core_area, 4)} in all",
-         "lvs figure dac_core.area_um2, CI run"],
-        [f"{undrawn}: not drawn", f"{gate:.0f} gate + {res:.0f} resistor",
-         "sum of W x L of their devices in spice/, times their instances (a lower bound, no layout)"]])
+    rows.append([f"{undrawn}: not drawn", f"{gate:.0f} gate + {res:.0f} resistor",
+                 "sum of W x L of their devices in spice/, times their instances (a lower bound, no layout)"])
+    return table(["part", "area (um²)", "source"], rows)
 
 
 # ---- plots ----

@@ -245,3 +245,17 @@ def test_a_run_with_no_figure_and_no_reason_fails():
     with pytest.raises(ds.DataError):
         ds.chan_or_hole(g, "ci", "dnl", "ss_cold", "dnl_lsb", "A", 0)
     assert ds.chan_or_hole(g, "ci", "dnl", "ss_cold", "dnl_lsb", "B", 0) == 0.0016
+
+
+def test_area_of_the_drawn_blocks():
+    areas = ds.area_table(os.path.join(ROOT, "tests", "cases", "datasheet_ci"))
+    assert areas == {"dac_core": 4355.0, "steer": 1514.3, "pdpark": 22.62}
+    rows = ds.area_rows(areas)
+    assert "| steer, drawn (bounding box), x 2 | 1514 each, 3029 in all |" in rows
+    assert "| drawn blocks together | 11761 |" in rows
+    assert "bmref, startup, biasgen: not drawn" in rows
+
+
+def test_area_needs_every_drawn_block():
+    with pytest.raises(ds.DataError, match="no figure steer.area_um2"):
+        ds.area_table(os.path.join(ROOT, "tests", "cases", "datasheet_ci_short"))

@@ -186,7 +186,7 @@ extraction, and two rows on the park bench (benches/park.sp), which drives pdpar
 group (bmref, the start-up and the legs, schematics, and the wire-load estimates of their lines)
 as its load.
 
-Figures of `signoff run signoff/pdpark.toml` in the CI run of b548644 (verdict SIGNOFF PASS; extracted pdpark, its load's
+Figures of `signoff run signoff/pdpark.toml` in the CI run of 1330acd (verdict SIGNOFF PASS; extracted pdpark, its load's
 schematics with the parks of ISU and the legs' cascode gates) and
 of the layout script's own print:
 
@@ -224,7 +224,7 @@ it stops if a device is left out, sits in the wrong row or has the wrong bulk.
   top.
 - Ties: a ptap1 strip under each VSS rail, an N+ strip in the well under each VDD rail.
 
-Figures of `signoff run signoff/steer.toml` in the CI run of b548644 (verdict SIGNOFF PASS; extracted steer, schematic core) and of
+Figures of `signoff run signoff/steer.toml` in the CI run of 1330acd (verdict SIGNOFF PASS; extracted steer, schematic core) and of
 the layout script's own print:
 
 | figure | value | source |
@@ -247,7 +247,7 @@ The IP's rows simulate steer extracted (its layout key in signoff/viobiasdac.tom
 ## Results
 
 Every figure below is from the `signoff run signoff/viobiasdac.toml` that `make test` made in
-`bash .ci/run` on a fresh clone of commit b548644, with an empty HOME ("the CI run" in this file;
+`bash .ci/run` on a fresh clone of commit 1330acd, with an empty HOME ("the CI run" in this file;
 docs/review.md and docs/failures.md name their own runs). Every row ran with dac_core, steer and
 pdpark extracted from their layouts (wiring capacitance), the other blocks as schematics with the
 floorplan's wire-load estimates; signoff's table says "met on the schematic" for such runs, since not every block is
@@ -264,8 +264,8 @@ SIGNOFF PASS. Only SIGNOFF PASS is signed off: this version is not.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
-| wakeup (both channels woken together from a run and a sleep) | <= 3 us | 0.722 us (least 0.316) | ss_cold, low range, 105 C | met |
-| wakeup_1us (stretch) | <= 1 us | 0.722 us | ss_cold, low range, 105 C | met (stretch) |
+| wakeup (both channels woken together from a run and a sleep) | <= 3 us | 0.724 us (least 0.322) | ss_cold, high range, 105 C | met |
+| wakeup_1us (stretch) | <= 1 us | 0.724 us | ss_cold, high range, 105 C | met (stretch) |
 | dnl (30 samples, both ranges, both channels) | <= 0.5 LSB | 0.287 LSB | ss_cold, high range, sample 5 | met |
 | gm_tracking | 0.85-1.15 | 1.105 (least 0.934) | ff_hot, high range, 105 C | met |
 | compliance (high range, both outputs) | <= 2 % | 0.641 % | ss_cold | met |
@@ -281,8 +281,8 @@ SIGNOFF PASS. Only SIGNOFF PASS is signed off: this version is not.
 | gmr_typical (project) | 0.995-1.005 | 1.000 | tt | met |
 | dnl_typical (project) | <= 0.5 LSB | 0.0027 LSB | tt | met |
 | wakeup_overshoot (project) | <= 1.2 x final | 1.000 | all | met |
-| cascode_lead (project) | >= 0 us | -0.0026 us | ff_hot, high range, 105 C | missed (signoff/pending) |
-| ref_start (project) | <= 0.25 us | 0.208 us | ss_cold, low range, 105 C | met |
+| cascode_lead (project) | >= 0 us | -0.0023 us | ff_hot, high range, 105 C | missed (signoff/pending) |
+| ref_start (project) | <= 0.25 us | 0.208 us | ss_cold, high range, 105 C | met |
 | model_shipped (project) | <= 2 % | 0.194 % | ff_hot | met |
 | xtalk (project) | <= 3 % | 0.410 % | tt, running channel low | met |
 | xtalk_1pct (project, stretch) | <= 1 % | 0.410 % | tt | met |
@@ -323,7 +323,8 @@ circuit's. The mechanisms behind start_inj_off (entry 55) and start_fallback are
 Crosstalk over every event at every corner and crossing, and the masters' margins, are in
 docs/crossings.md (`make xtalk`: 0.05-0.86 %; `make crossings` on the circuit of 81edb16: 12 of
 13 rows met, cascode_lead missed as at ff_hot; the pd bench with gates_parked at the six crossings
-and at both supply and temperature ends of each corner on this circuit: every gate parked). What is not met is in
+and at both supply and temperature ends of each corner on this circuit: every gate parked). `make
+characterise` for the datasheet, in the clone of the CI run, gave every figure on both netlists. What is not met is in
 signoff/pending, which `make test` prints. The design review's findings and what shows each fixed are in docs/review.md;
 design failures met on the way, in docs/failures.md.
 
@@ -416,7 +417,7 @@ with its constants file beside it and choose the corner:
   docs/crossings.md. `make wake-warm`: the warm wake at every corner at -40, 27 and 105 C.
   `make glitch`: a 2 ns power-down glitch at ff_hot and at ss_cold, 105 C. `JOBS="-j 2"` limits
   signoff's parallel runs for these and `make characterise`.
-- `make model-test` (part of `make test`): the unit tests of the model bench's and the datasheet's
+- `make model-test` (part of `make test`): the unit tests of the model bench's, the gate reader's and the datasheet's
   measurement code (pytest, tests/), then the model's self-checking bench at each corner.
 - `make model-constants`: model/viobiasdac_corners.svh from the last `signoff run`'s model bench.
 - `make characterise`: outside CI, every bench once at each corner on the extracted core and on
@@ -431,8 +432,8 @@ SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 ## CI time
 
-From the CI run (`bash .ci/run` on a fresh clone of b548644, empty HOME, 8 cores): make test
-1502 s (25.0 min); the spec check of viobiasdac.toml 1417 s and its four planted faults 60 s;
+From the CI run (`bash .ci/run` on a fresh clone of 1330acd, empty HOME, 8 cores): make test
+1798 s (30.0 min); the spec check of viobiasdac.toml 1702 s and its four planted faults 70 s;
 model-test and the dac_core, pdpark and steer configurations under a minute each. Runs go in
 parallel, so each run's seconds are its own wall time under that load (from its deck's and log's
 file times; the model bench's from its folder's files). The budget is 13,000 run-seconds on 8
@@ -440,37 +441,38 @@ cores.
 
 | bench (rows) | runs | seconds a run (mean) | run-seconds |
 |---|---|---|---|
-| dnl (dnl, dnl_typical) | 182 | 29.5 | 5370 |
-| start (start_pulses, start_time, start_landing, start_fallback, start_inj_off, start_load_pulses, start_load_time) | 61 | 51.9 | 3169 |
-| startup (startup_fast, startup_slow) | 6 | 133 | 797 |
-| wakeup (wakeup, wakeup_1us, wakeup_overshoot, cascode_lead, ref_start) | 18 | 21.4 | 386 |
-| overshoot (overshoot_samples, legs_parked) | 30 | 11.2 | 337 |
-| match (ch_match and its stretch rows) | 60 | 5.0 | 298 |
-| xtalk (xtalk, xtalk_1pct, xtalk_settle) | 6 | 43.3 | 260 |
-| gmr (gm_tracking, gmr_typical) | 20 | 6.1 | 123 |
-| model (model_agreement, model_shipped) | 3 | 38.5 | 115 |
-| wake_warm | 3 | 33.1 | 99 |
-| dc, supply, supply_sens, loopgain, pd (pd_current, gates_parked), compliance | 14 | | 243 |
-| planted faults (four) | 6 | | 161 |
-| all | 409 | | 11,358 |
+| dnl (dnl, dnl_typical) | 182 | 34.5 | 6274 |
+| start (start_pulses, start_time, start_landing, start_fallback, start_inj_off, start_load_pulses, start_load_time) | 61 | 61.4 | 3747 |
+| startup (startup_fast, startup_slow) | 6 | 169 | 1014 |
+| wakeup (wakeup, wakeup_1us, wakeup_overshoot, cascode_lead, ref_start) | 18 | 37.7 | 678 |
+| overshoot (overshoot_samples, legs_parked) | 30 | 14.1 | 424 |
+| match (ch_match and its stretch rows) | 60 | 5.8 | 350 |
+| xtalk (xtalk, xtalk_1pct, xtalk_settle) | 6 | 47.6 | 285 |
+| model (model_agreement, model_shipped) | 3 | 51.1 | 153 |
+| gmr (gm_tracking, gmr_typical) | 20 | 7.1 | 142 |
+| wake_warm | 3 | 35.1 | 105 |
+| dc, supply, supply_sens, loopgain, pd (pd_current, gates_parked), compliance | 14 | | 304 |
+| planted faults (four) | 6 | | 169 |
+| all | 409 | | 13,645 |
 
-The total is under the budget in this run, but by the machine, not by the decks: the start deck
-on the circuit of 9317b05, unchanged since 81edb16, ran 51.7 s a run here (`signoff sim`, eight
-runs at once) against 75.7 s in the CI run of 81edb16 (15,296 run-seconds), so this machine is
-about 1.46 times as fast; at that run's speed this table would be about 16,600. Per run and at the
-same speed, dnl is about 15% dearer than there (its transient on Sparse with a 10 ns step since
-the gate parks, docs/failures.md, entry 63) and the rest as before. signoff/pending keeps
-ci_run_seconds open. Two cuts were timed on single case decks of 81edb16's run and not taken: a
-2 ns step in the start deck (39 s against 66 s, the same figures in that sample) was the step at
-which one sample in 60 stopped on 'timestep too small' before (docs/failures.md, entry 46), and a
-shorter transient in the dnl deck saves little, since its 32-point code sweep takes 44 of its 54 s
-(ss_cold, high range, sample 10); at ss_cold 31 of its 32 points restart gmin stepping from zero,
-and five solver settings and a stepped drive did not shorten it without moving the figure
-(docs/failures.md, entry 58). The dnl bench's samples are the locked row's and are not cut.
+The budget is missed by about 650 (signoff/pending, ci_run_seconds). Run-seconds follow the
+machine as well as the decks: the start deck, unchanged since 81edb16, took 75.7 s a run in the
+CI run of 81edb16 (15,296 in all), 51.7 s in a `signoff sim` here on 9317b05, and 51.9 s and
+61.4 s in the CI runs of b548644 (11,358 in all) and of 1330acd, the last two on this machine a
+few hours apart. Against the start deck, the dnl deck is about 15% dearer a run than in the run of
+81edb16 (its transient on Sparse with a 10 ns step since the gate parks, docs/failures.md, entry
+63) and the wakeup deck about two thirds (a 10 ns step, entry 64). Two cuts were timed on single case
+decks of 81edb16's run and not taken: a 2 ns step in the start deck (39 s against 66 s, the same
+figures in that sample) was the step at which one sample in 60 stopped on 'timestep too small'
+before (docs/failures.md, entry 46), and a shorter transient in the dnl deck saves little, since
+its 32-point code sweep takes 44 of its 54 s (ss_cold, high range, sample 10); at ss_cold 31 of
+its 32 points restart gmin stepping from zero, and five solver settings and a stepped drive did
+not shorten it without moving the figure (docs/failures.md, entry 58). The dnl bench's samples are
+the locked row's and are not cut.
 
 ## Layout of the repository
 
-spice/ the blocks; layout/ the layout scripts, their shared drawing helpers and the plot script; benches/ the ngspice decks; model/ the
+spice/ the blocks; layout/ the layout scripts, their shared drawing helpers and the plot script; benches/ the ngspice decks and the pd bench's gate reader (gates_parked.py); model/ the
 real-number model, its constants, its bench and the model bench; signoff/ the configurations, the
 locked limits' copy and the pending list; crossings/ the crossings configuration (outside CI);
 tests/ the unit tests, their inputs (tests/cases/) and the planted faults (tests/faults/); docs/ the

@@ -781,6 +781,8 @@ is near VBP's final value.
 - Not fixed: the DNL is the code sweep's, and the check is the deck's guard that the sweep found
   the running state; it is kept at 0.1%. The datasheet's per-corner table prints "no figure" for
   those two cells and quotes each run's reason; the extracted core's figures stand beside them.
+- Since the deck's transient runs on Sparse with a 10 ns step (entry 63), `make characterise` on
+  commit 1330acd gave both runs' figures (DNL 0.0016 LSB at ss_cold, 0.0056 at ff_hot, low range).
 
 ## 60. The pd bench stopped once pdpark was drawn
 - Symptom: with pdpark's layout key in signoff/viobiasdac.toml, `signoff sim
