@@ -264,8 +264,8 @@ SIGNOFF PASS. Only SIGNOFF PASS is signed off: this version is not.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
-| wakeup (both channels woken together from a run and a sleep) | <= 3 us | 0.724 us (least 0.322) | ss_cold, high range, 105 C | met |
-| wakeup_1us (stretch) | <= 1 us | 0.724 us | ss_cold, high range, 105 C | met (stretch) |
+| wakeup (both channels woken together from a run and a 4 us sleep) | <= 3 us | 0.724 us (least 0.322) | ss_cold, high range, 105 C | met |
+| wakeup_1us (stretch) | <= 1 us | 0.724 us | ss_cold, high range, 105 C | met after a 4 us sleep; fails after a sleep of both channels of a few tens of ns or less (ss_cold) |
 | dnl (30 samples, both ranges, both channels) | <= 0.5 LSB | 0.287 LSB | ss_cold, high range, sample 5 | met |
 | gm_tracking | 0.85-1.15 | 1.105 (least 0.934) | ff_hot, high range, 105 C | met |
 | compliance (high range, both outputs) | <= 2 % | 0.641 % | ss_cold | met |

@@ -161,10 +161,12 @@ falls: that is what makes its wake a warm one.
 
 ### Cold wake
 
-Both channels released together after a run and a sleep of both, every code 31, time from PD's
-50% point, each corner at its own temperature (`make characterise`; wakeup bench). "output 10%"
-is the last rise through 10% of the final current; "VBP within 10%" the reference's start; the
-cascode and gate lines are the channel's selected range's.
+Both channels released together after a run and a 4 us sleep of both, every code 31, time from
+PD's 50% point, each corner at its own temperature (`make characterise`; wakeup bench). "output
+10%" is the last rise through 10% of the final current; "VBP within 10%" the reference's start; the
+cascode and gate lines are the channel's selected range's. After a sleep of both channels of a few
+tens of ns or less, charge left in the seed's pull-down chain lifts W on release, so the cold wake
+is slower; at ss_cold it fails the 1 us stretch.
 
 <!-- generated: wakeup (docs/datasheet.py) -->
 | corner | range | netlist | to 1% (us) | output 10% (us) | VBP within 10% (us) | cascode line 99% (us) | gate line 99% (us) | overshoot (x final) |

@@ -27,6 +27,7 @@ on the start-up of commit e4730ac (not a sign-off), before the injector's tail w
 | DR3-4 | the start-up must not hang on the law pin's weak-inversion pair | the sensor reads the loop's current on the PMOS side (copy finger against a copy of MP1) | hand runs of the start deck at tt with a trial weak pair in bmref (entry 53): the injector ends and stays off (0.0005% of I_REF), one pulse an event; the landing 1.15-1.34 with 15-34% fall-back (L 0.5 um) and 1.20 with 20% (L 0.25 um), against 0.88-0.92 and 0.6% on the strong pair | open for step 2: the law pin's pair, its tap and the kick are chosen together |
 | DR3-5 | the start deck tied its extra VBP capacitance to VDD | the deck takes cvbp (to VDD), cvbps (to VSS) and cvbn (VBN to VSS); CI runs the VSS-side case at ss_cold (start_load_pulses, start_load_time), `make start-load` the VDD side and 10 samples of each | start run, 1 pF on VBP to VSS and 0.2 pF on VBN at ss_cold: the ramp needs no injector (0 pulses; the loop starts from above by itself, entry 52), the release one pulse landing at 0.59; 1.777-1.781 us to 1% (limit 1.5 us), loop tail tau 412 ns (budget 330 ns). `make start-load` on commit e4730ac's circuit, ss_cold: VDD side (1 pF to VDD, 0.2 pF on VBN) one pulse an event, landing 0.59-0.60, tau 381-413 ns, the outputs not within 1% by the end of either event (2.4 us); 10 samples: one pulse in all 20 events, landing 0.36-0.80 (6 of 20 under 0.5), no fall-back, 5 of 10 samples not within 1% by an event's end; VSS side, 10 samples: 0 pulses on every ramp and 1 on every release, landing 0.36-0.79, 1.61-2.14 us to 1% | open (signoff/pending, start_load rows) |
 | park | both channels asleep: ISU and biasgen's vca, vcb rested at 0.78-0.90 x VDD | a PMOS on PD_REF's complement parks each at VDD (docs/failures.md, entry 62) | CI run of 1330acd: gates_parked 0 of 108 nets, every corner | fixed |
+| short sleep | charge left in the seed's pull-down chain lifts W on release after a sleep of a few tens of ns or less | stated in the README's Results and the datasheet's Cold wake | no new run | open: wakeup_1us fails at ss_cold |
 
 ## Design review of the two-channel plan
 
