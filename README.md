@@ -432,34 +432,36 @@ SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 ## CI time
 
-From the CI run (`bash .ci/run` on a fresh clone of 1330acd, empty HOME, 8 cores): make test
-1798 s (30.0 min); the spec check of viobiasdac.toml 1702 s and its four planted faults 70 s;
+From the CI run of 349121f (`bash .ci/run` on a fresh clone, empty HOME, 8 cores; the circuit
+and decks of the CI run of 1330acd, which the figures above cite, and the same figures): make test
+1373 s (22.9 min); the spec check of viobiasdac.toml 1308 s and its four planted faults 44 s;
 model-test and the dac_core, pdpark and steer configurations under a minute each. Runs go in
 parallel, so each run's seconds are its own wall time under that load (from its deck's and log's
 file times; the model bench's from its folder's files). The budget is 13,000 run-seconds on 8
-cores.
+cores. No run in it was voided ('gave no value' or 'timestep too small').
 
 | bench (rows) | runs | seconds a run (mean) | run-seconds |
 |---|---|---|---|
-| dnl (dnl, dnl_typical) | 182 | 34.5 | 6274 |
-| start (start_pulses, start_time, start_landing, start_fallback, start_inj_off, start_load_pulses, start_load_time) | 61 | 61.4 | 3747 |
-| startup (startup_fast, startup_slow) | 6 | 169 | 1014 |
-| wakeup (wakeup, wakeup_1us, wakeup_overshoot, cascode_lead, ref_start) | 18 | 37.7 | 678 |
-| overshoot (overshoot_samples, legs_parked) | 30 | 14.1 | 424 |
-| match (ch_match and its stretch rows) | 60 | 5.8 | 350 |
-| xtalk (xtalk, xtalk_1pct, xtalk_settle) | 6 | 47.6 | 285 |
-| model (model_agreement, model_shipped) | 3 | 51.1 | 153 |
-| gmr (gm_tracking, gmr_typical) | 20 | 7.1 | 142 |
-| wake_warm | 3 | 35.1 | 105 |
-| dc, supply, supply_sens, loopgain, pd (pd_current, gates_parked), compliance | 14 | | 304 |
-| planted faults (four) | 6 | | 169 |
-| all | 409 | | 13,645 |
+| dnl (dnl, dnl_typical) | 182 | 27.2 | 4958 |
+| start (start_pulses, start_time, start_landing, start_fallback, start_inj_off, start_load_pulses, start_load_time) | 61 | 43.9 | 2681 |
+| startup (startup_fast, startup_slow) | 6 | 130 | 780 |
+| wakeup (wakeup, wakeup_1us, wakeup_overshoot, cascode_lead, ref_start) | 18 | 31.4 | 565 |
+| overshoot (overshoot_samples, legs_parked) | 30 | 10.7 | 320 |
+| match (ch_match and its stretch rows) | 60 | 4.4 | 267 |
+| xtalk (xtalk, xtalk_1pct, xtalk_settle) | 6 | 38.0 | 228 |
+| gmr (gm_tracking, gmr_typical) | 20 | 6.4 | 129 |
+| model (model_agreement, model_shipped) | 3 | 38.5 | 116 |
+| wake_warm | 3 | 26.0 | 78 |
+| dc, supply, supply_sens, loopgain, pd (pd_current, gates_parked), compliance | 14 | | 240 |
+| planted faults (four: four decks, and the model bench at three corners) | 7 | | 153 |
+| all | 410 | | 10,513 |
 
-The budget is missed by about 650 (signoff/pending, ci_run_seconds). Run-seconds follow the
-machine as well as the decks: the start deck, unchanged since 81edb16, took 75.7 s a run in the
-CI run of 81edb16 (15,296 in all), 51.7 s in a `signoff sim` here on 9317b05, and 51.9 s and
-61.4 s in the CI runs of b548644 (11,358 in all) and of 1330acd, the last two on this machine a
-few hours apart. Against the start deck, the dnl deck is about 15% dearer a run than in the run of
+This run is within the budget, but the same circuit and decks took 13,645 run-seconds in the CI
+run of 1330acd and 14,217 in that of 5ba2e85, on this machine hours before, so ci_run_seconds
+stays on signoff/pending. Run-seconds follow the machine's load as well as the decks: the start
+deck, unchanged since 81edb16, took 75.7 s a run in the CI run of 81edb16 (15,296 in all), 51.9 s
+in that of b548644 (11,358), 61.4 s in that of 1330acd, 58.6 s in that of 5ba2e85 and 43.9 s in
+this one. Against the start deck, the dnl deck is about 15% dearer a run than in the run of
 81edb16 (its transient on Sparse with a 10 ns step since the gate parks, docs/failures.md, entry
 63) and the wakeup deck about two thirds (a 10 ns step, entry 64). Two cuts were timed on single case
 decks of 81edb16's run and not taken: a 2 ns step in the start deck (39 s against 66 s, the same

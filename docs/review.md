@@ -23,7 +23,7 @@ on the start-up of commit e4730ac (not a sign-off), before the injector's tail w
 |---|---|---|---|---|
 | DR3-1 | a landing within 10% of I_REF is below any sensor's mismatch | rows start_pulses (1 an event), start_landing (at least 0.5), start_fallback (at most 5%), start_inj_off (0.1%) and start_time (1 us); start-up C, a balance sensor on the PMOS side with a proportional injector, and a sink on the injector's gate from a copy of MP1 that ends the pulse with the sensor (docs/failures.md, entries 48-50, 54, 57) | CI run (v3): one pulse in all 120 events; start_time 0.744 us at worst (ss_cold); landing 0.456-1.98, under 0.5 in 5 events (ff_hot); fall-back above 5% in 24 of 120 events, up to 98.3% (ss_cold sample 27), the copies' mismatch moving the trip (entries 49-50, 57); injector once landed 0.120% in ff_hot sample 20 (entry 55). Start run (e4730ac): landing 0.498-1.733, fall-back up to 73.3%, loop tail tau 17-147 ns (ss_cold), 37-109 ns (ff_hot) | start_pulses and start_time met; start_landing, start_fallback and start_inj_off open (signoff/pending) |
 | DR3-2 | doubling I_REF costs 21.0 uA at tt | I_REF kept at 1 uA; MP1, MP2 and the legs at the same W/L and half the area (1.4u/1.4u; legs 11.52u/1.4u) | CI run (v3): supply_current 19.04 uA at tt (limit 20, budget 19); ch_match sigma 1.60% high range, 1.01% low (30 samples at tt); the ch_gain stretch rows 2.01% (A, missed) and 1.89% (B) | held; the 19 uA budget missed by 0.04 uA |
-| DR3-3 | CI time with a 1 ns step in every start sample | the start deck runs only its two events (6 us); the extra-load cases with samples and the VDD-side load are `make start-load` | CI run (v3): make test 2015 s on 8 cores; 15,296 run-seconds, of which dnl 6807 (182 runs; 44 of a run's 54 s in its 32-point code sweep) and start 4620 (61 runs at a 1 ns step; 2 ns ran one case deck in 39 s against 66 s, but stopped one sample in 60 before, entry 46) (README, CI time); the code sweep restarts gmin stepping at 31 of its 32 points at ss_cold, and five solver settings and a stepped drive on one case deck saved nothing without moving the figure (docs/failures.md, entry 58) | open: the 13,000 run-second budget missed by 2,300 (signoff/pending, ci_run_seconds) |
+| DR3-3 | CI time with a 1 ns step in every start sample | the start deck runs only its two events (6 us); the extra-load cases with samples and the VDD-side load are `make start-load` | CI run (v3): make test 2015 s on 8 cores; 15,296 run-seconds, of which dnl 6807 (182 runs; 44 of a run's 54 s in its 32-point code sweep) and start 4620 (61 runs at a 1 ns step; 2 ns ran one case deck in 39 s against 66 s, but stopped one sample in 60 before, entry 46) (README, CI time); the code sweep restarts gmin stepping at 31 of its 32 points at ss_cold, and five solver settings and a stepped drive on one case deck saved nothing without moving the figure (docs/failures.md, entry 58) | open: the 13,000 run-second budget missed by 2,300 in that run, by 645 and 1,217 in the CI runs of 1330acd and 5ba2e85; met (10,513) in that of 349121f, the same circuit (signoff/pending, ci_run_seconds) |
 | DR3-4 | the start-up must not hang on the law pin's weak-inversion pair | the sensor reads the loop's current on the PMOS side (copy finger against a copy of MP1) | hand runs of the start deck at tt with a trial weak pair in bmref (entry 53): the injector ends and stays off (0.0005% of I_REF), one pulse an event; the landing 1.15-1.34 with 15-34% fall-back (L 0.5 um) and 1.20 with 20% (L 0.25 um), against 0.88-0.92 and 0.6% on the strong pair | open for step 2: the law pin's pair, its tap and the kick are chosen together |
 | DR3-5 | the start deck tied its extra VBP capacitance to VDD | the deck takes cvbp (to VDD), cvbps (to VSS) and cvbn (VBN to VSS); CI runs the VSS-side case at ss_cold (start_load_pulses, start_load_time), `make start-load` the VDD side and 10 samples of each | start run, 1 pF on VBP to VSS and 0.2 pF on VBN at ss_cold: the ramp needs no injector (0 pulses; the loop starts from above by itself, entry 52), the release one pulse landing at 0.59; 1.777-1.781 us to 1% (limit 1.5 us), loop tail tau 412 ns (budget 330 ns). `make start-load` on commit e4730ac's circuit, ss_cold: VDD side (1 pF to VDD, 0.2 pF on VBN) one pulse an event, landing 0.59-0.60, tau 381-413 ns, the outputs not within 1% by the end of either event (2.4 us); 10 samples: one pulse in all 20 events, landing 0.36-0.80 (6 of 20 under 0.5), no fall-back, 5 of 10 samples not within 1% by an event's end; VSS side, 10 samples: 0 pulses on every ramp and 1 on every release, landing 0.36-0.79, 1.61-2.14 us to 1% | open (signoff/pending, start_load rows) |
 | park | both channels asleep: ISU and biasgen's vca, vcb rested at 0.78-0.90 x VDD | a PMOS on PD_REF's complement parks each at VDD (docs/failures.md, entry 62) | CI run of 1330acd: gates_parked 0 of 108 nets, every corner | fixed |
